@@ -46,7 +46,7 @@ def write_wrdata(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def mixer_columns(times, rf_amplitude, if_amplitude, common=0.9, leak=0.02):
+def mixer_columns(times, rf_amplitude, if_amplitude, common=0.9, leak=0.02, offset=0.0):
     """v(rfp) v(rfn) v(ifp) v(ifn) of a mixer with RF and LO leaking to the IF outputs."""
     rf = cosine(times, rf_amplitude, RF_HZ, 30.0)
     if_half = cosine(times, if_amplitude / 2, IF_HZ, -70.0)
@@ -54,11 +54,12 @@ def mixer_columns(times, rf_amplitude, if_amplitude, common=0.9, leak=0.02):
     return [
         0.5 + rf / 2,
         0.5 - rf / 2,
-        common + if_half + lo + leak * rf,
-        common - if_half + lo - leak * rf,
+        common + offset / 2 + if_half + lo + leak * rf,
+        common - offset / 2 - if_half + lo - leak * rf,
     ]
 
 
-def write_mixer(path, times, rf_amplitude, if_amplitude):
+def write_mixer(path, times, rf_amplitude, if_amplitude, offset=0.0):
     names = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]
-    write_wrdata(path, names, [times] + mixer_columns(times, rf_amplitude, if_amplitude))
+    columns = mixer_columns(times, rf_amplitude, if_amplitude, offset=offset)
+    write_wrdata(path, names, [times] + columns)

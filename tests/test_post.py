@@ -38,10 +38,12 @@ def if_amplitude(gain_db):
     return RF_AMPLITUDE * 10 ** (gain_db / 20)
 
 
-def write_conv(folder, gains_by_setting, seed=30):
+def write_conv(folder, gains_by_setting, seed=30, offsets=None):
+    offsets = offsets or {}
     for index, (millivolts, gain) in enumerate(gains_by_setting.items()):
         times = uneven_grid(150e-9, 10e-12, seed=seed + index)
-        write_mixer(folder / f"conv_{millivolts:04d}.dat", times, RF_AMPLITUDE, if_amplitude(gain))
+        write_mixer(folder / f"conv_{millivolts:04d}.dat", times, RF_AMPLITUDE, if_amplitude(gain),
+                    offset=offsets.get(millivolts, 0.0))
 
 
 def write_wake(folder, settling, seed=40):
@@ -78,27 +80,44 @@ def two_pole(frequency, dc_gain, first_pole_hz, second_pole_hz):
 # conv
 
 def test_conv_end_to_end(tmp_path):
-    write_conv(tmp_path, {1200: 4.0, 0: -8.0, 1900: 6.0, 600: -2.0})
+    write_conv(tmp_path, {1200: 4.0, 0: -8.0, 1900: 6.0, 1100: 3.0, 600: -2.0},
+               offsets={1900: -0.004, 1100: 0.02})
     result = run_post("conv", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["gain_max_db", "gain_min_db", "range_db", "monotonic", "max_fall_db"]
+    assert list(values) == ["gain_max_db", "gain_min_db", "gain_mid_db", "range_db", "monotonic",
+                            "max_fall_db", "offset_mv"]
     assert values["gain_max_db"] == pytest.approx(6.0, abs=0.01)
     assert values["gain_min_db"] == pytest.approx(-8.0, abs=0.01)
+    assert values["gain_mid_db"] == pytest.approx(3.0, abs=0.01)
     assert values["range_db"] == pytest.approx(14.0, abs=0.02)
     assert values["monotonic"] == 1
     assert values["max_fall_db"] == 0.0
+    # the offset is taken at the highest control, in mV, with its sign
+    assert values["offset_mv"] == pytest.approx(-4.0, abs=0.01)
+
+
+def test_conv_offset_sign_follows_the_outputs(tmp_path):
+    write_conv(tmp_path, {0: -8.0, 1100: 3.0, 1900: 6.0}, offsets={1900: 0.0025})
+    assert post.conv(tmp_path)["offset_mv"] == pytest.approx(2.5, abs=0.01)
+
+
+def test_conv_without_the_middle_setting_fails(tmp_path):
+    write_conv(tmp_path, {0: -8.0, 1000: 1.0, 1200: 4.0, 1900: 6.0})
+    with pytest.raises(MeasurementError, match="no conv_1100.dat"):
+        post.conv(tmp_path)
 
 
 def test_conv_finds_a_fall(tmp_path):
-    write_conv(tmp_path, {0: -8.0, 600: -2.0, 1200: -2.3, 1900: 6.0})
+    write_conv(tmp_path, {0: -8.0, 600: -2.0, 1100: -2.1, 1200: -2.4, 1900: 6.0})
     values = post.conv(tmp_path)
     assert values["monotonic"] == 0
     assert values["max_fall_db"] == pytest.approx(0.3, abs=0.01)
+    assert values["gain_mid_db"] == pytest.approx(-2.1, abs=0.01)
 
 
 def test_conv_garbled_file_exits_non_zero(tmp_path):
-    write_conv(tmp_path, {0: -8.0, 1900: 6.0})
+    write_conv(tmp_path, {0: -8.0, 1100: 3.0, 1900: 6.0})
     path = tmp_path / "conv_1900.dat"
     lines = path.read_text().splitlines()
     lines[500] = lines[500][:30] + "#" + lines[500][31:]
@@ -112,7 +131,7 @@ def test_conv_garbled_file_exits_non_zero(tmp_path):
 
 def test_conv_missing_column_fails(tmp_path):
     times = uneven_grid(150e-9, 10e-12, seed=50)
-    for millivolts in (0, 1900):
+    for millivolts in (0, 1100, 1900):
         write_wrdata(tmp_path / f"conv_{millivolts:04d}.dat", ["time", "v(rfp)", "v(rfn)", "v(ifp)"],
                      [times] + [cosine(times, 0.01, IF_HZ)] * 3)
     with pytest.raises(MeasurementError, match=r"missing column v\(ifn\)"):
@@ -120,13 +139,13 @@ def test_conv_missing_column_fails(tmp_path):
 
 
 def test_conv_single_setting_fails(tmp_path):
-    write_conv(tmp_path, {900: 1.0})
+    write_conv(tmp_path, {1100: 1.0})
     with pytest.raises(MeasurementError, match="need at least 2"):
         post.conv(tmp_path)
 
 
 def test_conv_short_record_fails(tmp_path):
-    for millivolts in (0, 1900):
+    for millivolts in (0, 1100, 1900):
         times = uneven_grid(80e-9, 10e-12, seed=51)
         write_mixer(tmp_path / f"conv_{millivolts:04d}.dat", times, RF_AMPLITUDE, RF_AMPLITUDE)
     with pytest.raises(MeasurementError, match="shorter than the"):
@@ -149,6 +168,23 @@ def test_cli_unknown_bench(tmp_path):
     result = run_post("signal", tmp_path)
     assert result.returncode == 2
     assert "usage" in result.stderr
+
+
+# gain
+
+def test_gain_of_known_db(tmp_path):
+    times = uneven_grid(150e-9, 10e-12, seed=60)
+    write_mixer(tmp_path / "gain.dat", times, RF_AMPLITUDE, if_amplitude(12.5))
+    result = run_post("gain", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"gain_db": pytest.approx(12.5, abs=0.01)}
+
+
+def test_gain_missing_file_fails(tmp_path):
+    result = run_post("gain", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "gain.dat" in result.stderr
 
 
 # wake

@@ -6,7 +6,7 @@ import pytest
 
 from synthetic import IF_HZ, LO_HZ, RF_HZ, cosine, uneven_grid
 from virbel import MeasurementError
-from virbel.spectrum import (conversion_gain_db, differential, last_window,
+from virbel.spectrum import (conversion_gain_db, differential, last_window, mean,
                              ratio_db, tone, window_weights)
 from virbel.waveform import read_wrdata
 
@@ -38,6 +38,23 @@ def test_window_between_samples():
     values = cosine(times, 0.3, IF_HZ, 0.0)
     phasor = tone(times, values, IF_HZ, 63.1e-9, 163.1e-9)
     assert abs(phasor) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_mean_over_whole_periods_is_the_offset():
+    times = uneven_grid(200e-9, 10e-12, seed=4)
+    values = -0.0031 + cosine(times, 0.3, IF_HZ, 40.0) + cosine(times, 0.02, RF_HZ, 0.0)
+    assert mean(times, values, 100e-9, 200e-9) == pytest.approx(-0.0031, abs=1e-6)
+
+
+def test_mean_of_a_ramp_between_samples():
+    times = uneven_grid(200e-9, 0.5e-9, seed=5)
+    assert mean(times, 2e6 * times, 63.1e-9, 163.1e-9) == pytest.approx(2e6 * 113.1e-9, rel=1e-12)
+
+
+def test_mean_beyond_record_fails():
+    times = uneven_grid(200e-9, 0.5e-9, seed=6)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        mean(times, times, 150e-9, 250e-9)
 
 
 @pytest.mark.parametrize("t0, t1", [(63.1e-9, 163.1e-9), (0.0, 200e-9), (10e-9, 10.7e-9)])

@@ -11,7 +11,7 @@ from .envelope import envelope, settle_time
 from .errors import MeasurementError
 from .loop import phase_margin, tian_loop_gain
 from .noise import dsb_noise_factor, noise_figure_db
-from .spectrum import differential, last_window, ratio_db, tone
+from .spectrum import differential, last_window, mean, ratio_db, tone
 from .sweep import gain_range, monotonic, sort_by_control, worst_of
 from .waveform import read_wrdata
 
@@ -25,6 +25,7 @@ ENVELOPE_STEP_S = 1e-9
 SETTLE_BAND_DB = 1.0
 MONOTONIC_RESOLUTION_DB = 0.05
 SOURCE_OHMS = 100.0
+MIDDLE_CONTROL_MV = 1100
 
 MIXER_COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)")
 
@@ -68,22 +69,42 @@ def steady_gain_db(times, columns):
     return ratio_db(if_phasor, rf)
 
 
+def if_offset_mv(times, columns):
+    """Mean differential IF voltage over the last window, in mV."""
+    _, _, if_positive, if_negative = columns
+    return 1e3 * mean(times, if_positive - if_negative, *last_window(times, WINDOW_S))
+
+
 def conv(directory):
     # conv_MMMM.dat: time v(rfp) v(rfn) v(ifp) v(ifn)
+    found = settings(directory, "conv")
+    if MIDDLE_CONTROL_MV not in found:
+        raise MeasurementError(f"{directory}: no conv_{MIDDLE_CONTROL_MV:04d}.dat")
     controls, gains = [], []
-    for millivolts, path in settings(directory, "conv").items():
+    for millivolts, path in found.items():
         controls.append(millivolts / 1000)
         gains.append(steady_gain_db(*mixer_trace(path)))
+
+    # IF offset at the highest control, the last setting run
+    offset = if_offset_mv(*mixer_trace(found[max(found)]))
+    middle = gains[list(found).index(MIDDLE_CONTROL_MV)]
 
     controls, gains = sort_by_control(controls, gains)
     flag, fall = monotonic(gains, MONOTONIC_RESOLUTION_DB)
     return {
         "gain_max_db": float(gains[-1]),
         "gain_min_db": float(gains[0]),
+        "gain_mid_db": float(middle),
         "range_db": gain_range(controls, gains),
         "monotonic": flag,
         "max_fall_db": fall,
+        "offset_mv": offset,
     }
+
+
+def gain(directory):
+    # gain.dat: time v(rfp) v(rfn) v(ifp) v(ifn), one setting at maximum control
+    return {"gain_db": steady_gain_db(*mixer_trace(Path(directory) / "gain.dat"))}
 
 
 def wake(directory):
@@ -210,7 +231,7 @@ def noise(directory):
     return {"nf_dsb_db": noise_figure_db(factor), "nf_rf_stage_db": noise_figure_db(rf_factor)}
 
 
-BENCHES = {"conv": conv, "wake": wake, "psrr": psrr, "cmfb": cmfb, "noise": noise}
+BENCHES = {"conv": conv, "gain": gain, "wake": wake, "psrr": psrr, "cmfb": cmfb, "noise": noise}
 
 
 def format_figure(value):

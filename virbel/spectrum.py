@@ -115,6 +115,13 @@ def tone(times, values, frequency, t0, t1):
     return fit_phasor(times[first:stop], values[first:stop], weights, frequency, t0, t1)
 
 
+def mean(times, values, t0, t1):
+    """Average of the linear interpolant of values over exactly [t0, t1]."""
+    times, values = checked_trace(times, values)
+    first, stop, weights = window_weights(times, t0, t1)
+    return float(np.dot(weights, values[first:stop]) / (t1 - t0))
+
+
 def differential(times, positive, negative, frequency, t0, t1):
     """Phasor of positive - negative at frequency in [t0, t1]."""
     positive = np.asarray(positive)

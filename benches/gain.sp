@@ -1,0 +1,23 @@
+Virbel conversion gain at maximum control
+.include $ROOT/spice/virbel.spice
+.include $ROOT/benches/fixtures.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vpd pd 0 0
+vctl vctrl 0 {vdd}
+
+xrf rfp rfn rf_source
+xlo lop lon lo_source
+xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd virbel
+xnext ifp ifn if_load
+
+.save v(rfp) v(rfn) v(ifp) v(ifn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 130n 29n 10p
+wrdata gain.dat v(rfp) v(rfn) v(ifp) v(ifn)
+.endc
+.end
