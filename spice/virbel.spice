@@ -2,6 +2,7 @@
 
 .include inductors.spice
 .include virbel_core.spice
+.include wire_loads.spice
 
 .subckt virbel vdd vss rfp rfn lop lon ifp ifn vctrl pd
 xmixer vdd vss rfp rfn lop lon ifp ifn vctrl pd pdb vbn vbp vb_gm vk vb vb_cm ct vcmfb virbel_mixer
@@ -25,4 +26,7 @@ xload ifp ifn ct vcmfb vbn pd vdd vss virbel_load
 * control and bias
 xctrl vctrl vk vb vr vbn vbp pd pdb vdd vss virbel_ctrl
 xbias vdd vss pd pdb vbn vbp vb_gm vb_lo vr vb_cm virbel_bias
+
+* wires between the cells
+xwires gp gn sp sn qgp qgn ifp ifn ct vcmfb vk vb vb_gm vb_lo vr vbn vbp vb_cm vss virbel_wires
 .ends virbel_mixer

@@ -1,28 +1,35 @@
-* Estimated wire loads of the core cells before layout
+* Estimated wire loads between the undrawn cells and the core's edge
 
-* Ground capacitance of each routed net and the X-to-Y coupling of each side.
-* A drawn cell brings its own wiring, so its instance goes away from virbel_core.
-.subckt virbel_gm_wires xp xn gp gn vss
-cxp xp vss 15f
-cxn xn vss 15f
+* Lengths are from the macro floorplan in the design document, at about 0.1 fF per um of
+* metal 2 or 3 over substrate. The core's own nets come from its extraction instead.
+.subckt virbel_wires gp gn sp sn qgp qgn ifp ifn ct vcmfb vk vb vb_gm vb_lo vr vbn vbp vb_cm vss
+* RF gates and sources, 100 um and 50 um
 cgp gp vss 10f
 cgn gn vss 10f
-.ends virbel_gm_wires
+csp sp vss 5f
+csn sn vss 5f
 
-.subckt virbel_bleed_wires xp xn yp yn vk vb vss
-cyp yp vss 10f
-cyn yn vss 10f
-cxyp xp yp 2f
-cxyn xn yn 2f
+* LO gates, 100 um
+cqgp qgp vss 10f
+cqgn qgn vss 10f
+
+* IF to the load and the pins, 150 um
+cifp ifp vss 15f
+cifn ifn vss 15f
+
+* CMFB sense and PMOS gate line, 100 um
+cct ct vss 10f
+cvcmfb vcmfb vss 10f
+
+* steering gates from the translator, 150 um
 cvk vk vss 15f
 cvb vb vss 15f
-.ends virbel_bleed_wires
 
-.subckt virbel_quad_wires yp yn qgp qgn ifp ifn vss
-cyp yp vss 10f
-cyn yn vss 10f
-cqgp qgp vss 20f
-cqgn qgn vss 20f
-cifp ifp vss 25f
-cifn ifn vss 25f
-.ends virbel_quad_wires
+* bias lines, 200 um
+cvb_gm vb_gm vss 20f
+cvb_lo vb_lo vss 20f
+cvr vr vss 20f
+cvbn vbn vss 20f
+cvbp vbp vss 20f
+cvb_cm vb_cm vss 20f
+.ends virbel_wires
