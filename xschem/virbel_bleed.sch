@@ -4,15 +4,36 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=xp}
-C {devices/iopin.sym} -300 -370 0 0 {name=p2 lab=xn}
-C {devices/iopin.sym} -300 -340 0 0 {name=p3 lab=yp}
-C {devices/iopin.sym} -300 -310 0 0 {name=p4 lab=yn}
-C {devices/ipin.sym} -300 -280 0 0 {name=p5 lab=vk}
-C {devices/ipin.sym} -300 -250 0 0 {name=p6 lab=vb}
-C {devices/iopin.sym} -300 -220 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -300 -190 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MK1
+C {devices/iopin.sym} -280 240 1 0 {name=p1 lab=xp}
+C {devices/iopin.sym} 280 240 1 0 {name=p2 lab=xn}
+C {devices/iopin.sym} -160 -240 3 0 {name=p3 lab=yp}
+C {devices/iopin.sym} 160 -240 3 0 {name=p4 lab=yn}
+C {devices/ipin.sym} 0 240 3 0 {name=p5 lab=vk}
+C {devices/ipin.sym} -600 0 0 0 {name=p6 lab=vb}
+C {devices/iopin.sym} -600 -160 0 1 {name=p7 lab=vdd}
+C {devices/iopin.sym} -600 240 0 1 {name=p8 lab=vss}
+N -120 0 0 0 {lab=vk}
+N 0 0 120 0 {lab=vk}
+N 0 0 0 240 {lab=vk}
+N -160 -30 -160 -240 {lab=yp}
+N 160 -30 160 -240 {lab=yn}
+N -400 30 -400 100 {lab=xp}
+N -400 100 -280 100 {lab=xp}
+N -280 100 -160 100 {lab=xp}
+N -160 100 -160 30 {lab=xp}
+N -280 100 -280 240 {lab=xp}
+N 400 30 400 100 {lab=xn}
+N 400 100 280 100 {lab=xn}
+N 280 100 160 100 {lab=xn}
+N 160 100 160 30 {lab=xn}
+N 280 100 280 240 {lab=xn}
+N -600 0 -440 0 {lab=vb}
+N 600 0 440 0 {lab=vb}
+N -600 -160 -400 -160 {lab=vdd}
+N -400 -160 -400 -30 {lab=vdd}
+N 600 -160 400 -160 {lab=vdd}
+N 400 -160 400 -30 {lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -140 0 0 1 {name=MK1
 L=0.15
 W=60
 nf=12
@@ -24,12 +45,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l1 lab=yp}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 lab=vk}
-C {devices/lab_pin.sym} 220 -370 0 1 {name=l3 lab=xp}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 lab=vss}
-T {keep, 12.5 uA/um at mid control} 240 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MK2
+T {keep, 12.5 uA/um at mid control} -170 60 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=MK2
 L=0.15
 W=60
 nf=12
@@ -41,12 +58,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l5 lab=yn}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l6 lab=vk}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l7 lab=xn}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l8 lab=vss}
-T {matches MK1} 640 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=MB1
+T {matches MK1} 170 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -420 0 0 0 {name=MB1
 L=0.15
 W=60
 nf=12
@@ -58,12 +71,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -430 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l10 lab=vb}
-C {devices/lab_pin.sym} 1020 -370 0 1 {name=l11 lab=xp}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=l12 lab=vss}
-T {bleed, same as keep so the split is set by vk - vb} 1040 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MB2
+T {bleed, same as keep so the split is set by vk - vb} -600 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 1 {name=MB2
 L=0.15
 W=60
 nf=12
@@ -75,8 +84,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -430 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1380 -400 0 0 {name=l14 lab=vb}
-C {devices/lab_pin.sym} 1420 -370 0 1 {name=l15 lab=xn}
-C {devices/lab_pin.sym} 1420 -400 0 1 {name=l16 lab=vss}
-T {matches MB1} 1440 -355 0 0 0.2 0.2 {}
+T {matches MB1} 600 140 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -160 0 0 0 {name=l1 lab=vss}
+C {devices/lab_pin.sym} 160 0 0 1 {name=l2 lab=vss}
+C {devices/lab_pin.sym} -400 0 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l4 lab=vss}
+C {devices/lab_pin.sym} 600 0 0 1 {name=l5 lab=vb}
+C {devices/lab_pin.sym} 600 -160 0 1 {name=l6 lab=vdd}

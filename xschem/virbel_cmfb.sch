@@ -4,19 +4,105 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=ct}
-C {devices/ipin.sym} -300 -370 0 0 {name=p2 lab=vb_cm}
-C {devices/opin.sym} -300 -340 0 0 {name=p3 lab=vcmfb}
-C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=vbn}
-C {devices/ipin.sym} -300 -280 0 0 {name=p5 lab=vbp}
-C {devices/ipin.sym} -300 -250 0 0 {name=p6 lab=vb_gm}
-C {devices/ipin.sym} -300 -220 0 0 {name=p7 lab=vk}
-C {devices/ipin.sym} -300 -190 0 0 {name=p8 lab=vb}
-C {devices/ipin.sym} -300 -160 0 0 {name=p9 lab=pd}
-C {devices/ipin.sym} -300 -130 0 0 {name=p10 lab=pdb}
-C {devices/iopin.sym} -300 -100 0 0 {name=p11 lab=vdd}
-C {devices/iopin.sym} -300 -70 0 0 {name=p12 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPM
+C {devices/ipin.sym} -1700 -200 0 0 {name=p1 lab=ct}
+C {devices/ipin.sym} -1700 -100 0 0 {name=p2 lab=vb_cm}
+C {devices/opin.sym} 1160 -280 0 0 {name=p3 lab=vcmfb}
+C {devices/ipin.sym} -1700 180 0 0 {name=p4 lab=vbn}
+C {devices/ipin.sym} -1700 260 0 0 {name=p5 lab=vbp}
+C {devices/ipin.sym} -1700 290 0 0 {name=p6 lab=vb_gm}
+C {devices/ipin.sym} -1700 320 0 0 {name=p7 lab=vk}
+C {devices/ipin.sym} -1700 350 0 0 {name=p8 lab=vb}
+C {devices/ipin.sym} -1700 -20 0 0 {name=p9 lab=pd}
+C {devices/ipin.sym} -1700 20 0 0 {name=p10 lab=pdb}
+C {devices/iopin.sym} -1700 -400 0 1 {name=p11 lab=vdd}
+C {devices/iopin.sym} -1700 400 0 1 {name=p12 lab=vss}
+N -1360 -300 -1300 -300 {lab=oa}
+N -1300 -300 -1240 -300 {lab=oa}
+N -1300 -300 -1300 -240 {lab=oa}
+N -1300 -240 -1400 -240 {lab=oa}
+N -1400 -270 -1400 -240 {lab=oa}
+N -1400 -240 -1400 -130 {lab=oa}
+N -1200 -270 -1200 -200 {lab=vi}
+N -1200 -200 -1200 -130 {lab=vi}
+N -1700 -100 -1440 -100 {lab=vb_cm}
+N -1160 -100 -1120 -100 {lab=ct}
+N -1400 -70 -1400 -30 {lab=sa}
+N -1200 -70 -1200 -30 {lab=sb}
+N -1400 30 -1400 80 {lab=tail}
+N -1400 80 -1300 80 {lab=tail}
+N -1300 80 -1200 80 {lab=tail}
+N -1200 80 -1200 30 {lab=tail}
+N -1300 80 -1300 100 {lab=tail}
+N -1300 100 -1300 150 {lab=tail}
+N -1700 180 -1340 180 {lab=vbn}
+N -1200 -200 -1000 -200 {lab=vi}
+N -1000 -200 -820 -200 {lab=vi}
+N -820 -200 -500 -200 {lab=vi}
+N -500 -200 -120 -200 {lab=vi}
+N -1000 -200 -1000 70 {lab=vi}
+N -1040 100 -1080 100 {lab=pd}
+N -820 -200 -820 -130 {lab=vi}
+N -620 -110 -620 -150 {lab=vdd}
+N -660 -80 -700 -80 {lab=vbp}
+N -820 -70 -820 20 {lab=vrep}
+N -820 20 -680 20 {lab=vrep}
+N -680 20 -620 20 {lab=vrep}
+N -620 20 -380 20 {lab=vrep}
+N -380 20 -380 70 {lab=vrep}
+N -620 -50 -620 20 {lab=vrep}
+N -620 20 -620 70 {lab=vrep}
+N -660 100 -680 100 {lab=vrep}
+N -680 100 -680 20 {lab=vrep}
+N -340 100 -300 100 {lab=pd}
+N -620 130 -620 170 {lab=str}
+N -80 -170 -80 -140 {lab=st}
+N -80 -140 -80 -90 {lab=st}
+N 40 -340 0 -340 {lab=pdb}
+N 200 -340 180 -340 {lab=vcmfb}
+N 180 -340 180 -280 {lab=vcmfb}
+N -80 -230 -80 -280 {lab=vcmfb}
+N -80 -280 80 -280 {lab=vcmfb}
+N 80 -280 180 -280 {lab=vcmfb}
+N 180 -280 240 -280 {lab=vcmfb}
+N 240 -280 360 -280 {lab=vcmfb}
+N 360 -280 680 -280 {lab=vcmfb}
+N 680 -280 1160 -280 {lab=vcmfb}
+N 80 -310 80 -280 {lab=vcmfb}
+N 240 -310 240 -280 {lab=vcmfb}
+N 360 -130 360 -280 {lab=vcmfb}
+N 680 -130 680 -280 {lab=vcmfb}
+N 320 -100 280 -100 {lab=vbn}
+N 640 -100 600 -100 {lab=vk}
+N 680 -70 680 40 {lab=xr}
+N 680 40 680 90 {lab=xr}
+N 680 40 920 40 {lab=xr}
+N 920 40 920 10 {lab=xr}
+N 640 120 600 120 {lab=vb_gm}
+N 880 -20 840 -20 {lab=vb}
+N 920 -50 920 -90 {lab=vdd}
+N -1400 -330 -1400 -400 {lab=vdd}
+N -1200 -330 -1200 -400 {lab=vdd}
+N 80 -370 80 -400 {lab=vdd}
+N 240 -370 240 -400 {lab=vdd}
+N -1700 -400 -1400 -400 {lab=vdd}
+N -1400 -400 -1200 -400 {lab=vdd}
+N -1200 -400 80 -400 {lab=vdd}
+N 80 -400 240 -400 {lab=vdd}
+N -1300 210 -1300 400 {lab=vss}
+N -1000 130 -1000 400 {lab=vss}
+N -620 230 -620 400 {lab=vss}
+N -380 130 -380 400 {lab=vss}
+N -80 -30 -80 400 {lab=vss}
+N 360 -70 360 400 {lab=vss}
+N 680 150 680 400 {lab=vss}
+N -1700 400 -1300 400 {lab=vss}
+N -1300 400 -1000 400 {lab=vss}
+N -1000 400 -620 400 {lab=vss}
+N -620 400 -380 400 {lab=vss}
+N -380 400 -80 400 {lab=vss}
+N -80 400 360 400 {lab=vss}
+N 360 400 680 400 {lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -340 0 0 {name=MPM
 L=0.5
 W=16.67
 nf=2
@@ -28,12 +114,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -370 0 1 {name=l1 lab=vcmfb}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 lab=vcmfb}
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 lab=vdd}
-T {a load side / 24} 240 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MRG
+T {a load side / 24} 260 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 120 0 0 {name=MRG
 L=0.15
 W=5
 nf=1
@@ -45,12 +127,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l5 lab=xr}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l6 lab=vb_gm}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l8 lab=vss}
-T {one finger of M1, M1 / 24} 640 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=MRK
+T {one finger of M1, M1 / 24} 700 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 -100 0 0 {name=MRK
 L=0.15
 W=2.5
 nf=1
@@ -62,12 +140,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -430 0 1 {name=l9 lab=vcmfb}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l10 lab=vk}
-C {devices/lab_pin.sym} 1020 -370 0 1 {name=l11 lab=xr}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=l12 lab=vss}
-T {keep device / 24} 1040 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MRB
+T {keep device / 24} 700 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -20 0 0 {name=MRB
 L=0.15
 W=2.5
 nf=1
@@ -79,12 +153,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -430 0 1 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 1380 -400 0 0 {name=l14 lab=vb}
-C {devices/lab_pin.sym} 1420 -370 0 1 {name=l15 lab=xr}
-C {devices/lab_pin.sym} 1420 -400 0 1 {name=l16 lab=vss}
-T {bleed device / 24} 1440 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MRA
+T {bleed device / 24} 950 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -100 0 0 {name=MRA
 L=1
 W=1.9
 nf=1
@@ -96,12 +166,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -430 0 1 {name=l17 lab=vcmfb}
-C {devices/lab_pin.sym} 1780 -400 0 0 {name=l18 lab=vbn}
-C {devices/lab_pin.sym} 1820 -370 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 1820 -400 0 1 {name=l20 lab=vss}
-T {keep-alive sinks / 24, less the nominal trim} 1840 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -150 0 0 {name=MT
+T {keep-alive sinks / 24, less the nominal trim} 380 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=MT
 L=1
 W=8
 nf=1
@@ -113,23 +179,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -180 0 1 {name=l21 lab=vcmfb}
-C {devices/lab_pin.sym} 180 -150 0 0 {name=l22 lab=vi}
-C {devices/lab_pin.sym} 220 -120 0 1 {name=l23 lab=st}
-C {devices/lab_pin.sym} 220 -150 0 1 {name=l24 lab=vss}
-T {trim, 8 uA nominal, covers the corners} 240 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -150 0 0 {name=RT
+T {trim, 8 uA nominal, covers the corners} -60 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -80 -60 0 0 {name=RT
 W=0.35
 L=23
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 600 -180 0 0 {name=l25 lab=st}
-C {devices/lab_pin.sym} 600 -120 0 0 {name=l26 lab=vss}
-C {devices/lab_pin.sym} 580 -150 0 0 {name=l27 lab=vss}
-T {25 kohm, keeps the trim gain low} 640 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MTR
+T {25 kohm, keeps the trim gain low} -60 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -640 100 0 0 {name=MTR
 L=1
 W=8
 nf=1
@@ -141,23 +200,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -180 0 1 {name=l28 lab=vrep}
-C {devices/lab_pin.sym} 980 -150 0 0 {name=l29 lab=vrep}
-C {devices/lab_pin.sym} 1020 -120 0 1 {name=l30 lab=str}
-C {devices/lab_pin.sym} 1020 -150 0 1 {name=l31 lab=vss}
-T {copy of MT at its nominal current} 1040 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 -150 0 0 {name=RTR
+T {copy of MT at its nominal current} -690 150 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -620 200 0 0 {name=RTR
 W=0.35
 L=23
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 1400 -180 0 0 {name=l32 lab=str}
-C {devices/lab_pin.sym} 1400 -120 0 0 {name=l33 lab=vss}
-C {devices/lab_pin.sym} 1380 -150 0 0 {name=l34 lab=vss}
-T {matches RT} 1440 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -150 0 0 {name=MPT
+T {matches RT} -600 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -640 -80 0 0 {name=MPT
 L=1
 W=6.4
 nf=1
@@ -169,16 +221,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 -120 0 1 {name=l35 lab=vrep}
-C {devices/lab_pin.sym} 1780 -150 0 0 {name=l36 lab=vbp}
-C {devices/lab_pin.sym} 1820 -180 0 1 {name=l37 lab=vdd}
-C {devices/lab_pin.sym} 1820 -150 0 1 {name=l38 lab=vdd}
-T {8 uA} 1840 -105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CI model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 70 0 0 {name=l39 lab=vi}
-C {devices/lab_pin.sym} 200 130 0 0 {name=l40 lab=vrep}
-T {integrator, referred to vrep so the trim wakes at nominal} 240 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MA
+T {8 uA} -600 -30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -100 0 0 {name=CI model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {integrator, referred to vrep so the trim wakes at nominal} -800 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1420 -100 0 0 {name=MA
 L=1
 W=2
 nf=1
@@ -190,12 +236,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 70 0 1 {name=l41 lab=oa}
-C {devices/lab_pin.sym} 580 100 0 0 {name=l42 lab=vb_cm}
-C {devices/lab_pin.sym} 620 130 0 1 {name=l43 lab=sa}
-C {devices/lab_pin.sym} 620 100 0 1 {name=l44 lab=vss}
-T {reference input} 640 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=MB
+T {reference input} -1450 -60 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1180 -100 0 1 {name=MB
 L=1
 W=2
 nf=1
@@ -207,34 +249,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 70 0 1 {name=l45 lab=vi}
-C {devices/lab_pin.sym} 980 100 0 0 {name=l46 lab=ct}
-C {devices/lab_pin.sym} 1020 130 0 1 {name=l47 lab=sb}
-C {devices/lab_pin.sym} 1020 100 0 1 {name=l48 lab=vss}
-T {centre-tap input} 1040 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 100 0 0 {name=RDA
+T {centre-tap input} -1170 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1400 0 0 0 {name=RDA
 W=0.35
 L=25
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 1400 70 0 0 {name=l49 lab=sa}
-C {devices/lab_pin.sym} 1400 130 0 0 {name=l50 lab=tail}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l51 lab=vss}
-T {27 kohm, sets the loop crossover} 1440 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 100 0 0 {name=RDB
+T {27 kohm, sets the loop crossover} -1450 40 0 1 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -1200 0 0 1 {name=RDB
 W=0.35
 L=25
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-C {devices/lab_pin.sym} 1800 70 0 0 {name=l52 lab=sb}
-C {devices/lab_pin.sym} 1800 130 0 0 {name=l53 lab=tail}
-C {devices/lab_pin.sym} 1780 100 0 0 {name=l54 lab=vss}
-T {matches RDA} 1840 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 350 0 0 {name=MOT
+T {matches RDA} -1150 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1320 180 0 0 {name=MOT
 L=1
 W=1
 nf=1
@@ -246,12 +278,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 320 0 1 {name=l55 lab=tail}
-C {devices/lab_pin.sym} 180 350 0 0 {name=l56 lab=vbn}
-C {devices/lab_pin.sym} 220 380 0 1 {name=l57 lab=vss}
-C {devices/lab_pin.sym} 220 350 0 1 {name=l58 lab=vss}
-T {5 uA, slews the integrator in 100 ns} 240 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 350 0 0 {name=MLA
+T {5 uA, slews the integrator in 100 ns} -1280 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1380 -300 0 1 {name=MLA
 L=1
 W=2
 nf=1
@@ -263,12 +291,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 380 0 1 {name=l59 lab=oa}
-C {devices/lab_pin.sym} 580 350 0 0 {name=l60 lab=oa}
-C {devices/lab_pin.sym} 620 320 0 1 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 620 350 0 1 {name=l62 lab=vdd}
-T {mirror load} 640 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 350 0 0 {name=MLB
+T {mirror load} -1430 -240 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1220 -300 0 0 {name=MLB
 L=1
 W=2
 nf=1
@@ -280,12 +304,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 380 0 1 {name=l63 lab=vi}
-C {devices/lab_pin.sym} 980 350 0 0 {name=l64 lab=oa}
-C {devices/lab_pin.sym} 1020 320 0 1 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 1020 350 0 1 {name=l66 lab=vdd}
-T {mirror load} 1040 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 350 0 0 {name=MVI
+T {mirror load} -1170 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1020 100 0 0 {name=MVI
 L=0.15
 W=1
 nf=1
@@ -297,12 +317,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 320 0 1 {name=l67 lab=vi}
-C {devices/lab_pin.sym} 1380 350 0 0 {name=l68 lab=pd}
-C {devices/lab_pin.sym} 1420 380 0 1 {name=l69 lab=vss}
-C {devices/lab_pin.sym} 1420 350 0 1 {name=l70 lab=vss}
-T {integrator cleared in power-down} 1440 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 350 0 0 {name=MVR
+T {integrator cleared in power-down} -1030 150 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -360 100 0 1 {name=MVR
 L=0.15
 W=1
 nf=1
@@ -314,12 +330,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1820 320 0 1 {name=l71 lab=vrep}
-C {devices/lab_pin.sym} 1780 350 0 0 {name=l72 lab=pd}
-C {devices/lab_pin.sym} 1820 380 0 1 {name=l73 lab=vss}
-C {devices/lab_pin.sym} 1820 350 0 1 {name=l74 lab=vss}
-T {integrator cleared in power-down} 1840 395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=MPU
+T {integrator cleared in power-down} -360 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -340 0 0 {name=MPU
 L=0.15
 W=2
 nf=1
@@ -331,8 +343,44 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 630 0 1 {name=l75 lab=vcmfb}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l76 lab=pdb}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l77 lab=vdd}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l78 lab=vdd}
-T {load off in power-down} 240 645 0 0 0.2 0.2 {}
+T {load off in power-down} 60 -430 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -1400 -300 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -1200 -300 0 1 {name=l2 lab=vdd}
+C {devices/lab_pin.sym} -1300 -240 0 1 {name=l3 lab=oa}
+C {devices/lab_pin.sym} -1400 -100 0 1 {name=l4 lab=vss}
+C {devices/lab_pin.sym} -1200 -100 0 0 {name=l5 lab=vss}
+C {devices/lab_pin.sym} -1120 -100 0 1 {name=l6 lab=ct}
+C {devices/lab_pin.sym} -1420 0 0 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} -1180 0 0 1 {name=l8 lab=vss}
+C {devices/lab_pin.sym} -1400 -50 0 0 {name=l9 lab=sa}
+C {devices/lab_pin.sym} -1200 -50 0 1 {name=l10 lab=sb}
+C {devices/lab_pin.sym} -1300 180 0 1 {name=l11 lab=vss}
+C {devices/lab_pin.sym} -1300 100 0 1 {name=l12 lab=tail}
+C {devices/lab_pin.sym} -1000 100 0 1 {name=l13 lab=vss}
+C {devices/lab_pin.sym} -1080 100 0 0 {name=l14 lab=pd}
+C {devices/lab_pin.sym} -500 -200 3 0 {name=l15 lab=vi}
+C {devices/lab_pin.sym} -620 -80 0 1 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} -620 -150 3 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} -700 -80 0 0 {name=l18 lab=vbp}
+C {devices/lab_pin.sym} -620 100 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} -380 100 0 0 {name=l20 lab=vss}
+C {devices/lab_pin.sym} -380 20 0 1 {name=l21 lab=vrep}
+C {devices/lab_pin.sym} -300 100 0 1 {name=l22 lab=pd}
+C {devices/lab_pin.sym} -640 200 0 0 {name=l23 lab=vss}
+C {devices/lab_pin.sym} -620 150 0 1 {name=l24 lab=str}
+C {devices/lab_pin.sym} -80 -200 0 1 {name=l25 lab=vss}
+C {devices/lab_pin.sym} -100 -60 0 0 {name=l26 lab=vss}
+C {devices/lab_pin.sym} -80 -140 0 1 {name=l27 lab=st}
+C {devices/lab_pin.sym} 80 -340 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} 240 -340 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} 0 -340 0 0 {name=l30 lab=pdb}
+C {devices/lab_pin.sym} 360 -100 0 1 {name=l31 lab=vss}
+C {devices/lab_pin.sym} 680 -100 0 1 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 680 120 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 920 -20 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 280 -100 0 0 {name=l35 lab=vbn}
+C {devices/lab_pin.sym} 600 -100 0 0 {name=l36 lab=vk}
+C {devices/lab_pin.sym} 920 40 0 1 {name=l37 lab=xr}
+C {devices/lab_pin.sym} 600 120 0 0 {name=l38 lab=vb_gm}
+C {devices/lab_pin.sym} 840 -20 0 0 {name=l39 lab=vb}
+C {devices/lab_pin.sym} 920 -90 3 0 {name=l40 lab=vdd}

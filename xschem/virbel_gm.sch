@@ -4,14 +4,36 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=xp}
-C {devices/iopin.sym} -300 -370 0 0 {name=p2 lab=xn}
-C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=gp}
-C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=gn}
-C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=sp}
-C {devices/iopin.sym} -300 -250 0 0 {name=p6 lab=sn}
-C {devices/iopin.sym} -300 -220 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M1
+C {devices/iopin.sym} -220 -180 3 0 {name=p1 lab=xp}
+C {devices/iopin.sym} 220 -180 3 0 {name=p2 lab=xn}
+C {devices/ipin.sym} -560 0 0 0 {name=p3 lab=gp}
+C {devices/ipin.sym} 560 0 0 1 {name=p4 lab=gn}
+C {devices/iopin.sym} -220 260 1 0 {name=p5 lab=sp}
+C {devices/iopin.sym} 220 260 1 0 {name=p6 lab=sn}
+C {devices/iopin.sym} -560 220 0 1 {name=p7 lab=vss}
+N -560 0 -260 0 {lab=gp}
+N 560 0 260 0 {lab=gn}
+N -220 -30 -220 -180 {lab=xp}
+N 220 -30 220 -180 {lab=xn}
+N -220 30 -220 260 {lab=sp}
+N 220 30 220 260 {lab=sn}
+N -440 110 -440 90 {lab=vss}
+N -440 90 -500 90 {lab=vss}
+N -500 90 -500 140 {lab=vss}
+N -500 140 -500 220 {lab=vss}
+N -480 140 -500 140 {lab=vss}
+N -440 170 -440 220 {lab=vss}
+N -500 220 -440 220 {lab=vss}
+N 440 110 440 90 {lab=vss}
+N 440 90 500 90 {lab=vss}
+N 500 90 500 140 {lab=vss}
+N 500 140 500 220 {lab=vss}
+N 480 140 500 140 {lab=vss}
+N 440 170 440 220 {lab=vss}
+N 500 220 440 220 {lab=vss}
+N -560 220 -500 220 {lab=vss}
+N 500 220 560 220 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -240 0 0 0 {name=M1
 L=0.15
 W=120
 nf=24
@@ -23,12 +45,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l1 lab=xp}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 lab=gp}
-C {devices/lab_pin.sym} 220 -370 0 1 {name=l3 lab=sp}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 lab=vss}
-T {gm 20 mS at 1.5 mA, moderate inversion} 240 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M2
+T {gm 20 mS at 1.5 mA, moderate inversion} -210 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 0 0 1 {name=M2
 L=0.15
 W=120
 nf=24
@@ -40,12 +58,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l5 lab=xn}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l6 lab=gn}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l7 lab=sn}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l8 lab=vss}
-T {matches M1} 640 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=MD1
+T {matches M1} 100 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -460 140 0 0 {name=MD1
 L=0.15
 W=5
 nf=1
@@ -57,12 +71,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -430 0 1 {name=l9 lab=vss}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l10 lab=vss}
-C {devices/lab_pin.sym} 1020 -370 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=l12 lab=vss}
-T {row end dummy} 1040 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MD2
+T {row end dummy} -500 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 140 0 1 {name=MD2
 L=0.15
 W=5
 nf=1
@@ -74,8 +84,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -430 0 1 {name=l13 lab=vss}
-C {devices/lab_pin.sym} 1380 -400 0 0 {name=l14 lab=vss}
-C {devices/lab_pin.sym} 1420 -370 0 1 {name=l15 lab=vss}
-C {devices/lab_pin.sym} 1420 -400 0 1 {name=l16 lab=vss}
-T {row end dummy} 1440 -355 0 0 0.2 0.2 {}
+T {row end dummy} 370 240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -220 0 0 1 {name=l1 lab=vss}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l2 lab=vss}
+C {devices/lab_pin.sym} -440 140 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 440 140 0 0 {name=l4 lab=vss}
+C {devices/lab_pin.sym} 560 220 0 1 {name=l5 lab=vss}

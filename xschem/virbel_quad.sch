@@ -4,14 +4,46 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=yp}
-C {devices/iopin.sym} -300 -370 0 0 {name=p2 lab=yn}
-C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=qgp}
-C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=qgn}
-C {devices/iopin.sym} -300 -280 0 0 {name=p5 lab=ifp}
-C {devices/iopin.sym} -300 -250 0 0 {name=p6 lab=ifn}
-C {devices/iopin.sym} -300 -220 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=MQ1
+C {devices/iopin.sym} -320 300 1 0 {name=p1 lab=yp}
+C {devices/iopin.sym} 320 300 1 0 {name=p2 lab=yn}
+C {devices/ipin.sym} -680 0 0 0 {name=p3 lab=qgp}
+C {devices/ipin.sym} 680 0 0 1 {name=p4 lab=qgn}
+C {devices/iopin.sym} -60 -280 3 0 {name=p5 lab=ifp}
+C {devices/iopin.sym} 60 -280 3 0 {name=p6 lab=ifn}
+C {devices/iopin.sym} -680 300 0 1 {name=p7 lab=vss}
+N -500 30 -500 80 {lab=yp}
+N -500 80 -320 80 {lab=yp}
+N -320 80 -180 80 {lab=yp}
+N -180 80 -180 30 {lab=yp}
+N -320 80 -320 300 {lab=yp}
+N 180 30 180 80 {lab=yn}
+N 180 80 320 80 {lab=yn}
+N 320 80 500 80 {lab=yn}
+N 500 80 500 30 {lab=yn}
+N 320 80 320 300 {lab=yn}
+N -500 -30 -500 -170 {lab=ifp}
+N -500 -170 -60 -170 {lab=ifp}
+N -60 -170 500 -170 {lab=ifp}
+N 500 -170 500 -30 {lab=ifp}
+N -60 -170 -60 -280 {lab=ifp}
+N -180 -30 -180 -100 {lab=ifn}
+N -180 -100 60 -100 {lab=ifn}
+N 60 -100 180 -100 {lab=ifn}
+N 180 -100 180 -30 {lab=ifn}
+N 60 -100 60 -280 {lab=ifn}
+N -680 0 -600 0 {lab=qgp}
+N -600 0 -540 0 {lab=qgp}
+N -600 0 -600 200 {lab=qgp}
+N -600 200 80 200 {lab=qgp}
+N 80 200 80 0 {lab=qgp}
+N 80 0 140 0 {lab=qgp}
+N 680 0 600 0 {lab=qgn}
+N 600 0 540 0 {lab=qgn}
+N 600 0 600 150 {lab=qgn}
+N 600 150 -80 150 {lab=qgn}
+N -80 150 -80 0 {lab=qgn}
+N -80 0 -140 0 {lab=qgn}
+C {sky130_fd_pr/nfet_01v8.sym} -520 0 0 0 {name=MQ1
 L=0.15
 W=40
 nf=8
@@ -23,12 +55,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -430 0 1 {name=l1 lab=ifp}
-C {devices/lab_pin.sym} 180 -400 0 0 {name=l2 lab=qgp}
-C {devices/lab_pin.sym} 220 -370 0 1 {name=l3 lab=yp}
-C {devices/lab_pin.sym} 220 -400 0 1 {name=l4 lab=vss}
-T {switches fully with 0.3 V LO peak} 240 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=MQ2
+T {switches fully with 0.3 V LO peak} -490 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -160 0 0 1 {name=MQ2
 L=0.15
 W=40
 nf=8
@@ -40,12 +68,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -430 0 1 {name=l5 lab=ifn}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l6 lab=qgn}
-C {devices/lab_pin.sym} 620 -370 0 1 {name=l7 lab=yp}
-C {devices/lab_pin.sym} 620 -400 0 1 {name=l8 lab=vss}
-T {same as MQ1} 640 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=MQ3
+T {same as MQ1} -190 45 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=MQ3
 L=0.15
 W=40
 nf=8
@@ -57,12 +81,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -430 0 1 {name=l9 lab=ifn}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=l10 lab=qgp}
-C {devices/lab_pin.sym} 1020 -370 0 1 {name=l11 lab=yn}
-C {devices/lab_pin.sym} 1020 -400 0 1 {name=l12 lab=vss}
-T {same as MQ1} 1040 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=MQ4
+T {same as MQ1} 190 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 1 {name=MQ4
 L=0.15
 W=40
 nf=8
@@ -74,8 +94,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -430 0 1 {name=l13 lab=ifp}
-C {devices/lab_pin.sym} 1380 -400 0 0 {name=l14 lab=qgn}
-C {devices/lab_pin.sym} 1420 -370 0 1 {name=l15 lab=yn}
-C {devices/lab_pin.sym} 1420 -400 0 1 {name=l16 lab=vss}
-T {same as MQ1} 1440 -355 0 0 0.2 0.2 {}
+T {same as MQ1} 490 45 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -500 0 0 1 {name=l1 lab=vss}
+C {devices/lab_pin.sym} -180 0 0 0 {name=l2 lab=vss}
+C {devices/lab_pin.sym} 180 0 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 500 0 0 0 {name=l4 lab=vss}
