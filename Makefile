@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CORE_CELLS := virbel_gm virbel_bleed virbel_quad
 
-.PHONY: all netlists core layout test signoff clean
+.PHONY: all netlists core layout plot test signoff clean
 
 all: netlists core layout
 
@@ -28,6 +28,21 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(dir $@) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# The core layout, drawn by a Magic script from the kit's device generator
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/virbel_core.gds
+
+build/layout/virbel_core.gds: layout/virbel_core.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/virbel_core.log
+	@grep 'DRC errors' build/layout/virbel_core.log
+
+plot: doc/virbel_core.png
+
+doc/virbel_core.png: layout/plot.py build/layout/virbel_core.gds
+	$(PYTHON_EXE) $< build/layout/virbel_core.gds $@
 
 test: netlists
 	python3 -m pytest -q tests
