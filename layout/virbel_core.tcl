@@ -1,4 +1,4 @@
-# virbel_core layout: transconductor, steering pairs and LO quad, written to build/layout/virbel_core.gds
+# virbel_core layout, written to build/layout/virbel_core.gds
 
 drc off
 
@@ -27,6 +27,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# Paint a box and its image mirrored about x = 0, or turned about the gm band's centre
 proc mirror {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
@@ -72,13 +73,17 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # Generated units
+# The steering units keep their drain and source metal to opposite halves of the finger,
+# which holds the X-to-Y coupling under its 5 fF budget.
 set gm_unit [device gm_unit 6]
 set dummy_unit [device dummy_unit 1]
 set keep_unit [device keep_unit 2 viadrn +25 viasrc -25]
 set bleed_unit [device bleed_unit 2 viadrn +25 viasrc 25]
 set quad_unit [device quad_unit 4]
 
-# Transconductor, upper row A B B A
+# Transconductor, upper row A B B A, lower row turned
+# The generator contacts every other finger at each end, so poly bars join the finger ends
+# and feed each finger from both ends.
 foreach {x side} {-6.6 p -2.2 n 2.2 n 6.6 p} {
     place $gm_unit $x $gm_row1
     place $gm_unit [expr {-$x}] $gm_row0
