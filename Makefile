@@ -47,14 +47,14 @@ doc/virbel_core.png: layout/plot.py build/layout/virbel_core.gds
 test: netlists
 	python3 -m pytest -q tests
 
-# signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR
-signoff: netlists
-	@for config in $(CONFIGS); do \
+# signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR; every configuration runs
+signoff: netlists core layout
+	@status=0; for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		signoff run $$config; code=$$?; \
 		echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
-		[ $$code -eq 0 ] || exit $$code; \
-	done
+		[ $$code -le $$status ] || status=$$code; \
+	done; exit $$status
 
 clean:
 	rm -rf build

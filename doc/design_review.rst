@@ -1,12 +1,14 @@
 Virbel design review
 ====================
 
-The plan was reviewed before design work began, by reading the specification, the plan and the
-locked limits and working concrete cases through them by hand. A second reading of the plan added
-two cases (R1 and R2). Faults found later, while building the first transistor-level circuit, are
-listed under B1 to B6. Each row names the test or run that covers it. Runs named here are
-``signoff sim`` runs on the schematic with estimated wire loads; the figures of record are those
-of the last ``signoff run`` printed by CI.
+The architecture, which the design document now carries, was reviewed before design work began
+by reading the specification, the architecture and the locked limits and working concrete cases
+through them by hand. A second reading added two cases (R1 and R2). Faults found while building
+the first transistor-level circuit are listed under B1 to B6, the review of that circuit under FC1
+to FC5, the review of the plan for the drawn core under DC2 to DC5, the review of the core
+floorplan under F1 to F11, and what was found while drawing and closing the corners from B7 on.
+Each row names the test or run that covers it. Runs named here are ``signoff sim`` runs; the
+figures of record are those of the last ``signoff run`` printed by CI.
 
 Plan review
 -----------
@@ -27,7 +29,7 @@ Plan review
        simulator's error, so a strict "every step rises" check passes or fails on noise.
      - The translator in virbel_ctrl moves the keep and bleed gates in opposite directions. A
        step counts as a fall only beyond 0.05 dB, and the bench prints the largest fall. The
-       translator still has a dead zone below about 0.6 V (B3), so the plan's target of a
+       translator still has a dead zone below about 0.6 V (B3), so the design target of a
        0.05 dB rise on every step is not met there; the locked row only forbids falls.
      - conv at every corner (row gain_monotonic); tests/test_sweep.py (unequal values in both
        orders, flat sweep, dips 0.049 and 0.051 dB)
@@ -136,7 +138,7 @@ Found while building
        currents (ratio 24). An integrating trim adds up to about 25 % more; its capacitor is
        referred to the trim's own replica, so the trim wakes at its nominal value. Phase margin
        65 to 67 degrees at the four corners. The crossover at maximum control is 2.0 to 3.2 MHz,
-       short of the plan's 3 MHz at the hot corners; wake-up does not depend on it, because the
+       short of the design document's 3 MHz at the hot corners; wake-up does not depend on it, because the
        feedforward sets the PMOS current.
      - cmfb, wake
    * - B2

@@ -14,13 +14,13 @@ xcmfb ct vb_cm vcmfb vbn vbp vb_gm vk vb pd pdb vdd vss virbel_cmfb
 * input match
 xlgp rfp ginp virbel_lg
 xlgn rfn ginn virbel_lg
-xlsp sp vss virbel_ls
-xlsn sn vss virbel_ls
+xlsp ls_p vss virbel_ls
+xlsn ls_n vss virbel_ls
 xrf ginp ginn gp gn sp sn vb_gm vss virbel_rf_in
 xlo lop lon qgp qgn vb_lo vss virbel_lo_in
 
 * signal path
-xcore gp gn sp sn vk vb qgp qgn ifp ifn vdd vss virbel_core
+xcore gate_p gate_n sp sn vk vb qgp qgn ifp ifn vdd vss virbel_core
 xload ifp ifn ct vcmfb vbn pd vdd vss virbel_load
 
 * control and bias
@@ -28,5 +28,6 @@ xctrl vctrl vk vb vr vbn vbp pd pdb vdd vss virbel_ctrl
 xbias vdd vss pd pdb vbn vbp vb_gm vb_lo vr vb_cm virbel_bias
 
 * wires between the cells
-xwires gp gn sp sn qgp qgn ifp ifn ct vcmfb vk vb vb_gm vb_lo vr vbn vbp vb_cm vss virbel_wires
+xwires gp gn gate_p gate_n sp sn ls_p ls_n lop lon qgp qgn ifp ifn ct vcmfb vk vb vb_gm vb_lo vr vbn vbp vb_cm vss
++ virbel_wires
 .ends virbel_mixer

@@ -1,15 +1,32 @@
-* Estimated wire loads between the undrawn cells and the core's edge
+* Estimated wires between the undrawn cells and the core's edge
 
-* Lengths are from the macro floorplan in the design document, at about 0.1 fF per um of
-* metal 2 or 3 over substrate. The core's own nets come from its extraction instead.
-.subckt virbel_wires gp gn sp sn qgp qgn ifp ifn ct vcmfb vk vb vb_gm vb_lo vr vbn vbp vb_cm vss
-* RF gates and sources, 100 um and 50 um
-cgp gp vss 10f
-cgn gn vss 10f
-csp sp vss 5f
-csn sn vss 5f
+* Lengths are from the macro floorplan in the design document. Ground capacitance is about
+* 0.1 fF per um of metal 2 or 3 over substrate. The RF gate and source wires are 2 um and 4 um
+* of metal 3 (47 mOhm per square), so they also get their series resistance, split as a pi.
+* The core's own nets come from its extraction.
+.subckt virbel_wires gp gn gate_p gate_n sp sn ls_p ls_n lop lon qgp qgn ifp ifn ct vcmfb vk vb
++ vb_gm vb_lo vr vbn vbp vb_cm vss
+* RF gates, input network to core, 150 um
+cgp gp vss 7.5f
+rgp gp gate_p 3.5
+cgp_core gate_p vss 7.5f
+cgn gn vss 7.5f
+rgn gn gate_n 3.5
+cgn_core gate_n vss 7.5f
 
-* LO gates, 100 um
+* RF sources, core to Ls, 150 um
+csp sp vss 10f
+rsp sp ls_p 1.8
+csp_ls ls_p vss 10f
+csn sn vss 10f
+rsn sn ls_n 1.8
+csn_ls ls_n vss 10f
+
+* LO feed from the pins on the IF side to each edge, 200 um
+clop lop vss 20f
+clon lon vss 20f
+
+* LO gates, LO network to core, 100 um
 cqgp qgp vss 10f
 cqgn qgn vss 10f
 

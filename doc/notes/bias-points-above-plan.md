@@ -1,6 +1,7 @@
 # Bias points higher than planned
 
-The plan's operating points assumed lower thresholds than the kit gives. nfet_01v8 has a threshold
+The first operating points assumed lower thresholds than the kit gives. The operating-point table
+of the design document (Operating point) now carries the values below. nfet_01v8 has a threshold
 near 0.7 V and pfet_01v8 near 1.0 V at tt (1.1 V at ss_cold).
 
 Fixes:
