@@ -211,13 +211,14 @@ Every unit has 5 um fingers of 0.15 um length.
        one finger
      - Two rows, A B B A over B A A B (A is M1, B is M2), a dummy at each row end
    * - steering
-     - MK1, MB1, MK2, MB2, each as six units of two fingers (W = 10 um per unit)
-     - Side + on the left and side - on the right. In each side's row the keep and bleed units
-       alternate (K B K B ...) and abut, so that neighbours share their outer contact and the
-       row is one diffusion whose sources are all X of that side
+     - MK1, MB1, MK2, MB2, each as six units of two fingers (W = 10 um per unit), and four
+       dummies of one finger
+     - Side + on the left and side - on the right. Each side's row runs K B B K K B B K K B B K
+       on one diffusion whose shared contacts are all X of that side, with a dummy at each end
    * - quad
-     - MQ1 to MQ4, each as two units of four fingers (W = 20 um per unit)
-     - Two rows, Q4 Q3 Q2 Q1 over Q1 Q2 Q3 Q4
+     - MQ1 to MQ4, each as two units of four fingers (W = 20 um per unit), and four dummies of
+       one finger
+     - Two rows, Q4 Q3 Q2 Q1 over Q1 Q2 Q3 Q4, a dummy at each row end
 
 The gm band is point-symmetric about its own centre. Its lower row is the upper row turned by 180
 degrees, which maps M1 onto M2 and each strap of one side onto the same strap of the other. The
@@ -229,9 +230,28 @@ with Y- and qgp with qgn. The lower quad row starts with Q1 Q2, so that each qua
 holds one Y net (Q1 Q2 at the lower left are both on Y+), and Y can reach every quarter with a
 single crossing.
 
-The dummies are tied to the guard ring. The schematic has two dummies and the layout four. LVS drops dummies whose terminals are all on
-one net, so the counts need not agree. A ptap guard ring on vss, with li and metal1 over it,
-surrounds the core, and it is the only substrate tie.
+In the steering rows the units abut and neighbours share their outer contact. Every unit is drawn
+as source, drain, source with X on both sources, which makes every shared contact X whatever the
+order of the units. The order is chosen for matching. With K B K B the keep units of a twelve-unit
+row would sit at positions 0, 2, ..., 10 and the bleed units at 1, 3, ..., 11, one unit apart, and
+because the two rows are mirrored a gradient along the band would move the kept share up on one
+side and down on the other. With K B B K both centroids sit at 5.5, the middle of the row.
+
+Every row of the core ends in a one-finger dummy with all its terminals on vss. The gm and quad
+dummies sit about as far from the row as the units sit from each other, which gives the end units
+the same neighbours as the inner ones. The steering dummies sit just beyond the diffusion spacing
+from the row's end. The layout has twelve dummies and the schematic two. LVS drops dummies whose
+terminals are all on one net, so the counts need not agree.
+
+A ptap guard ring on vss, with li and metal1 over it, surrounds the core. Two ptap rows of the
+same build cross the core from ring to ring, one between the gm and steering bands and one
+between the steering band and the quad, and a ptap column joins them in the gap between the two
+steering rows. Every point of the steering diffusion is then within 4.3 um of a substrate tie,
+where the ring alone left the inner units about 13 um away. This matters because substrate
+resistance couples the X diffusion to the Y diffusion, and a capacitance-only extraction cannot
+show it. The rows and the column join the ring, and the core keeps a single vss net. The gm
+dummies are tied to the ring, and the steering and quad dummies drop on metal1 to the tap row
+below their band.
 
 Matching
 ~~~~~~~~
@@ -248,11 +268,11 @@ Matching
        degrees
      - input offset, even-order products, gain balance
    * - MK1, MB1 and MK2, MB2
-     - each side's keep and bleed units interleaved on a shared X diffusion, the two sides
-       mirrored
+     - each side's keep and bleed units as K B B K on a shared X diffusion, common centroid
+       along the row, dummies at the row ends, the two sides mirrored
      - the kept share must track between the sides over the whole control range
    * - MQ1 to MQ4
-     - two-dimensional common centroid, the two Y sides mirrored
+     - two-dimensional common centroid, dummies at the row ends, the two Y sides mirrored
      - LO feedthrough and IF offset
 
 Routes
@@ -272,16 +292,17 @@ above the rows, fed by a metal1 stub from each unit's top gate contact, and they
 edge.
 
 Y+ rises from the left steering row and feeds the lower left quarter of the quad through the gap
-between its two units, and the upper right quarter through a metal3 run in the quad's centre.
-Y- does the same in mirror. The two cross once, at the centre, where Y+ passes on metal3 over Y-
-on metal2. The lower quad row is fed from below, so its units have metal1 gate rings that are open
+between its two units, and the upper right quarter through a metal3 run in the quad's centre. Y-
+does the same in mirror. The two cross once, at the centre, where Y+ passes on metal3 over Y- on
+metal2. The upper tap row is centred between the two Y straps of the crossing, so that Y+ and Y-
+couple to it alike. The tap rows carry only li and metal1, and every route crosses them on metal2
+or metal3. The lower quad row is fed from below, so its units have metal1 gate rings that are open
 towards the Y feed and drop to the LO straps between the rows. The upper row's gates go to LO
 straps below and above it. qgp enters at the left edge and qgn at the right edge. Both LO nets run
-up each side of the quad on metal3, and two links over the top of the quad, which cross each
-other, join the sides. The LO routes stay at the sides and above the quad, so they
-cross no X or Y strap. The IF straps run across each quad row, and ifp and ifn leave at the top
-edge on metal3, away from the RF inputs. Every port is labelled on metal at the core's edge, in
-the top cell.
+up each side of the quad on metal3, and two links over the top of the quad, which cross each other,
+join the sides. The LO routes stay at the sides and above the quad, so they cross no X or Y strap.
+The IF straps run across each quad row, and ifp and ifn leave at the top edge on metal3, away from
+the RF inputs. Every port is labelled on metal at the core's edge, in the top cell.
 
 .. list-table::
    :header-rows: 1
@@ -338,12 +359,21 @@ the net, to every other net and to the substrate, without the devices' own capac
    * - X+ to Y+, X- to Y-
      - 4.52 fF, 4.52 fF
    * - X+ to X-
-     - 3.24 fF
+     - 3.15 fF
    * - Y+ to Y-
-     - 1.84 fF
+     - 1.82 fF
+   * - Y+ to qgp, Y- to qgn
+     - 1.79 fF, 1.82 fF
+   * - Y+ to qgn, Y- to qgp
+     - 1.53 fF, 1.55 fF
    * - X+ total, X- total
-     - 45.9 fF, 45.8 fF
+     - 46.4 fF, 46.3 fF
    * - Y+ total, Y- total
-     - 31.5 fF, 31.3 fF
+     - 32.1 fF, 31.8 fF
    * - Core, width x height
-     - 29.25 um x 44.35 um (1297 um2)
+     - 31.05 um x 44.55 um (1383 um2)
+
+The pairs are listed so that each side's figure stands next to its mirror image. X to Y agrees
+between the sides to within 0.01 fF and Y to LO to within 0.03 fF. The Y totals differ by
+0.3 fF, mostly because the Y+ strap of the crossing runs 0.8 um nearer the vb strap than the Y-
+strap does.

@@ -6,16 +6,19 @@ cellname create virbel_core
 load virbel_core
 
 # Outline and band heights (um)
-set half_width 14.5
-set height 44.1
+set half_width 15.4
+set height 44.3
 set gm_row0 4.76
 set gm_row1 12.76
 set gm_centre 8.76
-set steer_row 19.7
-set y_plus 24.75
-set y_minus 25.55
-set quad_row0 29.26
-set quad_row1 36.88
+set tap_low 15.9
+set steer_row 19.9
+set steer_start -12.84
+set y_plus 24.95
+set y_minus 25.75
+set tap_high 25.05
+set quad_row0 29.46
+set quad_row1 37.08
 
 # Drawing helpers
 proc um {value} {
@@ -60,6 +63,15 @@ proc device {name fingers args} {
     select cell $name
     delete
     return $cell
+}
+
+# Substrate tap on vss, with li and metal1 over it
+proc tap {x1 y1 x2 y2} {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect psc [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
+    rect mcon [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
 }
 
 proc place {cell x y {orient 0}} {
@@ -144,11 +156,11 @@ foreach y [list $gm_row1 $gm_row0] {
 }
 via mirror via2 -11.0 [expr {$steer_row - 1.5}]
 
-# Steering rows, keep and bleed alternating on one X diffusion
+# Steering rows, K B B K repeated on one X diffusion
 set y $steer_row
 for {set unit 0} {$unit < 12} {incr unit} {
-    set x [expr {-12.185 + 0.96 * $unit}]
-    set keep [expr {$unit % 2 == 0}]
+    set x [expr {$steer_start + 0.96 * $unit}]
+    set keep [expr {($unit + 1) % 4 < 2}]
     set cell [expr {$keep ? $keep_unit : $bleed_unit}]
     place $cell $x $y
     place $cell [expr {-$x}] $y h
@@ -163,14 +175,21 @@ for {set unit 0} {$unit < 12} {incr unit} {
     via mirror via1 $x [expr {$keep ? $y + 1.5 : $y}]
     via mirror via1 [expr {$x - 0.48}] [expr {$y - 1.5}]
 }
-via mirror via1 [expr {-12.185 + 0.96 * 11 + 0.48}] [expr {$y - 1.5}]
+via mirror via1 [expr {$steer_start + 0.96 * 11 + 0.48}] [expr {$y - 1.5}]
+
+# Steering dummies, tied down to the lower tap row
+foreach x [list [expr {$steer_start - 1.28}] [expr {$steer_start + 11.84}]] {
+    place $dummy_unit $x $y
+    place $dummy_unit [expr {-$x}] $y
+    mirror metal1 [expr {$x - 0.335}] [expr {$tap_low + 0.3}] [expr {$x + 0.335}] [expr {$y + 2.89}]
+}
 
 # Steering straps
-mirror metal2 -12.9 [expr {$y - 1.75}] -0.9 [expr {$y - 1.25}]
-mirror metal2 -12.9 [expr {$y + 1.25}] -0.9 [expr {$y + 1.75}]
-rect metal2 -$half_width [expr {$y - 0.25}] 12.9 [expr {$y + 0.25}]
-rect metal2 -$half_width [expr {$y + 3.15}] 12.9 [expr {$y + 3.65}]
-rect metal2 -$half_width [expr {$y + 3.85}] 12.9 [expr {$y + 4.35}]
+mirror metal2 -13.55 [expr {$y - 1.75}] -1.3 [expr {$y - 1.25}]
+mirror metal2 -13.55 [expr {$y + 1.25}] -1.3 [expr {$y + 1.75}]
+rect metal2 -$half_width [expr {$y - 0.25}] 13.55 [expr {$y + 0.25}]
+rect metal2 -$half_width [expr {$y + 3.15}] 13.55 [expr {$y + 3.65}]
+rect metal2 -$half_width [expr {$y + 3.85}] 13.55 [expr {$y + 4.35}]
 
 # Y to the quad, crossing once
 rect metal3 -1.9 [expr {$y + 1.25}] -1.3 [expr {$y_plus + 0.25}]
@@ -211,6 +230,13 @@ foreach {x if_level0 if_level1} {-5.8 0 0 -2.8 1.5 -1.5} {
     mirror metal1 [expr {$x - 0.385}] [expr {$y1 + 2.66}] [expr {$x + 0.865}] [expr {$y1 + 2.96}]
     mirror metal1 [expr {$x - 0.865}] [expr {$y1 - 2.96}] [expr {$x + 0.385}] [expr {$y1 - 2.66}]
 }
+
+# Quad dummies, tied down to the upper tap row
+foreach y [list $quad_row0 $quad_row1] {
+    place $dummy_unit -8.08 $y
+    place $dummy_unit 8.08 $y
+}
+mirror metal1 -8.415 [expr {$tap_high + 0.3}] -7.745 [expr {$quad_row1 + 2.89}]
 
 # Lower quad row, gate rings open towards the Y feed
 set y $quad_row0
@@ -272,15 +298,16 @@ via rect via2 2.8 [expr {$y1 - 1.5}]
 
 # Guard ring
 set inner [expr {$half_width - 0.6}]
-foreach {x1 y1 x2 y2} [list -$half_width 0 $half_width 0.6 \
-        -$half_width [expr {$height - 0.6}] $half_width $height \
-        -$half_width 0 -$inner $height $inner 0 $half_width $height] {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    rect psc [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
-    rect mcon [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
-}
+tap -$half_width 0 $half_width 0.6
+tap -$half_width [expr {$height - 0.6}] $half_width $height
+tap -$half_width 0 -$inner $height
+tap $inner 0 $half_width $height
+
+# Tap rows and centre column
+# The upper row is centred between the two Y straps, so that Y+ and Y- couple to it alike.
+tap -$half_width $tap_low $half_width [expr {$tap_low + 0.6}]
+tap -$half_width $tap_high $half_width [expr {$tap_high + 0.6}]
+tap -0.3 $tap_low 0.3 [expr {$tap_high + 0.6}]
 
 # Ports
 pin gp metal3 -0.95 0 -0.45 0.6
