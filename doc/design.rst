@@ -143,43 +143,62 @@ Budgets
 Macro floorplan and wire loads
 ------------------------------
 
-The core sits in the middle of the macro. The input network and the inductors are placed below
-it, on the RF side, and the load and CMFB above it, on the IF side. The LO network is split
-between the left and right edges, next to the quad band. The bias and the translator sit at the
-left edge. The nets between these blocks are not drawn yet, so each carries an estimated ground
-capacitance at the top level (spice/wire_loads.spice), taken as about 0.1 fF per um of metal 2 or
-3 over substrate:
+The core sits in the middle of the macro. The input network and the four spirals are placed
+below it, on the RF side, and the load and CMFB above it, on the IF side. The spirals are a few
+hundred um across, so the RF wires are taken at 150 um. The LO pins are on the IF side, and each
+phase runs down its own edge to its half of the LO network, next to the quad band, so the LO feed
+never passes the RF inputs. The bias and the translator sit at the left edge.
+
+The nets between these blocks are not drawn yet, so each carries an estimated load at the top
+level (spice/wire_loads.spice). Ground capacitance is taken as about 0.1 fF per um of metal 2 or
+3 over substrate. The RF gate and source wires also get their series resistance, as a pi, since a
+few ohms there count against the 50 Ohm match and against Ls's own 1.8 Ohm of loss. Metal 3 is
+47 mOhm per square.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 40 28 16 16
 
    * - Nets
-     - Length
+     - Length and layer
      - Load
+     - Series
    * - gp, gn (input network to core)
-     - 100 um
-     - 10 fF
+     - 150 um, 2 um metal 3
+     - 15 fF
+     - 3.5 Ohm
    * - sp, sn (core to Ls)
-     - 50 um
-     - 5 fF
+     - 150 um, 4 um metal 3
+     - 20 fF
+     - 1.8 Ohm
+   * - lop, lon (pins to each edge)
+     - 200 um
+     - 20 fF
+     -
    * - qgp, qgn (LO network to core)
      - 100 um
      - 10 fF
+     -
    * - ifp, ifn (core to load and pins)
      - 150 um
      - 15 fF
+     -
    * - ct, vcmfb (load to CMFB)
      - 100 um
      - 10 fF
+     -
    * - vk, vb (translator to core)
      - 150 um
      - 15 fF
+     -
    * - vb_gm, vb_lo, vr, vbn, vbp, vb_cm (bias lines)
      - 200 um
      - 20 fF
+     -
 
-The nets inside the core (X, Y and the core's share of the others) come from its extraction.
+The nets inside the core (X, Y and the core's share of the others) come from its extraction. The
+input match is set by Lg, Ls, the gate capacitance of M1 and a 15 um by 15 um MIM capacitor from
+each gate to its source (about 0.45 pF) in virbel_rf_in, next to the input coupling capacitors.
 
 Core floorplan
 --------------
@@ -377,3 +396,23 @@ The pairs are listed so that each side's figure stands next to its mirror image.
 between the sides to within 0.01 fF and Y to LO to within 0.03 fF. The Y totals differ by
 0.3 fF, mostly because the Y+ strap of the crossing runs 0.8 um nearer the vb strap than the Y-
 strap does.
+
+Sign-off configurations
+-----------------------
+
+signoff/virbel.toml holds every row of the specification at the four corners (tt, ss_cold,
+ss_hot, ff_hot), with the project's own rows for the start-up leg and for mismatch. Its cells are
+the drawn core, simulated from its capacitance-only extraction, and the six undrawn cells,
+simulated from their schematics with the wire loads above. The mismatch rows run 16 fixed seeds
+at tt on the conversion sweep (gain at maximum control, range, monotonic), the CMFB loop and the
+start-up, beside the locked 16 seeds on supply rejection.
+
+signoff/virbel_core.toml holds the core alone at tt, ss_cold and ff_hot. It runs DRC (the kit's
+KLayout deck and Magic's full rules), LVS against the schematic that make builds from the SPICE
+level and the three leaf netlists, and the extraction, and it judges one row on the core: the
+conversion gain at maximum control from the one-point gain bench, with the undrawn cells as
+schematics. Its planted layout fault is a steering row drawn a unit short, which LVS must catch.
+
+crossings/virbel.toml runs the shortest benches at the crossings of the supply, temperature and
+process ranges and is kept out of signoff/, so CI does not run it. ``make crossings`` writes the
+record in doc/crossings.md.

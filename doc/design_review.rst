@@ -172,3 +172,190 @@ Found while building
      - Shorter pull-up, a stronger release device, no decoupling on vbn and vbp. The core is up
        50 ns after release at tt.
      - startup, wake
+   * - B7
+     - serious
+     - Over 16 seeds at tt the CMFB trim sat at zero current in 2 seeds at maximum control, the
+       common mode rose by 38 and 240 mV, and the loop had no crossover. The one-finger replica
+       of M1 that sets most of the master current spreads by about 8 % against the core, and the
+       trim had room for about 1.5 sigma below nominal. The passives crossings (ss with low res and
+       cap, ff with high) lost the loop the same way.
+     - The master PMOS is a load side / 20, the trim device is twice as wide with 10 kOhm of
+       degeneration, and the trim sits at about 28 uA with room to about 70 uA. Phase margin is
+       54 to 60 degrees over the seeds at 3.3 to 4.4 MHz, below the design document's 60 degree
+       target and above the specification's 45.
+     - cmfb with 16 seeds at tt (row cmfb_stability_mismatch); cmfb at the crossings
+       (doc/crossings.md)
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - FC1
+     - serious
+     - Every leaf schematic was a grid of devices joined only by net labels, placed by a script
+       the project did not hold.
+     - The nine leaf cells are drawn as schematics, with wires between pins, signal flow from
+       left to right, supplies at the top and bottom and the halves of each differential circuit
+       mirrored. Their netlists are byte-identical to the old ones, and netgen matches each cell
+       uniquely against its old netlist.
+     - the redrawn files; the comparison named in the message of commit 126324c
+   * - FC2
+     - moderate
+     - Only the core's nets carried wire loads, inside the cell that was to be drawn.
+     - The nets between the undrawn cells carry estimated loads at the top level, with series
+       resistance on the RF wires (design document, Macro floorplan and wire loads). The core's
+       come from its extraction.
+     - conv, psrr and cmfb at every corner
+   * - FC3
+     - moderate
+     - Gain at maximum control, range and monotonic were judged on one seed, while the gain at
+       vctrl = 1.1 V moves by several dB across seeds.
+     - Project rows on the conversion sweep, the CMFB loop and the start-up with 16 seeds at tt.
+       conv also prints the IF offset and the gain at vctrl = 1.1 V, so their spread is on record.
+       The first 16-seed CMFB run found B7.
+     - rows gain_max_mismatch, gain_range_mismatch, gain_monotonic_mismatch,
+       cmfb_stability_mismatch and bias_startup_mismatch
+   * - FC4
+     - moderate
+     - The notes and this table cited a plan that is not in the project.
+     - The design document carries the operating point, the budgets, the floorplan and the
+       layout's matching, and the notes cite it.
+     - reading the clone alone
+   * - FC5
+     - minor
+     - The range quoted from the schematic was set by a floor that no layout keeps.
+     - The range rows are judged on the extracted core, and the README quotes the extracted range.
+     - conv on the extracted core
+
+Review of the drawn-core plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DC2
+     - moderate
+     - An ABBA row is its own mirror image, so the two sides of the gm pair and the quad cannot
+       be mirrored, and a one-sided crossing of X+ and X- leaves a few fF of imbalance.
+     - The gm band is turned by 180 degrees about its own centre, which maps M1 onto M2. The
+       steering band, the quad and the runs between the bands are mirrored about the vertical
+       centre line, because X enters both steering rows from below and Y leaves upwards. X+ and
+       X- never cross. Y+ and Y- cross once, at the centre.
+     - the extracted pair capacitances in the design document (Core floorplan, Extracted figures)
+   * - DC3
+     - moderate
+     - A capacitance-only extraction shows no gate resistance, and one-end contacts would put
+       about 22 Ohm in series with each input.
+     - Every gm and quad finger is fed from both ends (poly bars join the finger ends), about
+       5.6 Ohm per gm side and 17 Ohm per quad device. No run with that resistance was made, so
+       its effect on the match and the noise figure is an estimate only.
+     - the design document's estimate
+   * - DC4
+     - minor
+     - The conversion sweep on the extraction is slower than on the schematic.
+     - The extracted sweep at tt took 6 min 21 s against about 2 min on the schematic, because
+       the extraction holds 132 one-finger devices where the schematic has ten. The whole run
+       time is given by ``make signoff`` in CI.
+     - the wall time of each signoff run printed by CI
+   * - DC5
+     - minor, not shown
+     - At the floor of the range the IF tone is under 1 uV, so a 0.05 dB fall could be numerical.
+     - None. The floor points are the same circuit state, since the translator is saturated.
+     - gain_monotonic_mismatch on the extracted core, 16 seeds
+
+Review of the core floorplan
+----------------------------
+
+One reviewer read the specification and the floorplan for about ten minutes, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - Side - cannot be side + turned by 180 degrees about the core's centre: the turn maps the
+       quad rows onto themselves and reverses the signal flow.
+     - As drawn: the gm band is turned about its own centre and the other bands are mirrored
+       about the vertical centre line. The quad's terminals are listed in the design document.
+     - extracted pair capacitances (X to Y 4.52 fF on each side)
+   * - F2
+     - moderate
+     - Both-end gate contacts put LO straps along each quad row, so Y must cross LO.
+     - The lower quad row's gate rings are open towards the Y feed, and no LO strap overlaps a Y
+       strap. What still couples, 1.5 to 1.8 fF from each Y to each LO net, is listed and agrees
+       between the sides within 0.03 fF.
+     - the design document's extracted figures
+   * - F3
+     - moderate
+     - The guard ring was the only substrate tie, so substrate resistance under the steering
+       rows couples X to Y unseen by a capacitance-only extraction.
+     - Two ptap rows between the bands and a column between the steering rows, so every point of
+       the steering diffusion is within 4.3 um of a tie. The substrate path itself is not
+       simulated.
+     - the layout (DRC and LVS in signoff/virbel_core.toml)
+   * - F4
+     - moderate
+     - The wire loads had no series resistance, and 50 um to Ls at 1 um of metal 2 would add more
+       than Ls's own loss.
+     - Layers and widths for the RF wires, series resistance on gp, gn, sp and sn. Gate
+       resistance and the coupling between the two wires of a pair are not simulated.
+     - conv and gain at every corner
+   * - F5
+     - moderate
+     - Schematic runs would see X and Y without any load.
+     - Every bench of the sign-off runs on the extracted core. Only ``--schematic`` runs see the
+       bare core.
+     - the configurations
+   * - F6
+     - moderate
+     - A split LO network has no route from the LO pins, and a route under the core would pass
+       the RF inputs.
+     - The LO pins are on the IF side and each phase runs down its own edge. The feed carries
+       20 fF per phase. Its coupling to the IF is not estimated.
+     - conv at every corner
+   * - F7
+     - moderate
+     - Lg, Ls and the gate capacitance alone do not resonate at 2.44 GHz.
+     - None needed: virbel_rf_in holds a 0.45 pF MIM from each gate to its source. The design
+       document now says so.
+     - conv at every corner (gain at maximum control)
+   * - F8
+     - minor
+     - The quad and steering rows had no dummies.
+     - A one-finger dummy at each end of each quad and steering row.
+     - the layout
+   * - F9
+     - minor
+     - K B K B puts the keep and bleed centroids one unit apart.
+     - K B B K K B B K K B B K, both centroids at the row's centre.
+     - the layout
+   * - F10
+     - minor
+     - The X straps span the gm band, longer than the floorplan's short straps.
+     - None. Their capacitance is in the extraction (46 fF per X net).
+     - conv on the extracted core
+   * - F11
+     - minor
+     - Short wire lengths assumed compact spirals.
+     - The RF wires are taken at 150 um.
+     - conv at every corner
