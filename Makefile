@@ -8,7 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CORE_CELLS := virbel_gm virbel_bleed virbel_quad
 
-.PHONY: all netlists core layout test signoff clean
+CROSSINGS := crossings/virbel.toml
+CROSSING_CORNERS := ss_cold ff_lowv_hot ff_cold ss_res_low ff_res_high
+CROSSING_BENCHES := gain cmfb startup pd
+CROSSING_LOGS := build/crossings
+
+.PHONY: all netlists core layout test signoff crossings clean
 
 all: netlists core layout
 
@@ -39,6 +44,26 @@ signoff: netlists
 		signoff run $$config; code=$$?; \
 		echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 		[ $$code -eq 0 ] || exit $$code; \
+	done
+
+# Each bench at each crossing corner, outside CI, then the record in doc/crossings.md.
+# Runs of one bench share a folder under build/signoff, so a bench takes its corners in turn
+# and three benches run at once.
+crossings: netlists
+	@rm -rf $(CROSSING_LOGS) && mkdir -p $(CROSSING_LOGS)
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j3 $(CROSSING_BENCHES:%=crossing-%); \
+	seconds=$$(( $$(date +%s) - start )); \
+	echo "wall time of the crossings: $$seconds s"; \
+	python3 crossings/record.py --config $(CROSSINGS) --logs $(CROSSING_LOGS) --wall $$seconds --out doc/crossings.md
+
+crossing-%:
+	@for corner in $(CROSSING_CORNERS); do \
+		log=$(CROSSING_LOGS)/$*.$$corner; \
+		echo "signoff sim $(CROSSINGS) $* --corner $$corner" > $$log.log; \
+		signoff sim $(CROSSINGS) $* --corner $$corner >> $$log.log 2>&1; \
+		echo $$? > $$log.rc; \
+		sed 1d $$log.log; \
 	done
 
 clean:
