@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} 1420 -400 0 1 {name=l16 lab=vss}
 T {bleed device / 24} 1440 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -400 0 0 {name=MRA
 L=1
-W=1.9
+W=1.0
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -117,10 +117,10 @@ C {devices/lab_pin.sym} 220 -180 0 1 {name=l21 lab=vcmfb}
 C {devices/lab_pin.sym} 180 -150 0 0 {name=l22 lab=vi}
 C {devices/lab_pin.sym} 220 -120 0 1 {name=l23 lab=st}
 C {devices/lab_pin.sym} 220 -150 0 1 {name=l24 lab=vss}
-T {trim, 8 uA nominal, covers the corners} 240 -105 0 0 0.2 0.2 {}
+T {trim, 13 uA nominal, covers the corners} 240 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -150 0 0 {name=RT
 W=0.35
-L=23
+L=12
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -128,7 +128,7 @@ mult=1
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l25 lab=st}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 580 -150 0 0 {name=l27 lab=vss}
-T {25 kohm, keeps the trim gain low} 640 -105 0 0 0.2 0.2 {}
+T {13 kohm, sets the trim range} 640 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=MTR
 L=1
 W=8
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1020 -150 0 1 {name=l31 lab=vss}
 T {copy of MT at its nominal current} 1040 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 -150 0 0 {name=RTR
 W=0.35
-L=23
+L=12
 model=res_high_po
 spiceprefix=X
 mult=1
@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 1380 -150 0 0 {name=l34 lab=vss}
 T {matches RT} 1440 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -150 0 0 {name=MPT
 L=1
-W=6.4
+W=9.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 1820 -120 0 1 {name=l35 lab=vrep}
 C {devices/lab_pin.sym} 1780 -150 0 0 {name=l36 lab=vbp}
 C {devices/lab_pin.sym} 1820 -180 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 1820 -150 0 1 {name=l38 lab=vdd}
-T {8 uA} 1840 -105 0 0 0.2 0.2 {}
+T {13 uA} 1840 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=CI model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l39 lab=vi}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l40 lab=vrep}
