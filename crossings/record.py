@@ -10,7 +10,7 @@ from pathlib import Path
 
 FIGURES = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+): (?P<rest>.*)$")
 ROW = re.compile(r"^row (?P<name>[^,]+), (?P<status>[^:]+): (?P<rest>.*)$")
-MET = re.compile(r"^(?P<value>\S+(?: \S+)?) \((?P<limit>[^)]*)\) at \S+$")
+MET = re.compile(r"^(?P<value>\S+(?: \S+)?) \((?P<limit>[^)]*)\) at \S+(?:; (?P<spread>.*))?$")
 PAIR = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*=\S+$")
 
 
@@ -79,10 +79,12 @@ def row_cell(run, name):
         return "error" if run.error else "not printed"
     status, rest = run.rows[name]
     met = MET.match(rest)
-    if status.startswith("met") and met:
-        return f"{met['value']}, met"
-    if met:
-        return f"**{met['value']}, {status}**"
+    if not met:
+        return f"**{status}**"
+    value = met["value"] + (f" ({met['spread']})" if met["spread"] else "")
+    if status.startswith("met"):
+        return f"{value}, met"
+    return f"**{value}, {status}**"
     return f"**{status}**"
 
 
