@@ -170,3 +170,14 @@ Found while building
      - Shorter pull-up, a stronger release device, no decoupling on vbn and vbp. The core is up
        50 ns after release at tt.
      - startup, wake
+   * - B7
+     - serious
+     - The corner crossings found no CMFB crossover at maximum control with ss devices and low
+       passives at 1.7 V (common mode 166 mV low, trim at its top) and with ff devices and high
+       passives at 1.9 V and 85 C (65 mV high, trim at its floor). The feedforward's error there
+       exceeded the trim's range.
+     - A smaller keep-alive replica (MRA 1.0 um), RT and RTR of 12.9 kohm and a wider MPT, so
+       the trim carries about 13 uA at tt and covers both. Phase margin is now 62 to 65 degrees
+       at the four corners, and the B1 figures above predate this change
+       (doc/notes/cmfb-trim-range-passives.md).
+     - cmfb; ``make crossings`` (doc/crossings.md)

@@ -62,6 +62,10 @@ that `signoff run` prints in CI.
 | bias start-up, lowest and highest ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
 | DSB noise figure, estimate | at most 12 dB (stretch) | 13.0 dB | 12.8 dB | 14.1 dB | 14.2 dB | noise |
 
+The CMFB rows predate the stronger trim of commit a966a51 (doc/notes/cmfb-trim-range-passives.md).
+After it, `signoff sim` prints 62.0, 63.4, 64.7 and 62.4 degrees and 4.0, 4.3, 2.9 and 3.3 MHz at
+tt, ss_cold, ss_hot and ff_hot.
+
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
 ngspice has no periodic noise analysis. The IIP3 and model-agreement rows wait for the Python model.
 What is not met or not built yet is listed in signoff/pending.
@@ -91,6 +95,10 @@ make netlists
 signoff sim signoff/virbel.toml conv --corner tt
 ```
 
+Before the corners count as closed, `make crossings` runs the gain, cmfb, startup and pd benches
+at the crossings of the supply, temperature and process ranges that the locked corners miss, from
+crossings/virbel.toml, which CI never runs. It writes the record in doc/crossings.md.
+
 ## Layout of the repository
 
 | folder | holds |
@@ -101,4 +109,5 @@ signoff sim signoff/virbel.toml conv --corner tt
 | virbel/ | spectrum, envelope, sweep, loop-gain and noise measurements, and the post scripts |
 | tests/ | pytest on signals of known answer; tests/cases holds inputs written here |
 | signoff/ | the configuration, the copied limits and the pending list |
+| crossings/ | the crossing corners, their configuration for the schematic, and the script that writes doc/crossings.md |
 | doc/ | the design review and notes on design failures |
