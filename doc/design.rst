@@ -413,6 +413,10 @@ level and the three leaf netlists, and the extraction, and it judges one row on 
 conversion gain at maximum control from the one-point gain bench, with the undrawn cells as
 schematics. Its planted layout fault is a steering row drawn a unit short, which LVS must catch.
 
-crossings/virbel.toml runs the shortest benches at the crossings of the supply, temperature and
-process ranges and is kept out of signoff/, so CI does not run it. ``make crossings`` writes the
-record in doc/crossings.md.
+crossings/virbel.toml runs the shortest benches (one conversion point, cmfb, startup and pd) at
+the crossings of the supply, temperature and process ranges that the locked corners miss, and it
+is kept out of signoff/, so CI does not run it. ``make crossings`` writes the record in
+doc/crossings.md. Two of those crossings, slow devices with low passives at 1.7 V and -40 C and
+fast devices with high passives at 1.9 V and 85 C, lost the common-mode loop before the CMFB trim
+was widened. They are kept as rows, the conversion gain and the CMFB phase margin, in
+signoff/virbel_passives.toml, which CI runs.

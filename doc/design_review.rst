@@ -183,8 +183,8 @@ Found while building
        degeneration, and the trim sits at about 28 uA with room to about 70 uA. Phase margin is
        54 to 60 degrees over the seeds at 3.3 to 4.4 MHz, below the design document's 60 degree
        target and above the specification's 45.
-     - cmfb with 16 seeds at tt (row cmfb_stability_mismatch); cmfb at the crossings
-       (doc/crossings.md)
+     - cmfb with 16 seeds at tt (row cmfb_stability_mismatch); cmfb at the passives crossings
+       (rows of signoff/virbel_passives.toml) and at every crossing (doc/crossings.md)
 
 Review of the first circuit
 ---------------------------
