@@ -68,8 +68,9 @@ What is not met or not built yet is listed in signoff/pending.
 
 ## Running it
 
-The project needs ngspice, xschem, the SKY130 kit under `PDK_ROOT`, Python 3 and `signoff`, the
-sign-off command that judges the benches against the specification. Only a last line of
+The project needs ngspice, xschem, Magic, netgen, KLayout, the SKY130 kit under `PDK_ROOT`,
+Python 3 and `signoff`, the sign-off command that judges the benches, the layout and the
+extraction against the specification. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
@@ -81,15 +82,25 @@ make signoff
 ```
 
 The first command installs the Python packages, netlists the schematics and runs the tests. The
-second runs `signoff run` on every configuration in signoff/ and prints the wall time of each run.
-`.ci/run` does both, then prints the pending list.
+second builds the core's schematic and layout and runs `signoff run` on every configuration in
+signoff/, printing the wall time of each run. `.ci/run` does both, then prints the pending list.
+
+| configuration | what it signs off |
+|---|---|
+| signoff/virbel.toml | every row of the specification at tt, ss_cold, ss_hot and ff_hot, with the drawn core extracted and the other cells as schematics, and 16 mismatch seeds at tt |
+| signoff/virbel_core.toml | DRC, LVS and extraction of the drawn core, its conversion gain, and the planted layout fault |
+| signoff/virbel_passives.toml | gain and CMFB margin at the two passives crossings that needed a mend |
 
 While designing, one bench at one corner is enough:
 
 ```
-make netlists
+make netlists core layout
 signoff sim signoff/virbel.toml conv --corner tt
 ```
+
+`make crossings` runs the shortest benches at the crossings of the supply, temperature and
+process ranges, outside CI, and writes doc/crossings.md. `make plot` draws doc/virbel_core.png
+from the layout with `$PYTHON_EXE`, which must have the klayout module.
 
 ## Layout of the repository
 
@@ -97,8 +108,10 @@ signoff sim signoff/virbel.toml conv --corner tt
 |---|---|
 | xschem/ | leaf schematics, netlisted into build/xschem by `make` |
 | spice/ | the hand-written levels (virbel, virbel_core), inductor models and wire-load estimates |
+| layout/ | the Magic script that draws the core, and the script that plots it |
 | benches/ | one ngspice deck per bench, and the bench sources and loads |
 | virbel/ | spectrum, envelope, sweep, loop-gain and noise measurements, and the post scripts |
-| tests/ | pytest on signals of known answer; tests/cases holds inputs written here |
-| signoff/ | the configuration, the copied limits and the pending list |
-| doc/ | the design review and notes on design failures |
+| tests/ | pytest on signals of known answer; tests/cases holds inputs written here, tests/faults the planted faults |
+| signoff/ | the configurations, the copied limits and the pending list |
+| crossings/ | the crossing corners and the script that writes their record |
+| doc/ | the design document, the design review, the crossings record and notes on design failures |
