@@ -366,8 +366,9 @@ Y metal1 to the upper quarter, each under its own strap.
 Extracted figures
 ~~~~~~~~~~~~~~~~~
 
-From the capacitance-only extraction of the signoff flow. Totals are the wiring capacitance on
-the net, to every other net and to the substrate, without the devices' own capacitance.
+From the capacitance-only extraction (``signoff extract signoff/virbel_core.toml virbel_core`` on
+the layout of commit 61b3d78). Totals are the wiring capacitance on the net, to every other net
+and to the substrate, without the devices' own capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +386,10 @@ the net, to every other net and to the substrate, without the devices' own capac
      - 1.79 fF, 1.82 fF
    * - Y+ to qgn, Y- to qgp
      - 1.53 fF, 1.55 fF
+   * - ifp to Y+, ifp to Y-
+     - 7.99 fF, 8.54 fF
+   * - ifn to Y+, ifn to Y-
+     - 8.00 fF, 7.50 fF
    * - X+ total, X- total
      - 46.4 fF, 46.3 fF
    * - Y+ total, Y- total
@@ -395,7 +400,9 @@ the net, to every other net and to the substrate, without the devices' own capac
 The pairs are listed so that each side's figure stands next to its mirror image. X to Y agrees
 between the sides to within 0.01 fF and Y to LO to within 0.03 fF. The Y totals differ by
 0.3 fF, mostly because the Y+ strap of the crossing runs 0.8 um nearer the vb strap than the Y-
-strap does.
+strap does. The IF exits are the one part that the mirror does not map onto itself, since both
+leave at the top and the mirror keeps ifp as ifp. The IF-to-Y couplings therefore differ by up
+to 0.55 fF, which leaves a small 2 fLO ripple at the IF output that the IF load filters.
 
 Sign-off configurations
 -----------------------
