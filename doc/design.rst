@@ -402,7 +402,8 @@ between the sides to within 0.01 fF and Y to LO to within 0.03 fF. The Y totals 
 0.3 fF, mostly because the Y+ strap of the crossing runs 0.8 um nearer the vb strap than the Y-
 strap does. The IF exits are the one part that the mirror does not map onto itself, since both
 leave at the top and the mirror keeps ifp as ifp. The IF-to-Y couplings therefore differ by up
-to 0.55 fF, which leaves a small 2 fLO ripple at the IF output that the IF load filters.
+to 0.55 fF. That imbalance can let a little of the ripple at twice the LO frequency on Y reach
+the IF as a differential signal. It has not been measured on its own.
 
 Sign-off configurations
 -----------------------
