@@ -83,8 +83,8 @@ bias points somewhat above a first hand estimate.
      - 0.4 V
      - Vds - Vdsat of M1 at least 0.1 V at every control setting
    * - steering gates
-     - about 1.0 V common, up to 0.25 V apart
-     - at maximum control the bleed pair takes at most 2 % of the current
+     - about 1.0 V common, up to 0.38 V apart either way
+     - at maximum control the bleed pair costs at most 0.6 dB of gain (about 0.25 dB at tt, 0.6 dB at ff_hot)
    * - Y (quad sources)
      - 0.6 V mean
      - keep pair saturated at the middle of the control range

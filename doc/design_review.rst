@@ -186,6 +186,17 @@ Found while building
      - cmfb with 16 seeds at tt (row cmfb_stability_mismatch); cmfb at the passives crossings
        (rows of signoff/virbel_passives.toml) and at every crossing (doc/crossings.md)
 
+   * - B8
+     - serious
+     - On the extracted core the gain fell by 0.19 dB between vctrl = 0.5 and 0.7 V at tt and by
+       up to 4.1 dB in 7 of 16 seeds (gain_monotonic missed). The translator turned the keep
+       devices fully off, so the floor (-93 dB) was leakage, and the rising kept current
+       cancelled it on its way up.
+     - Translator loads of 9.4 kOhm in place of 12.5 kOhm, a drive of about 0.75 V in place of
+       1 V. The floor is now -32 to -57 dB, set by the law, and the range 48 to 72 dB. The gain
+       at maximum control is 0.2 to 0.6 dB lower.
+     - conv at every corner and over 16 seeds (rows gain_monotonic and gain_monotonic_mismatch)
+
 Review of the first circuit
 ---------------------------
 
@@ -272,10 +283,13 @@ Review of the drawn-core plan
        time is given by ``make signoff`` in CI.
      - the wall time of each signoff run printed by CI
    * - DC5
-     - minor, not shown
-     - At the floor of the range the IF tone is under 1 uV, so a 0.05 dB fall could be numerical.
-     - None. The floor points are the same circuit state, since the translator is saturated.
-     - gain_monotonic_mismatch on the extracted core, 16 seeds
+     - serious, shown
+     - At the floor of the range the IF tone is under 1 uV. The first extracted run fell by
+       0.19 dB at tt and by up to 4.1 dB in 7 of 16 seeds, not from numerical error but because
+       the kept current cancelled the leakage past the off keep devices (B8).
+     - The translator's swing is reduced so that the control law, not the leakage, sets the
+       floor (B8).
+     - gain_monotonic and gain_monotonic_mismatch on the extracted core
 
 Review of the core floorplan
 ----------------------------

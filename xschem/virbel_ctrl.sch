@@ -236,24 +236,24 @@ spiceprefix=X
 T {source unit, cancels a tail unit} 480 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -160 -200 3 0 {name=RLA
 W=0.69
-L=23.6
+L=17.7
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-T {12.5 kohm, 0.25 V at full steer} -290 -120 0 0 0.2 0.2 {}
+T {9.4 kohm, 0.19 V at full steer} -290 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 160 -200 1 1 {name=RLB
 W=0.69
-L=23.6
+L=17.7
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-T {12.5 kohm, 0.25 V at full steer} 290 -120 0 1 0.2 0.2 {}
+T {9.4 kohm, 0.19 V at full steer} 290 -120 0 1 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -140 0 0 {name=CKD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {0.5 pF, 7 ns with RLB} 560 -40 0 0 0.2 0.2 {}
+T {0.5 pF, 5 ns with RLB} 560 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -560 -140 0 0 {name=CBD model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {0.5 pF, 7 ns with RLA} -560 -40 0 1 0.2 0.2 {}
+T {0.5 pF, 5 ns with RLA} -560 -40 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 -30 0 0 {name=RD1
 W=0.35
 L=25.7
