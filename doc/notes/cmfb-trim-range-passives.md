@@ -32,8 +32,9 @@ made alongside on the schematic alone (MRA at 1.0 um, RT at 12.9 kohm, on commit
 in d43d476) also held both corners, but it left the trim about 13 uA above its floor, less than
 the 16-seed spread needs, so it was not kept.
 
-With the kept mend, the cmfb bench on the extracted core gives 53.2 degrees at ss_res_low and
-61.9 degrees at ff_res_high (`signoff sim signoff/virbel_passives.toml cmfb`). At ss_res_low the
-PMOS gates sit at 0.35 V, the lowest the CMFB output reaches, so this corner is the one with the
-least room. Both corners are kept as rows in signoff/virbel_passives.toml, and the whole crossings
-record is doc/crossings.md.
+With the kept mend, and the translator of the note on the gain law's floor, the passives rows
+give 53.4 degrees at ss_res_low and 62.3 degrees at ff_res_high (`signoff run
+signoff/virbel_passives.toml` in `.ci/run` on a clean clone of commit bc09e76). At ss_res_low the
+PMOS gates sit at 0.35 V, the lowest the CMFB output reaches, and the lowest crossover is only
+0.77 MHz, so this corner has the least room of all. Both corners are kept as rows in
+signoff/virbel_passives.toml, and the whole crossings record is doc/crossings.md.
