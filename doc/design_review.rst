@@ -180,9 +180,9 @@ Found while building
        trim had room for about 1.5 sigma below nominal. The passives crossings (ss with low res and
        cap, ff with high) lost the loop the same way.
      - The master PMOS is a load side / 20, the trim device is twice as wide with 10 kOhm of
-       degeneration, and the trim sits at about 28 uA with room to about 70 uA. Phase margin is
-       54 to 60 degrees over the seeds at 3.3 to 4.4 MHz, below the design document's 60 degree
-       target and above the specification's 45.
+       degeneration, and the trim sits at about 28 uA with room to about 70 uA. Over the 16 seeds
+       on the extracted core the phase margin is 53 to 60 degrees and the crossover 2.9 to
+       4.4 MHz, below the design document's 60 degree target and above the specification's 45.
      - cmfb with 16 seeds at tt (row cmfb_stability_mismatch); cmfb at the passives crossings
        (rows of signoff/virbel_passives.toml) and at every crossing (doc/crossings.md)
 
