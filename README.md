@@ -41,26 +41,49 @@ rest, so the output common mode holds from minimum to maximum control and wakes 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, not from a layout: the core
-is not drawn yet. Each was made by `signoff sim signoff/virbel.toml BENCH --corner CORNER` on the
-netlists of commit 2a9fea1, and `signoff run` in `.ci/run` on clean clones of commits f3fd442 and 74ec492, whose
-circuits and benches are the same, printed the same worst figures. The figures of record are those
-that `signoff run` prints in CI.
+The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit bc09e76.
+Every one comes from transistors in ngspice, with the drawn core (transconductor, steering pair
+and quad) taken from its capacitance-only extraction and the six undrawn cells simulated from
+their schematics with estimated wire loads. signoff calls such a figure "met on the schematic"
+because some cells are schematics. The range is the extracted core's.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 15.44 dB | 16.05 dB | 15.85 dB | 12.33 dB | conv |
-| gain-control range | at least 30 dB (40 dB stretch) | 94.7 dB | 88.4 dB | 65.0 dB | 88.9 dB | conv |
+| conversion gain at maximum control | at least 8 dB | 14.97 dB | 15.38 dB | 15.32 dB | 11.57 dB | conv |
+| gain-control range | at least 30 dB (40 dB stretch) | 71.8 dB | 68.8 dB | 47.7 dB | 67.7 dB | conv |
 | monotonic (largest fall) | no fall over 0.05 dB | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | conv |
-| power at maximum control | at most 12 mW at tt | 7.79 mW | 4.82 mW | 7.55 mW | 11.71 mW | conv |
-| wake-up to within 1 dB | at most 500 ns | 204 ns | 195 ns | 178 ns | 181 ns | wake |
-| gain after wake-up | at least 8 dB | 15.43 dB | 16.05 dB | 15.85 dB | 12.38 dB | wake |
-| supply rejection, worst of 16 seeds | at least 35 dB at tt | 53.4 dB | | | | psrr |
-| power-down current | at most 2 uA at ff_hot | 0.0006 uA | 0.0001 uA | 0.0017 uA | 0.083 uA | pd |
-| CMFB phase margin, worst end | at least 45 degrees | 65.4 | 66.0 | 67.4 | 67.4 | cmfb |
-| CMFB crossover, lowest end | (plan: 3 MHz) | 2.9 MHz | 3.2 MHz | 2.0 MHz | 2.1 MHz | cmfb |
+| gain at vctrl = 1.1 V | | -4.1 dB | -1.5 dB | 4.7 dB | -7.8 dB | conv |
+| IF offset at maximum control | | 0.06 mV | 0.10 mV | 0.07 mV | 0.03 mV | conv |
+| power at maximum control | at most 12 mW at tt | 7.57 mW | 4.58 mW | 7.25 mW | 11.55 mW | conv |
+| wake-up to within 1 dB | at most 500 ns | 203 ns | 201 ns | 221 ns | 183 ns | wake |
+| gain after wake-up | at least 8 dB | 14.97 dB | 15.38 dB | 15.31 dB | 11.59 dB | wake |
+| supply rejection, worst of 16 seeds | at least 35 dB at tt | 60.1 dB | | | | psrr |
+| power-down current | at most 2 uA at ff_hot | | | | 0.083 uA | pd |
+| CMFB phase margin, worst end | at least 45 degrees | 57.6 | 58.7 | 62.7 | 58.1 | cmfb |
+| CMFB crossover, lowest end | (design target 3 MHz) | 4.1 MHz | 4.0 MHz | 2.7 MHz | 3.7 MHz | cmfb |
 | bias start-up, lowest and highest ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
-| DSB noise figure, estimate | at most 12 dB (stretch) | 13.0 dB | 12.8 dB | 14.1 dB | 14.2 dB | noise |
+| DSB noise figure, estimate | at most 12 dB (stretch) | 13.5 dB | 13.4 dB | 14.7 dB | 15.0 dB | noise |
+
+Over 16 mismatch seeds at tt (same run):
+
+| figure | limit | lowest | highest | sigma |
+|---|---|---|---|---|
+| conversion gain at maximum control | at least 8 dB | 14.39 dB | 15.10 dB | 0.20 dB |
+| gain-control range | at least 30 dB | 56.2 dB | 79.4 dB | 6.4 dB |
+| monotonic | 1 | 1 | 1 | |
+| gain at vctrl = 1.1 V | | -6.7 dB | -1.7 dB | 1.3 dB |
+| IF offset at maximum control | | -5.2 mV | 7.5 mV | 3.2 mV |
+| CMFB phase margin | at least 45 degrees | 53.0 | 59.8 | 1.9 |
+| supply rejection | at least 35 dB | 60.1 dB | 75.7 dB | 4.1 dB |
+| bias start-up ratio | 0.9 to 1.1 | 1.000 | 1.000 | |
+
+The drawn core passes DRC (zero errors in the kit's KLayout deck and in Magic's full rules) and
+LVS, and its planted layout fault is caught by LVS (signoff/virbel_core.toml). It measures
+31.05 um by 44.55 um, with 4.52 fF of extracted coupling from X to Y on each side. Its gain at
+maximum control, with the other cells as schematics, is 14.97 dB at tt, 15.38 dB at ss_cold and
+11.57 dB at ff_hot. At the two passives crossings kept as rows (signoff/virbel_passives.toml) the
+gain is 14.01 and 13.84 dB and the CMFB margin 53.4 and 62.3 degrees. The other crossings are in
+doc/crossings.md.
 
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
 ngspice has no periodic noise analysis. The IIP3 and model-agreement rows wait for the Python model.
