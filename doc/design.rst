@@ -115,7 +115,8 @@ Budgets
        0.85 for commutation, 330 Ohm per side: about 15 dB
      - 8 dB at every corner, extracted core
    * - gain range
-     - at least 40 dB, the floor set by RF leaking past the off keep device
+     - at least 40 dB, the floor set by the control law well above the RF leaking past the
+       off keep devices
      - 30 dB and monotonic
    * - IIP3
      - about -10 dBm, set by 0.15 V of swing per side at 1.7 V
@@ -356,9 +357,11 @@ of the gm pair (24 fingers in parallel) has about 5.6 Ohm of gate resistance aga
 one end fed. Each quad device (8 fingers) has about 17 Ohm.
 
 The coupling from X to Y of each side is budgeted at 5 fF. At maximum control it only adds to the
-kept current. At minimum control it sets the floor of the gain range with the off keep device's
-own overlap capacitance, but the quad then carries almost no current, so Y is a high impedance
-and passes little of the coupled current. Most of the coupling sits in the steering rows, where
+kept current. At minimum control it leaks RF past the keep devices together with their own
+overlap capacitance, which on the extracted core puts a leakage floor near -93 dB at tt. The
+control law must keep the kept share well above that floor, or the rising kept current cancels
+the leakage on its way up and the law dips (see the note on the gain law's floor). The
+translator therefore stops at a floor of about -57 dB at tt. Most of the coupling sits in the steering rows, where
 X and Y contacts alternate at 0.48 um. With metal1 over the whole contacts it extracts at
 10.4 fF, so the steering units keep their X metal1 to the lower quarter of the finger and their
 Y metal1 to the upper quarter, each under its own strap.
