@@ -13,10 +13,14 @@ degeneration, so it had about 1.5 sigma of room below nominal and the corners to
 Fix: the master PMOS is a load side / 20 instead of / 24, so the replicas leave more of the master
 current to the trim, which now sits at about 28 uA at maximum control. The trim device is twice as
 wide and its degeneration is 10 kohm, so it reaches about 70 uA before the amplifier's output
-runs out of headroom. Its wake-up reference (MPT) is raised to 28 uA to match. Over the same 16
-seeds the trim stays between 15 and 42 uA, and the common mode holds within 20 mV of vb_cm.
+runs out of headroom. Its wake-up reference (MPT) is raised to 28 uA to match.
+
+Operating points of the same 16 seeds at maximum control, taken in a trial step with 9.1 kohm
+of degeneration and the narrower trim device, put the trim between 15 and 42 uA and the common
+mode within 20 mV of vb_cm. The trim current is set by what the loop needs, so the kept sizes
+should give the same spread, but that operating-point run was not repeated on them.
 
 The stronger trim costs phase margin. The loop now crosses over at 3.3 to 4.4 MHz and keeps 54 to
-60 degrees over the seeds (cmfb, 16 seeds at tt), against 65 degrees at 2.9 MHz before. A 12 kohm
+60 degrees over the seeds (cmfb, 16 seeds at tt, schematic core before the layout), against 65 degrees at 2.9 MHz before. A 12 kohm
 degeneration gave 60 degrees but ran one seed into the top of the trim range, where the loop gain
 fell by ten times.
