@@ -1,0 +1,211 @@
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from virbel import blocks
+from virbel.errors import MeasurementError
+from virbel.model import (available_power_dbm, combined_intercept, commutation_gain,
+                          compression_emf, emf_peak, intercept_emf, overlap, polynomial,
+                          switched_load, third_order_term)
+
+from synthetic import write_wrdata
+
+
+def two_tone_intercept(g1, g3, amplitude=0.01, points=4096):
+    """IIP3 amplitude of y = g1 x + g3 x^3 from the spectrum of a sampled two-tone."""
+    # tones on bins 40 and 44, products on 36 and 48
+    times = np.arange(points) / points
+    x = amplitude * (np.cos(2 * np.pi * 40 * times) + np.cos(2 * np.pi * 44 * times))
+    spectrum = np.abs(np.fft.rfft(g1 * x + g3 * x**3)) * 2 / points
+    fundamental, product = spectrum[40], spectrum[36]
+    return amplitude * np.sqrt(fundamental / product)
+
+
+# third-order intercept
+
+def test_pure_cubic_gives_the_textbook_intercept():
+    g1, g3 = 0.02, -0.05
+    emf = intercept_emf(g1, 1.0, 0.0, third_order_term(0.0, g3, 0.0, 0.0))
+    assert emf**2 == pytest.approx((4 / 3) * abs(g1 / g3), rel=1e-12)
+    # the spectrum of the same device agrees, to its small-signal error
+    assert emf == pytest.approx(two_tone_intercept(g1, g3), rel=2e-3)
+
+
+def test_resistive_degeneration_gives_the_classic_gain():
+    g1, g2, g3, ohms = 0.02, 0.07, -0.05, 20.0
+    loop = 1 + g1 * ohms
+    feedback = -ohms / loop
+    epsilon = third_order_term(g2, g3, feedback, feedback)
+    emf = intercept_emf(g1, 1 / loop, feedback, epsilon)
+
+    # output third-order term [g3 (1 + g1 R) - 2 g2^2 R] / (1 + g1 R)^5 over g1 / (1 + g1 R)
+    output = abs(g3 * loop - 2 * g2**2 * ohms) / loop**5
+    assert emf**2 == pytest.approx((4 / 3) * (g1 / loop) / output, rel=1e-12)
+    assert epsilon == pytest.approx((g3 * loop - 2 * g2**2 * ohms) / loop)
+
+
+def test_gate_gain_scales_the_intercept_emf():
+    base = intercept_emf(0.02, 1.0, 0.0, -0.05)
+    assert intercept_emf(0.02, 2.0, 0.0, -0.05) == pytest.approx(base / 2)
+
+
+def test_combined_intercept_of_equal_stages_is_3_db_lower():
+    assert available_power_dbm(combined_intercept(1.0, 1.0)) == pytest.approx(
+        available_power_dbm(1.0) - 10 * np.log10(2))
+
+
+def test_cubic_compression_point():
+    g1, g3 = 0.02, -0.05
+    emf = compression_emf(g1, 1.0, 0.0, g3)
+    expected = (4 / 3) * (1 - 10 ** (-1 / 20)) * abs(g1 / g3)
+    assert emf**2 == pytest.approx(expected, rel=1e-9)
+    # an expanding term never compresses
+    assert compression_emf(g1, 1.0, 0.0, -g3) == np.inf
+
+
+# power and emf
+
+def test_minus_40_dbm_is_8_944_mv_peak_differential():
+    assert emf_peak(-40) == pytest.approx(8.944e-3, rel=1e-3)
+    assert available_power_dbm(8.944e-3) == pytest.approx(-40, abs=0.01)
+
+
+def test_peak_against_rms_is_caught():
+    # an RMS emf read as peak is 3 dB low
+    assert available_power_dbm(8.944e-3 / np.sqrt(2)) == pytest.approx(-43.01, abs=0.01)
+
+
+def test_available_power_is_what_a_matched_load_takes():
+    emf = 0.1
+    delivered = (emf / 2) ** 2 / 2 / 100
+    assert available_power_dbm(emf) == pytest.approx(10 * np.log10(delivered / 1e-3))
+    # power into the source resistance alone would read 6 dB high
+    assert 10 * np.log10(emf**2 / 2 / 100 / 1e-3) - available_power_dbm(emf) == pytest.approx(
+        6.02, abs=0.01)
+
+
+# commutation
+
+def test_ideal_square_wave_commutation_is_two_over_pi():
+    volts = np.linspace(-1, 1, 20001)
+    steering = np.sign(volts)
+    assert commutation_gain(volts, steering, 0.5) == pytest.approx(2 / np.pi, rel=1e-3)
+    # two of the 720 LO samples fall exactly on the step
+    assert overlap(volts, steering, 0.5) == pytest.approx(2 / 720, abs=1e-9)
+
+
+def test_linear_quad_commutation_is_one_half():
+    volts = np.linspace(-1, 1, 201)
+    assert commutation_gain(volts, 3 * volts, 0.5) == pytest.approx(0.5, rel=1e-6)
+    assert overlap(volts, volts, 0.5) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_commutation_needs_the_sweep_to_cover_the_lo():
+    volts = np.linspace(-0.4, 0.4, 81)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        commutation_gain(volts, np.tanh(10 * volts), 0.5)
+
+
+def test_quad_output_admittance_weighting():
+    assert switched_load(600.0, 440.0, 0.0) == pytest.approx(600.0)
+    assert switched_load(600.0, 440.0, 1.0) == pytest.approx(440.0)
+    assert 440.0 < abs(switched_load(600.0, 440.0, 0.25)) < 600.0
+
+
+# fits and sweeps
+
+def test_polynomial_recovers_its_terms():
+    volts = np.linspace(-0.3, 0.3, 61)
+    terms = polynomial(volts, 1e-3 + 0.02 * volts + 0.07 * volts**2 - 0.05 * volts**3, 5)
+    assert terms[:4] == pytest.approx([1e-3, 0.02, 0.07, -0.05], abs=1e-9)
+
+
+def test_polynomial_needs_a_sweep_about_zero():
+    with pytest.raises(MeasurementError, match="centre"):
+        polynomial(np.linspace(0.1, 0.3, 21), np.zeros(21), 3)
+
+
+def test_swing_limit_of_a_tanh_load():
+    currents = np.linspace(-2e-3, 2e-3, 4001)
+    ohms, knee = 600.0, 1e-3
+    volts = -ohms * knee * np.tanh(currents / knee)
+    # tanh(x)/x = 10^(-1/20)
+    x = brentq(lambda x: np.tanh(x) / x - 10 ** (-1 / 20), 0.1, 2)
+    assert blocks.swing_limit(volts, currents) == pytest.approx(ohms * knee * np.tanh(x), rel=2e-3)
+
+
+def test_swing_limit_of_a_linear_load_is_the_end_of_the_sweep():
+    currents = np.linspace(-1e-3, 1e-3, 101)
+    assert blocks.swing_limit(-600 * currents, currents) == pytest.approx(0.6)
+
+
+# block records
+
+def write_complex(path, frequencies, **columns):
+    names, values = ["frequency"], [frequencies]
+    for name, column in columns.items():
+        names += [name, name]
+        values += [np.real(column), np.imag(column)]
+    write_wrdata(path, names, values)
+
+
+def test_complex_record_at_its_frequency(tmp_path):
+    path = tmp_path / "load_if.dat"
+    write_complex(path, np.array([30e6, 40e6, 50e6]), **{"v(ifp)": [1, 2, 3 + 1j],
+                                                        "v(ifn)": [0, 0, -1j]})
+    assert blocks.complex_at(path, 50e6, "v(ifp)", "v(ifn)") == [3 + 1j, -1j]
+    with pytest.raises(MeasurementError, match="no row at"):
+        blocks.complex_at(path, 2.44e9, "v(ifp)")
+    with pytest.raises(MeasurementError, match="missing column"):
+        blocks.complex_at(path, 50e6, "v(ct)")
+
+
+def test_missing_block_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        blocks.read_blocks(tmp_path, 1.8, 27)
+
+
+def test_garbled_block_record_fails(tmp_path):
+    path = tmp_path / "operating_op.dat"
+    path.write_text(" v-sweep v(ifp)\n 1.7 1.2\n 1.8 abc\n")
+    with pytest.raises(MeasurementError, match="unparsed"):
+        blocks.operating_point(tmp_path, 1.8)
+
+
+def test_operating_point_must_end_at_the_supply(tmp_path):
+    names = ["v-sweep", "v(ifp)", "v(ifn)", "v(xdut.vb_gm)", "v(xdut.xmixer.vb_lo)", "i(vdd)"]
+    write_wrdata(tmp_path / "operating_op.dat", names,
+                 [np.array([1.6, 1.7]), *[np.ones(2)] * 5])
+    with pytest.raises(MeasurementError, match="not the supply"):
+        blocks.operating_point(tmp_path, 1.8)
+    assert blocks.operating_point(tmp_path, 1.7)["if_level"] == pytest.approx(1.0)
+
+
+def test_control_steps_must_all_be_there(tmp_path):
+    for code in (0, 100, 300):
+        write_complex(tmp_path / f"frontend_ac_{code:04d}.dat", np.array([2.34e9, 2.44e9]),
+                      **{"v(rfp)": [1, 1]})
+    with pytest.raises(MeasurementError, match="control steps"):
+        blocks.frontend_ac_records(tmp_path, 0.3)
+
+
+def test_a_dc_sweep_is_real(tmp_path):
+    path = tmp_path / "load_swing.dat"
+    write_complex(path, np.array([0.0, 1.0]), **{"v(ifp)": [1j, 2j]})
+    with pytest.raises(MeasurementError, match="scale is 'frequency'"):
+        blocks.sweep(path, "v-sweep", "v(ifp)")
+
+
+def test_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert blocks.main() == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_deck_placeholder_without_a_value_fails(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\nvq q 0 dc @LO_HIGH@\n.end\n")
+    with pytest.raises(MeasurementError, match="no value for @LO_HIGH@"):
+        blocks.compose(template, "header.spice", "cells.spice", {})
+    text = blocks.compose(template, "header.spice", "cells.spice", {"LO_HIGH": 1.5})
+    assert "vq q 0 dc 1.5" in text and text.startswith("title\n.include header.spice\n")
