@@ -13,7 +13,7 @@ CROSSING_CORNERS := ss_cold ff_lowv_hot ff_cold ss_res_low ff_res_high
 CROSSING_BENCHES := gain cmfb startup pd
 CROSSING_LOGS := build/crossings
 
-.PHONY: all netlists core layout plot test signoff crossings clean
+.PHONY: all netlists core layout plot plots test signoff crossings clean
 
 all: netlists core layout
 
@@ -48,6 +48,14 @@ plot: doc/virbel_core.png
 
 doc/virbel_core.png: layout/plot.py build/layout/virbel_core.gds
 	$(PYTHON_EXE) $< build/layout/virbel_core.gds $@
+
+# Datasheet plots from the records of a signoff run, named by COMMIT, the commit it ran on
+RECORDS := build/signoff/virbel/spec
+PLOTS := gain wake model
+
+plots:
+	@[ -n "$(COMMIT)" ] || { echo "make plots needs COMMIT=<commit of the signoff run>"; exit 2; }
+	python3 -m virbel.plots --commit $(COMMIT) --records $(RECORDS) --out doc --plots $(PLOTS)
 
 test: netlists
 	python3 -m pytest -q tests

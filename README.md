@@ -125,6 +125,14 @@ signoff sim signoff/virbel.toml conv --corner tt
 process ranges, outside CI, and writes doc/crossings.md. `make plot` draws doc/virbel_core.png
 from the layout with `$PYTHON_EXE`, which must have the klayout module.
 
+`make plots COMMIT=bc09e76` draws the datasheet's plots into doc/ from the records that
+`signoff run signoff/virbel.toml` leaves in build/signoff/virbel/spec (another folder can be given
+as `RECORDS`). They show the gain against control and the wake-up envelope at each corner, measured
+by the same functions as the post scripts, and the model's gain over the transistors'. COMMIT must
+be the commit of that run, because every plot names it. The model plot needs the model bench's
+model_gain.csv at every corner. Without one the command stops with an error before it writes
+any plot, and `PLOTS="gain wake"` leaves the model plot out.
+
 ## Layout of the repository
 
 | folder | holds |
@@ -133,7 +141,7 @@ from the layout with `$PYTHON_EXE`, which must have the klayout module.
 | spice/ | the hand-written levels (virbel, virbel_core), inductor models and wire-load estimates |
 | layout/ | the Magic script that draws the core, and the script that plots it |
 | benches/ | one ngspice deck per bench, and the bench sources and loads |
-| virbel/ | spectrum, envelope, sweep, loop-gain and noise measurements, and the post scripts |
+| virbel/ | spectrum, envelope, sweep, loop-gain and noise measurements, the post scripts and the datasheet plots |
 | tests/ | pytest on signals of known answer; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | the configurations, the copied limits and the pending list |
 | crossings/ | the crossing corners and the script that writes their record |
