@@ -13,7 +13,10 @@ CROSSING_CORNERS := ss_cold ff_lowv_hot ff_cold ss_res_low ff_res_high
 CROSSING_BENCHES := gain cmfb startup pd
 CROSSING_LOGS := build/crossings
 
-.PHONY: all netlists core layout plot test signoff crossings clean
+TWO_TONE := two_tone/virbel.toml
+TWO_TONE_LOGS := build/two_tone
+
+.PHONY: all netlists core layout plot test signoff crossings two-tone clean
 
 all: netlists core layout
 
@@ -80,6 +83,19 @@ crossing-%:
 		echo $$? > $$log.rc; \
 		sed 1d $$log.log; \
 	done
+
+# The two-tone bench at tt, outside CI, then the record in doc/two_tone.md. The record is
+# written whatever the run gives, and a failed run fails the target after that.
+two-tone: netlists core layout
+	@rm -rf $(TWO_TONE_LOGS) && mkdir -p $(TWO_TONE_LOGS)
+	@log=$(TWO_TONE_LOGS)/two_tone.tt.log; \
+	echo "signoff sim $(TWO_TONE) two_tone --corner tt" > $$log; \
+	start=$$(date +%s); \
+	signoff sim $(TWO_TONE) two_tone --corner tt >> $$log 2>&1; status=$$?; \
+	seconds=$$(( $$(date +%s) - start )); \
+	sed 1d $$log; \
+	echo "wall time of the two-tone run: $$seconds s"; \
+	python3 two_tone/record.py --config $(TWO_TONE) --log $$log --status $$status --wall $$seconds --out doc/two_tone.md
 
 clean:
 	rm -rf build

@@ -8,6 +8,16 @@ rp sp rfp 50
 rn sn rfn 50
 .ends rf_source
 
+* RF two-tone: equal tones at 2.44 and 2.45 GHz in series, peak emf per side and tone as in rf_source
+.subckt two_tone_source rfp rfn amplitude=4.472m
+vp1 sp mp dc 0 sin(0 {amplitude} 2.44g)
+vp2 mp 0 dc 0 sin(0 {amplitude} 2.45g)
+vn1 sn mn dc 0 sin(0 {-amplitude} 2.44g)
+vn2 mn 0 dc 0 sin(0 {-amplitude} 2.45g)
+rp sp rfp 50
+rn sn rfn 50
+.ends two_tone_source
+
 * LO: -6 dBm available per side from 50 ohm
 .subckt lo_source lop lon amplitude=0.3169
 vp sp 0 dc 0 sin(0 {amplitude} 2.39g)

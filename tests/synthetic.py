@@ -63,3 +63,31 @@ def write_mixer(path, times, rf_amplitude, if_amplitude, offset=0.0):
     names = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]
     columns = mixer_columns(times, rf_amplitude, if_amplitude, offset=offset)
     write_wrdata(path, names, [times] + columns)
+
+
+SECOND_RF_HZ = 2.45e9
+
+
+def emf_amplitude(power_dbm):
+    """Peak emf per side of one tone of the 100 ohm differential source."""
+    return np.sqrt(0.2 * 10 ** (power_dbm / 10))
+
+
+def cubic_two_tone_columns(times, power_dbm, gain, a1, a3, spurs=()):
+    """Source emf and IF outputs of y = a1 x + a3 x^3, x being gain times the differential emf
+    of each tone moved down to 50 and 60 MHz. spurs adds (amplitude, frequency) tones to y."""
+    emf = emf_amplitude(power_dbm)
+    source = cosine(times, emf, RF_HZ, 20.0) + cosine(times, emf, SECOND_RF_HZ, -35.0)
+    x = gain * 2 * emf * (cosine(times, 1.0, RF_HZ - LO_HZ, 60.0)
+                          + cosine(times, 1.0, SECOND_RF_HZ - LO_HZ, -15.0))
+    y = a1 * x + a3 * x**3
+    for amplitude, frequency in spurs:
+        y = y + cosine(times, amplitude, frequency, 45.0)
+    lo = cosine(times, 0.02, LO_HZ, 10.0)
+    return [source, -source, 1.2 + y / 2 + lo, 1.2 - y / 2 + lo]
+
+
+def write_two_tone(path, times, power_dbm, gain, a1, a3, spurs=()):
+    names = ["time", "v(xrf.sp)", "v(xrf.sn)", "v(ifp)", "v(ifn)"]
+    columns = cubic_two_tone_columns(times, power_dbm, gain, a1, a3, spurs)
+    write_wrdata(path, names, [times] + columns)

@@ -9,6 +9,7 @@ import numpy as np
 
 from .envelope import envelope, settle_time
 from .errors import MeasurementError
+from .intercept import available_power_dbm, intercept, intermodulation_frequencies
 from .loop import phase_margin, tian_loop_gain
 from .noise import dsb_noise_factor, noise_figure_db
 from .spectrum import differential, last_window, mean, ratio_db, tone
@@ -26,8 +27,12 @@ SETTLE_BAND_DB = 1.0
 MONOTONIC_RESOLUTION_DB = 0.05
 SOURCE_OHMS = 100.0
 MIDDLE_CONTROL_MV = 1100
+SECOND_RF_HZ = 2.45e9
+TWO_TONE_POWERS_DBM = (-40, -35, -30, -25, -20)
+POWER_TOLERANCE_DB = 0.05
 
 MIXER_COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)")
+TWO_TONE_COLUMNS = ("v(xrf.sp)", "v(xrf.sn)", "v(ifp)", "v(ifn)")
 
 
 def signoff_dir():
@@ -231,7 +236,86 @@ def noise(directory):
     return {"nf_dsb_db": noise_figure_db(factor), "nf_rf_stage_db": noise_figure_db(rf_factor)}
 
 
-BENCHES = {"conv": conv, "gain": gain, "wake": wake, "psrr": psrr, "cmfb": cmfb, "noise": noise}
+def power_label(power_dbm):
+    return f"m{-power_dbm:02d}" if power_dbm < 0 else f"p{power_dbm:02d}"
+
+
+def wall_seconds(path):
+    """Seconds between the two stamps that the deck writes around a transient."""
+    try:
+        lines = path.read_text().split()
+    except FileNotFoundError:
+        raise MeasurementError(f"{path}: no such file") from None
+    try:
+        stamps = [float(line) for line in lines]
+    except ValueError:
+        raise MeasurementError(f"{path}: unparsed stamp in {lines!r}") from None
+    if len(stamps) != 2:
+        raise MeasurementError(f"{path}: {len(stamps)} stamps, expected a start and a stop")
+    if not stamps[1] >= stamps[0]:
+        raise MeasurementError(f"{path}: stop before start")
+    return stamps[1] - stamps[0]
+
+
+def two_tone_point(path, power_dbm):
+    """Output phasors at f1, f2, 2 f1 - f2 and 2 f2 - f1 after checking the source's power."""
+    wave = read_wrdata(path)
+    if wave.scale_name != "time":
+        raise MeasurementError(f"{path}: scale is {wave.scale_name!r}, expected 'time'")
+    source_positive, source_negative, if_positive, if_negative = wave.require(*TWO_TONE_COLUMNS)
+    times = wave.scale
+    window = last_window(times, WINDOW_S)
+
+    # the emf of each tone must give the power in the file's name
+    for frequency in (RF_HZ, SECOND_RF_HZ):
+        emf = differential(times, source_positive, source_negative, frequency, *window)
+        available = available_power_dbm(emf, SOURCE_OHMS)
+        if abs(available - power_dbm) > POWER_TOLERANCE_DB:
+            raise MeasurementError(
+                f"{path}: tone at {frequency / 1e9:g} GHz is {available:.2f} dBm available,"
+                f" not {power_dbm} dBm"
+            )
+
+    first = RF_HZ - LO_HZ
+    second = SECOND_RF_HZ - LO_HZ
+    low, high = intermodulation_frequencies(first, second)
+    return [differential(times, if_positive, if_negative, frequency, *window)
+            for frequency in (first, second, low, high)]
+
+
+def two_tone(directory):
+    # two_tone_mNN.dat: time v(xrf.sp) v(xrf.sn) v(ifp) v(ifn) at -NN dBm available per tone
+    # two_tone_mNN.clock: wall clock before and after that transient, in seconds
+    directory = Path(directory)
+    tones, seconds = [], []
+    for power in TWO_TONE_POWERS_DBM:
+        name = f"two_tone_{power_label(power)}"
+        tones.append(two_tone_point(directory / f"{name}.dat", power))
+        seconds.append(wall_seconds(directory / f"{name}.clock"))
+    result = intercept(TWO_TONE_POWERS_DBM, *zip(*tones))
+
+    figures = {}
+    for index, power in enumerate(TWO_TONE_POWERS_DBM):
+        label = power_label(power)
+        figures[f"if1_{label}_dbv"] = result.first_db[index]
+        figures[f"if2_{label}_dbv"] = result.second_db[index]
+        figures[f"im3_low_{label}_dbv"] = result.low_db[index]
+        figures[f"im3_high_{label}_dbv"] = result.high_db[index]
+        figures[f"iip3_{label}_dbm"] = result.point_dbm[index]
+        figures[f"tran_{label}_s"] = seconds[index]
+    for index, (start, stop) in enumerate(zip(TWO_TONE_POWERS_DBM, TWO_TONE_POWERS_DBM[1:])):
+        step = f"{power_label(start)}_{power_label(stop)}"
+        figures[f"slope_low_{step}"] = result.low_slopes[index]
+        figures[f"slope_high_{step}"] = result.high_slopes[index]
+    figures["iip3_dbm"] = result.iip3_dbm
+    figures["fit_lowest_dbm"] = TWO_TONE_POWERS_DBM[result.used[0]]
+    figures["fit_highest_dbm"] = TWO_TONE_POWERS_DBM[result.used[-1]]
+    figures["fit_points"] = len(result.used)
+    return figures
+
+
+BENCHES = {"conv": conv, "gain": gain, "wake": wake, "psrr": psrr, "cmfb": cmfb, "noise": noise,
+           "two_tone": two_tone}
 
 
 def format_figure(value):

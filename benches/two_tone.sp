@@ -1,0 +1,37 @@
+Virbel two-tone intermodulation at maximum control
+.include $ROOT/spice/virbel.spice
+.include $ROOT/benches/fixtures.spice
+
+.param tone_amplitude = 4.472m
+
+* supplies and static inputs
+vdd vdd 0 {vdd}
+vss vss 0 0
+vpd pd 0 0
+vctl vctrl 0 {vdd}
+
+xrf rfp rfn two_tone_source amplitude={tone_amplitude}
+xlo lop lon lo_source
+xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd virbel
+xnext ifp ifn if_load
+
+.save v(xrf.sp) v(xrf.sn) v(ifp) v(ifn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* -40 to -20 dBm available per tone, each with 30 ns of settling and one 100 ns window
+foreach level 40 35 30 25 20
+  let amplitude = sqrt(0.2 * 10^(-$level / 10))
+  alterparam tone_amplitude = $&amplitude
+  reset
+
+  * The shell line is quoted, or ngspice takes the redirection for its own.
+  shell 'date +%s.%N > two_tone_m{$level}.clock'
+  tran 10p 130n 29n 10p
+  shell 'date +%s.%N >> two_tone_m{$level}.clock'
+  wrdata two_tone_m{$level}.dat v(xrf.sp) v(xrf.sn) v(ifp) v(ifn)
+end
+.endc
+.end

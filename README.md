@@ -122,8 +122,10 @@ signoff sim signoff/virbel.toml conv --corner tt
 ```
 
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
-process ranges, outside CI, and writes doc/crossings.md. `make plot` draws doc/virbel_core.png
-from the layout with `$PYTHON_EXE`, which must have the klayout module.
+process ranges, outside CI, and writes doc/crossings.md. `make two-tone` runs the two-tone
+bench on the transistors at tt, also outside CI, and writes the IIP3 it measures to
+doc/two_tone.md. `make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which
+must have the klayout module.
 
 ## Layout of the repository
 
@@ -133,8 +135,9 @@ from the layout with `$PYTHON_EXE`, which must have the klayout module.
 | spice/ | the hand-written levels (virbel, virbel_core), inductor models and wire-load estimates |
 | layout/ | the Magic script that draws the core, and the script that plots it |
 | benches/ | one ngspice deck per bench, and the bench sources and loads |
-| virbel/ | spectrum, envelope, sweep, loop-gain and noise measurements, and the post scripts |
+| virbel/ | spectrum, envelope, sweep, intercept, loop-gain and noise measurements, and the post scripts |
 | tests/ | pytest on signals of known answer; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | the configurations, the copied limits and the pending list |
 | crossings/ | the crossing corners and the script that writes their record |
-| doc/ | the design document, the design review, the crossings record and notes on design failures |
+| two_tone/ | the two-tone configuration and the script that writes its record |
+| doc/ | the design document, the design review, the crossings and two-tone records and notes on design failures |
