@@ -15,6 +15,7 @@ CROSSING_LOGS := build/crossings
 
 TWO_TONE := two_tone/virbel.toml
 TWO_TONE_LOGS := build/two_tone
+TWO_TONE_RUN := build/signoff/virbel_two_tone.sim.two_tone/spec/two_tone/tt
 
 .PHONY: all netlists core layout plot test signoff crossings two-tone clean
 
@@ -84,8 +85,9 @@ crossing-%:
 		sed 1d $$log.log; \
 	done
 
-# The two-tone bench at tt, outside CI, then the record in doc/two_tone.md. The record is
-# written whatever the run gives, and a failed run fails the target after that.
+# The two-tone bench at tt, outside CI, then the record in doc/two_tone.md. signoff shortens
+# the line of figures it prints, so the post's own output is kept beside the printout. The
+# record is written whatever the run gives, and a failed run fails the target after that.
 two-tone: netlists core layout
 	@rm -rf $(TWO_TONE_LOGS) && mkdir -p $(TWO_TONE_LOGS)
 	@log=$(TWO_TONE_LOGS)/two_tone.tt.log; \
@@ -93,9 +95,11 @@ two-tone: netlists core layout
 	start=$$(date +%s); \
 	signoff sim $(TWO_TONE) two_tone --corner tt >> $$log 2>&1; status=$$?; \
 	seconds=$$(( $$(date +%s) - start )); \
+	cp $(TWO_TONE_RUN)/post.log $(TWO_TONE_LOGS)/two_tone.tt.post.log 2>/dev/null; \
 	sed 1d $$log; \
 	echo "wall time of the two-tone run: $$seconds s"; \
-	python3 two_tone/record.py --config $(TWO_TONE) --log $$log --status $$status --wall $$seconds --out doc/two_tone.md
+	python3 two_tone/record.py --config $(TWO_TONE) --log $$log --post $(TWO_TONE_LOGS)/two_tone.tt.post.log \
+		--status $$status --wall $$seconds --out doc/two_tone.md
 
 clean:
 	rm -rf build
