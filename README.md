@@ -87,6 +87,7 @@ doc/crossings.md.
 
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
 ngspice has no periodic noise analysis. The IIP3 and model-agreement rows wait for the Python model.
+A transistor IIP3 from a two-tone run at tt, outside CI, is in doc/two_tone.md.
 What is not met or not built yet is listed in signoff/pending.
 
 ## Running it
