@@ -87,6 +87,7 @@ doc/crossings.md.
 
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
 ngspice has no periodic noise analysis. The IIP3 and model-agreement rows wait for the Python model.
+A transistor IIP3 from a two-tone run at tt, outside CI, is in doc/two_tone.md.
 What is not met or not built yet is listed in signoff/pending.
 
 ## Running it
@@ -122,8 +123,10 @@ signoff sim signoff/virbel.toml conv --corner tt
 ```
 
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
-process ranges, outside CI, and writes doc/crossings.md. `make plot` draws doc/virbel_core.png
-from the layout with `$PYTHON_EXE`, which must have the klayout module.
+process ranges, outside CI, and writes doc/crossings.md. `make two-tone` runs the two-tone
+bench on the transistors at tt, also outside CI, and writes the IIP3 it measures to
+doc/two_tone.md. `make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which
+must have the klayout module.
 
 `make plots COMMIT=bc09e76` draws the datasheet's plots into doc/ from the records that
 `signoff run signoff/virbel.toml` leaves in build/signoff/virbel/spec (another folder can be given
@@ -141,8 +144,9 @@ any plot, and `PLOTS="gain wake"` leaves the model plot out.
 | spice/ | the hand-written levels (virbel, virbel_core), inductor models and wire-load estimates |
 | layout/ | the Magic script that draws the core, and the script that plots it |
 | benches/ | one ngspice deck per bench, and the bench sources and loads |
-| virbel/ | spectrum, envelope, sweep, loop-gain and noise measurements, the post scripts and the datasheet plots |
+| virbel/ | spectrum, envelope, sweep, intercept, loop-gain and noise measurements, the model, the post scripts and the datasheet plots |
 | tests/ | pytest on signals of known answer; tests/cases holds inputs written here, tests/faults the planted faults |
 | signoff/ | the configurations, the copied limits and the pending list |
 | crossings/ | the crossing corners and the script that writes their record |
-| doc/ | the design document, the design review, the crossings record and notes on design failures |
+| two_tone/ | the two-tone configuration and the script that writes its record |
+| doc/ | the design document, the design review, the crossings and two-tone records and notes on design failures |
