@@ -5,7 +5,7 @@ The architecture, which the design document now carries, was reviewed before des
 by reading the specification, the architecture and the locked limits and working concrete cases
 through them by hand. A second reading added two cases (R1 and R2). Faults found while building
 the first transistor-level circuit are listed under B1 to B6, the review of that circuit under FC1
-to FC5, the review of the plan for the drawn core under DC2 to DC5, the review of the core
+to FC5, the review of the plan for the drawn core under DC1 to DC5, the review of the core
 floorplan under F1 to F11, and what was found while drawing and closing the corners from B7 on.
 Each row names the test or run that covers it. Runs named here are ``signoff sim`` runs; the
 figures of record are those of the last ``signoff run`` printed by CI.
@@ -258,6 +258,17 @@ Review of the drawn-core plan
      - Failing case
      - Fix
      - Covered by
+   * - DC1
+     - major
+     - The extracted core is flat and holds no virbel_gm, virbel_bleed or virbel_quad, so the
+       model can no longer simulate the transconductor, the steering pair and the quad as cells.
+     - The model bench takes those figures from the extracted core itself with its other inputs
+       held at their operating point: AC from the RF pins to the current in sources that hold the
+       IF pins at their DC level, at each vctrl with the LO static at its peak, a DC sweep of the
+       differential RF gate voltage for the polynomial fit, and a DC sweep of the differential LO
+       voltage for the commutation gain. The load, bias and CMFB stay schematics with their wire
+       loads.
+     - the model bench at every corner (rows model_agreement, iip3, model_gain_max)
    * - DC2
      - moderate
      - An ABBA row is its own mirror image, so the two sides of the gm pair and the quad cannot
