@@ -21,6 +21,11 @@ vi x vcmfb_out dc 0 ac 1
 ii 0 x dc 0 ac 0
 vs vcmfb_in x dc 0
 
+* The operating point starts from the regulating state, with the common mode at its reference
+* (0.69 vdd) and the integrator inside its range. A loop of the wrong sign also solves latched
+* towards either rail, where it has no loop gain left to measure.
+.nodeset v(ct)={0.69*vdd} v(xcmfb.vi)=0.8
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -87,6 +87,30 @@ def test_inverted_loop_loses_half_a_turn():
     assert inverted == pytest.approx(margin - 180, abs=1e-9)
 
 
+def test_wrong_sign_does_not_wrap_to_a_pass():
+    # three equal poles, each 80 degrees at the crossover
+    frequency = np.geomspace(1e3, 1e10, 141)
+    pole = 1e5
+    dc_gain = (1 + np.tan(np.radians(80)) ** 2) ** 1.5
+    loop_gain = dc_gain / (1 + 1j * frequency / pole) ** 3
+    margin, crossover = phase_margin(frequency, loop_gain)
+    inverted, inverted_crossover = phase_margin(frequency, -loop_gain)
+    assert crossover == pytest.approx(pole * np.tan(np.radians(80)), rel=1e-3)
+    assert inverted_crossover == pytest.approx(crossover, rel=1e-9)
+    assert margin == pytest.approx(-60, abs=0.1)
+    # wrapped into (-180, 180] this read +120
+    assert inverted == pytest.approx(-240, abs=0.1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_unclear_feedback_sign_fails(sign):
+    # an ideal integrator sits at -90 or +90 degrees all the way down
+    frequency = np.geomspace(1e3, 1e9, 121)
+    loop_gain = sign * 1e6 / (1j * frequency) / (1 + 1j * frequency / 1e8)
+    with pytest.raises(MeasurementError, match="sign of the feedback is unclear"):
+        phase_margin(frequency, loop_gain)
+
+
 def test_worst_crossing_is_reported():
     frequency = np.array([1e6, 2e6, 4e6, 8e6, 16e6])
     magnitude = np.array([4.0, 0.5, 2.0, 0.5, 0.25])

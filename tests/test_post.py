@@ -277,6 +277,23 @@ def test_cmfb_worst_margin_and_lowest_crossover(tmp_path, poles):
     assert expected[0] != expected[1900]
 
 
+@pytest.mark.parametrize("inverted", [0, 1900])
+def test_cmfb_positive_feedback_fails(tmp_path, inverted):
+    frequency = np.geomspace(1e3, 1e10, 141)
+    for millivolts in (0, 1900):
+        sign = -1 if millivolts == inverted else 1
+        names, columns = cmfb_columns(frequency, sign * two_pole(frequency, 1e3, 1e4, 30e6))
+        write_wrdata(tmp_path / f"cmfb_{millivolts:04d}.dat", names, columns)
+    fine = np.geomspace(1e5, 1e9, 400001)
+    crossover = fine[np.argmin(np.abs(np.abs(two_pole(fine, 1e3, 1e4, 30e6)) - 1))]
+    margin = 180 + np.degrees(np.angle(two_pole(crossover, 1e3, 1e4, 30e6)))
+    result = run_post("cmfb", tmp_path)
+    assert result.returncode == 0, result.stderr
+    # the sign costs exactly half a turn
+    assert figures(result.stdout)["phase_margin_deg"] == pytest.approx(margin - 180, abs=0.3)
+    assert margin == pytest.approx(72.4, abs=0.1)
+
+
 def test_cmfb_without_crossover_fails(tmp_path):
     frequency = np.geomspace(1e3, 1e10, 141)
     names, columns = cmfb_columns(frequency, two_pole(frequency, 0.5, 1e4, 1e8))

@@ -45,9 +45,15 @@ def tian_loop_gain(v_vinj, i_vinj, v_iinj, i_iinj):
 def phase_margin(frequency, loop_gain):
     """(phase margin in degrees, crossover in Hz) at the worst unity-gain crossing of T.
 
-    The margin is the phase of T plus 180 degrees, wrapped into (-180, 180].
-    Magnitude is interpolated on log|T| against log f and phase linearly
-    between the two points around each crossing.
+    The margin is 180 degrees plus the phase of T, unwrapped from the lowest
+    frequency, at each unity-gain crossing. Magnitude is interpolated on
+    log|T| against log f and phase linearly between the two points around
+    each crossing.
+
+    The sign of the feedback is read at the lowest frequency, where T must lie
+    within 45 degrees of the real axis. Positive feedback counts as half a turn
+    of lag, so its phase starts near -180 degrees and its margin can't wrap
+    round to a pass.
     """
     frequency = np.asarray(frequency)
     if np.iscomplexobj(frequency):
@@ -76,16 +82,23 @@ def phase_margin(frequency, loop_gain):
             f"|T| stays {side} 1 from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz; no crossover"
         )
 
+    # feedback sign
+    start = np.degrees(np.angle(loop_gain[0]))
+    if 45 < abs(start) < 135:
+        raise MeasurementError(
+            f"T is at {start:.1f} degrees at {frequency[0]:.6g} Hz, so the sign of the feedback "
+            "is unclear; start the sweep lower"
+        )
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if start >= 135:
+        phase -= 360.0
+
     # margin at each crossing
-    phase = np.unwrap(np.angle(loop_gain))
     log_frequency = np.log(frequency)
     margins = []
     for index in crossings:
         fraction = level[index] / (level[index] - level[index + 1])
         crossover = np.exp(log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index]))
         angle = phase[index] + fraction * (phase[index + 1] - phase[index])
-        margin = (np.degrees(angle) + 180.0) % 360.0
-        if margin > 180.0:
-            margin -= 360.0
-        margins.append((float(margin), float(crossover)))
+        margins.append((float(180.0 + angle), float(crossover)))
     return min(margins)
