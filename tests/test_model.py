@@ -4,7 +4,7 @@ from scipy.optimize import brentq
 
 from virbel import blocks
 from virbel.errors import MeasurementError
-from virbel.model import (available_power_dbm, combined_intercept, commutation_gain,
+from virbel.model import (available_power_dbm, input_match_db, combined_intercept, commutation_gain,
                           compression_emf, emf_peak, intercept_emf, overlap, polynomial,
                           switched_load, third_order_term)
 
@@ -82,6 +82,13 @@ def test_available_power_is_what_a_matched_load_takes():
     # power into the source resistance alone would read 6 dB high
     assert 10 * np.log10(emf**2 / 2 / 100 / 1e-3) - available_power_dbm(emf) == pytest.approx(
         6.02, abs=0.01)
+
+
+def test_input_match():
+    assert input_match_db(101.0 + 0j) == pytest.approx(20 * np.log10(1 / 201))
+    # 50 Ohm against 100 Ohm reflects a third
+    assert input_match_db(50.0) == pytest.approx(20 * np.log10(1 / 3))
+    assert input_match_db(200.0) == pytest.approx(20 * np.log10(1 / 3))
 
 
 # commutation

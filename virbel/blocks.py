@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError
-from .model import COMPRESSION_DB, Blocks, Model, polynomial
+from .model import COMPRESSION_DB, SOURCE_OHMS, Blocks, Model, input_match_db, polynomial
 from .post import RF_HZ, IF_HZ, RIPPLE_HZ, mixer_trace, steady_gain_db
 from .waveform import read_wrdata
 
@@ -195,6 +195,7 @@ def frontend_ac_records(directory, supply):
         # the quad draws its current out of the holding sources
         core_gain.append(-(if_p - if_n) / 2 / drive)
         emf_gate_gain = drive / 2          # the balun gives 1 V of differential emf
+        pins = rf_p - rf_n
 
     def feedback(name, frequency):
         gate_p, gate_n, source_p, source_n = complex_at(
@@ -207,7 +208,10 @@ def frontend_ac_records(directory, supply):
                                               "onoise_spectrum", "inoise_spectrum")
     outputs = np.abs([image_output, output])
     referreds = np.abs([image_referred, referred])
+    # differential input impedance from 1 V of emf behind 100 Ohm
+    input_ohms = SOURCE_OHMS * pins / (1 - pins)
     return {
+        "input_ohms": input_ohms,
         "controls": np.array(controls),
         "input_gain": np.array(input_gain),
         "core_gain": np.array(core_gain),
@@ -308,6 +312,7 @@ def figures(model, transistor_db):
     gains = model.gain_db()
     return {
         "gain_error_db": abs(gains[-1] - transistor_db),
+        "s11_db": input_match_db(model.blocks.input_ohms),
         "iip3_dbm": model.iip3_dbm(),
         "transistor_gain_db": transistor_db,
         "model_gain_max_db": gains[-1],

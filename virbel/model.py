@@ -23,6 +23,11 @@ def emf_peak(power_dbm, source_ohms=SOURCE_OHMS):
     return np.sqrt(8 * source_ohms * watts)
 
 
+def input_match_db(input_ohms, source_ohms=SOURCE_OHMS):
+    """Reflection at the RF pins against the differential source resistance."""
+    return float(20 * np.log10(abs((input_ohms - source_ohms) / (input_ohms + source_ohms))))
+
+
 def polynomial(volts, amps, degree):
     """Least-squares coefficients c[0] .. c[degree] of amps against volts, about volts = 0."""
     volts = np.asarray(volts, dtype=float)
@@ -160,6 +165,7 @@ def combined_intercept(*emfs):
 class Blocks:
     """Block figures at one corner."""
 
+    input_ohms: complex         # differential impedance at the RF pins, highest control
     controls: np.ndarray        # V
     input_gain: np.ndarray      # gate-source over pin voltage, differential, complex
     core_gain: np.ndarray       # IF current over gate-source voltage at RF, complex, A/V
