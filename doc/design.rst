@@ -119,7 +119,8 @@ Budgets
        off keep devices
      - 30 dB and monotonic
    * - IIP3
-     - about -10 dBm, set by 0.15 V of swing per side at 1.7 V
+     - about -10 dBm, set by 0.15 V of swing per side at 1.7 V (the model and the two-tone
+       record both put it higher, see Model)
      - -18 dBm, model
    * - DSB noise figure
      - 10 dB, estimate
@@ -408,6 +409,63 @@ leave at the top and the mirror keeps ifp as ifp. The IF-to-Y couplings therefor
 to 0.55 fF. That imbalance can let a little of the ripple at twice the LO frequency on Y reach
 the IF as a differential signal. It has not been measured on its own.
 
+Model
+-----
+
+The model (virbel/model.py) predicts the conversion gain against control, the compression and
+third-order terms, the noise figure and the supply coupling from block figures that the model
+bench (``python3 -m virbel.blocks``) simulates at the same corner. The drawn core's extraction is
+flat, so the front end is characterised on the extracted core itself with its other inputs held:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Deck (benches/model/)
+     - What it holds
+     - Figures
+   * - operating.sp
+     - whole circuit, RF idle, LO sources at 0 V so the quad is balanced
+     - IF common mode, vb_gm and vb_lo, LO amplitude at the quad gates, IF impedance and noise
+       with the quad balanced
+   * - frontend_dc.sp
+     - extracted core with the RF gates, the LO gates and the IF pins held, maximum control
+     - M1 drain current against the gate-source voltage (differential fit to seventh order, one
+       side alone for the second-order term), quad DC transfer, IF swing on the quad side
+   * - load.sp
+     - load and CMFB with ideal sinks for the quad's DC current, the core left out
+     - IF impedance, supply to IF common mode at 10 MHz, DC swing at 1 dB compression, the
+       load's third-order term
+   * - frontend_ac.sp
+     - extracted core and input network, LO held at its peak, IF pins held at their DC level
+     - RF pin to gate-source voltage and gate-source voltage to IF current at every 0.1 V of
+       vctrl, source feedback at RF, twice RF and the tone spacing, RF-stage noise
+   * - benches/gain.sp
+     - whole circuit at maximum control with RF and LO running
+     - the transistor gain that the model is compared with
+
+The gain at each control setting is the product of the pin-to-gate gain, the transconductance,
+the kept share of the RF current, the commutation gain and the IF impedance. The commutation gain
+is half the first Fourier term of the quad's DC transfer over one LO period, so an ideal quad
+gives 2/pi. The IF impedance is the load's, with the output admittance of the balanced quad added
+in proportion to the share of the LO period in which both devices of a pair conduct (the mean of
+1 - s^2 over the period, where s is the DC transfer scaled to 1 at the LO peak). Without that term
+the model was 1.5 dB high at ff_hot (doc/notes/model-quad-output-admittance.md).
+
+The third-order intercept treats M1 as a memoryless device inside linear source feedback. Its
+drain current terms g1, g2 and g3 come from the DC sweeps and the feedback from the AC runs, and
+the second-order products at twice RF and at the 10 MHz tone spacing are fed back into the third
+order. The load's own third-order term is added in phase. The model is optimistic by about 4.7 dB
+against the two-tone transient at tt (doc/two_tone.md, doc/notes/model-iip3-memoryless.md).
+The 1 dB compression point is the lower of the third-order estimate and the input that drives the
+IF to its swing limit, which sets it at every corner.
+
+The noise figure follows the noise bench's sum, with the RF-stage noise taken with the LO held at
+its peak, so the quad's noise is counted only at the IF, with the quad balanced. The supply figure
+is the load's common-mode gain from vdd at 10 MHz, and a rejection for a 1% imbalance between the
+two halves of the load. At nominal devices the differential coupling is zero, so the supply row
+itself stays on the psrr bench's mismatch seeds.
+
 Sign-off configurations
 -----------------------
 
@@ -416,7 +474,11 @@ ss_hot, ff_hot), with the project's own rows for the start-up leg and for mismat
 the drawn core, simulated from its capacitance-only extraction, and the six undrawn cells,
 simulated from their schematics with the wire loads above. The mismatch rows run 16 fixed seeds
 at tt on the conversion sweep (gain at maximum control, range, monotonic), the CMFB loop and the
-start-up, beside the locked 16 seeds on supply rejection.
+start-up, beside the locked 16 seeds on supply rejection. Its model bench adds the locked
+model rows (model_agreement and iip3) and the project's row model_gain_max, which asks the
+model's own gain at maximum control to meet 8 dB. Two planted circuit faults run on it: the CMFB
+amplifier's inputs exchanged, caught by cmfb_stability, and the vb_gm replica drawn ten times
+wide, which starves M1 and M2 and is caught by model_gain_max.
 
 signoff/virbel_core.toml holds the core alone at tt, ss_cold and ff_hot. It runs DRC (the kit's
 KLayout deck and Magic's full rules), LVS against the schematic that make builds from the SPICE
