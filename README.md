@@ -41,7 +41,9 @@ rest, so the output common mode holds from minimum to maximum control and wakes 
 
 ## Results
 
-The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit bc09e76.
+The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit 28c085a,
+which ended in SIGNOFF PASS on all three configurations. The datasheet (doc/datasheet.md) holds
+the same run's figures with the model's beside them.
 Every one comes from transistors in ngspice, with the drawn core (transconductor, steering pair
 and quad) taken from its capacitance-only extraction and the six undrawn cells simulated from
 their schematics with estimated wire loads. signoff calls such a figure "met on the schematic"
@@ -63,6 +65,9 @@ because some cells are schematics. The range is the extracted core's.
 | CMFB crossover, lowest end | (design target 3 MHz) | 4.1 MHz | 4.0 MHz | 2.7 MHz | 3.7 MHz | cmfb |
 | bias start-up, lowest and highest ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
 | DSB noise figure, estimate | at most 12 dB (stretch) | 13.5 dB | 13.4 dB | 14.7 dB | 15.0 dB | noise |
+| IIP3 at maximum control, model | at least -18 dBm | +1.1 dBm | +2.1 dBm | -3.6 dBm | +4.4 dBm | model |
+| model gain error at maximum control | at most 1 dB | 0.01 dB | 0.20 dB | 0.12 dB | 0.10 dB | model |
+| model gain at maximum control | at least 8 dB | 14.98 dB | 15.58 dB | 15.44 dB | 11.46 dB | model |
 
 Over 16 mismatch seeds at tt (same run):
 
@@ -86,9 +91,17 @@ gain is 14.01 and 13.84 dB and the CMFB margin 53.4 and 62.3 degrees. The other 
 doc/crossings.md.
 
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
-ngspice has no periodic noise analysis. The IIP3 and model-agreement rows wait for the Python model.
-A transistor IIP3 from a two-tone run at tt, outside CI, is in doc/two_tone.md.
-What is not met or not built yet is listed in signoff/pending.
+ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The model rows come from
+the model bench, which simulates the blocks at each corner (the front end on the extracted core
+with its other inputs held) and then runs the whole circuit once at maximum control for the gain
+it is compared with. A transistor IIP3 from a two-tone run at tt, outside CI, is -3.65 dBm
+(doc/two_tone.md), 4.7 dB below the model's figure. Both planted circuit faults were caught in the
+same run: the CMFB amplifier's inputs exchanged by cmfb_stability (-112 degrees at tt), and the
+vb_gm replica drawn ten times wide by model_gain_max (-4.9 dB at ss_cold). What is not met is
+listed in signoff/pending.
+
+The run took 1211 s for signoff/virbel.toml and 23 s for each of the other two configurations,
+and all of `.ci/run` took 1295 s (21.6 minutes) on 8 cores.
 
 ## Running it
 
@@ -128,7 +141,7 @@ bench on the transistors at tt, also outside CI, and writes the IIP3 it measures
 doc/two_tone.md. `make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which
 must have the klayout module.
 
-`make plots COMMIT=bc09e76` draws the datasheet's plots into doc/ from the records that
+`make plots COMMIT=28c085a` draws the datasheet's plots into doc/ from the records that
 `signoff run signoff/virbel.toml` leaves in build/signoff/virbel/spec (another folder can be given
 as `RECORDS`). They show the gain against control and the wake-up envelope at each corner, measured
 by the same functions as the post scripts, and the model's gain over the transistors'. COMMIT must
