@@ -11,7 +11,8 @@ import numpy as np
 
 from .errors import MeasurementError
 from .model import COMPRESSION_DB, SOURCE_OHMS, Blocks, Model, input_match_db, polynomial
-from .post import RF_HZ, IF_HZ, RIPPLE_HZ, mixer_trace, steady_gain_db
+from .post import (IF_HZ, RF_HZ, RIPPLE_HZ, format_figure, mixer_trace, one_line,
+                   steady_gain_db)
 from .waveform import read_wrdata
 
 LO_HZ = 2.39e9
@@ -353,10 +354,6 @@ def write_records(directory, model, levels):
     (directory / "model_blocks.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
-def format_figure(value):
-    return f"{float(value):.6g}"
-
-
 def main():
     try:
         directory = Path(environment("SIGNOFF_DIR"))
@@ -372,8 +369,7 @@ def main():
             raise MeasurementError(f"{bad[0]} is {values[bad[0]]}")
         write_records(directory, model, levels)
     except (MeasurementError, ValueError, OSError) as error:
-        print(f"virbel.blocks: {type(error).__name__}: {' '.join(str(error).split())}",
-              file=sys.stderr)
+        print(f"virbel.blocks: {type(error).__name__}: {one_line(error)}", file=sys.stderr)
         return 1
 
     for name, value in values.items():
