@@ -4,9 +4,9 @@ from scipy.optimize import brentq
 
 from virbel import blocks
 from virbel.errors import MeasurementError
-from virbel.model import (available_power_dbm, input_match_db, combined_intercept, commutation_gain,
-                          compression_emf, emf_peak, intercept_emf, overlap, polynomial,
-                          switched_load, third_order_term)
+from virbel.model import (available_power_dbm, combined_intercept, commutation_gain,
+                          compression_emf, emf_peak, input_match_db, intercept_emf, overlap,
+                          polynomial, switched_load, third_order_term)
 
 from synthetic import write_wrdata
 
@@ -50,8 +50,8 @@ def test_gate_gain_scales_the_intercept_emf():
 
 
 def test_combined_intercept_of_equal_stages_is_3_db_lower():
-    assert available_power_dbm(combined_intercept(1.0, 1.0)) == pytest.approx(
-        available_power_dbm(1.0) - 10 * np.log10(2))
+    assert available_power_dbm(combined_intercept(1.0, 1.0), 100) == pytest.approx(
+        available_power_dbm(1.0, 100) - 10 * np.log10(2))
 
 
 def test_cubic_compression_point():
@@ -67,20 +67,20 @@ def test_cubic_compression_point():
 
 def test_minus_40_dbm_is_8_944_mv_peak_differential():
     assert emf_peak(-40) == pytest.approx(8.944e-3, rel=1e-3)
-    assert available_power_dbm(8.944e-3) == pytest.approx(-40, abs=0.01)
+    assert available_power_dbm(8.944e-3, 100) == pytest.approx(-40, abs=0.01)
 
 
 def test_peak_against_rms_is_caught():
     # an RMS emf read as peak is 3 dB low
-    assert available_power_dbm(8.944e-3 / np.sqrt(2)) == pytest.approx(-43.01, abs=0.01)
+    assert available_power_dbm(8.944e-3 / np.sqrt(2), 100) == pytest.approx(-43.01, abs=0.01)
 
 
 def test_available_power_is_what_a_matched_load_takes():
     emf = 0.1
     delivered = (emf / 2) ** 2 / 2 / 100
-    assert available_power_dbm(emf) == pytest.approx(10 * np.log10(delivered / 1e-3))
+    assert available_power_dbm(emf, 100) == pytest.approx(10 * np.log10(delivered / 1e-3))
     # power into the source resistance alone would read 6 dB high
-    assert 10 * np.log10(emf**2 / 2 / 100 / 1e-3) - available_power_dbm(emf) == pytest.approx(
+    assert 10 * np.log10(emf**2 / 2 / 100 / 1e-3) - available_power_dbm(emf, 100) == pytest.approx(
         6.02, abs=0.01)
 
 

@@ -5,16 +5,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from .errors import MeasurementError
+from .intercept import available_power_dbm
 from .noise import dsb_noise_factor, noise_figure_db
 
 SOURCE_OHMS = 100.0
 COMPRESSION_DB = 1.0
-
-
-def available_power_dbm(emf_peak, source_ohms=SOURCE_OHMS):
-    """Available power of a source with peak emf emf_peak and resistance source_ohms."""
-    watts = (np.asarray(emf_peak, dtype=float) ** 2 / 2) / (4 * source_ohms)
-    return 10 * np.log10(watts / 1e-3)
 
 
 def emf_peak(power_dbm, source_ohms=SOURCE_OHMS):
@@ -236,13 +231,13 @@ class Model:
 
     def iip3_dbm(self):
         emf = combined_intercept(self.frontend_intercept_emf(), self.load_intercept_emf())
-        return float(available_power_dbm(emf))
+        return available_power_dbm(emf, SOURCE_OHMS)
 
     def iip3_frontend_dbm(self):
-        return float(available_power_dbm(self.frontend_intercept_emf()))
+        return float(available_power_dbm(self.frontend_intercept_emf(), SOURCE_OHMS))
 
     def iip3_load_dbm(self):
-        return float(available_power_dbm(self.load_intercept_emf()))
+        return float(available_power_dbm(self.load_intercept_emf(), SOURCE_OHMS))
 
     def p1db_dbm(self):
         """Input compression point: the third-order term or the IF swing, whichever comes first."""
@@ -251,10 +246,11 @@ class Model:
         emf = compression_emf(b.g1, b.emf_gate_gain, b.feedback_rf,
                               self.epsilon(b.feedback_difference))
         swing = b.swing_volts / self.emf_gain()
-        return float(available_power_dbm(min(emf, swing)))
+        return float(available_power_dbm(min(emf, swing), SOURCE_OHMS))
 
     def swing_limited_dbm(self):
-        return float(available_power_dbm(self.blocks.swing_volts / self.emf_gain()))
+        swing = self.blocks.swing_volts / self.emf_gain()
+        return float(available_power_dbm(swing, SOURCE_OHMS))
 
     def nf_dsb_db(self):
         b = self.blocks
