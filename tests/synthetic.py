@@ -91,3 +91,12 @@ def write_two_tone(path, times, power_dbm, gain, a1, a3, spurs=()):
     names = ["time", "v(xrf.sp)", "v(xrf.sn)", "v(ifp)", "v(ifn)"]
     columns = cubic_two_tone_columns(times, power_dbm, gain, a1, a3, spurs)
     write_wrdata(path, names, [times] + columns)
+
+
+def figures(stdout):
+    """The "name = value" lines that a post script prints."""
+    values = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values

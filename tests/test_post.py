@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from synthetic import (IF_HZ, cosine, stepped_grid, uneven_grid, write_mixer,
+from synthetic import (IF_HZ, cosine, figures, stepped_grid, uneven_grid, write_mixer,
                        write_wrdata)
 from virbel import MeasurementError
 from virbel import post
@@ -24,14 +24,6 @@ def run_post(bench, folder):
         environment["SIGNOFF_DIR"] = str(folder)
     return subprocess.run([sys.executable, "-m", "virbel.post", bench], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=300)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
 
 
 def if_amplitude(gain_db):

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from synthetic import LO_HZ, RF_HZ, SECOND_RF_HZ, emf_amplitude, uneven_grid, write_two_tone
+from synthetic import (LO_HZ, RF_HZ, SECOND_RF_HZ, emf_amplitude, figures, uneven_grid,
+                       write_two_tone)
 from virbel import MeasurementError
 from virbel import post
 
@@ -54,14 +55,6 @@ def run_post(package_root, folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, "-m", "virbel.post", "two_tone"], cwd=package_root,
                           env=environment, capture_output=True, text=True, timeout=300)
-
-
-def figures(stdout):
-    values = {}
-    for line in stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
 
 
 def misses(result):
