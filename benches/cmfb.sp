@@ -7,13 +7,19 @@ vss vss 0 0
 vpd pd 0 0
 vctl vctrl 0 0
 
+* bandwidth code, 00 (the widest) unless a row sets bw1 and bw0
+.param bw1 = 0 bw0 = 0
+vbw1 bw1 0 {bw1 * vdd}
+vbw0 bw0 0 {bw0 * vdd}
+
 * RF idle, LO held at its balanced operating point
 xrf rfp rfn rf_source amplitude=0
 xlo lop lon lo_source amplitude=0
 xnext ifp ifn if_load
 
 * the top level with its CMFB loop opened at vcmfb
-xmixer vdd vss rfp rfn lop lon ifp ifn vctrl pd pdb vbn vbp vb_gm vk vb vb_cm ct vcmfb_in virbel_mixer
+xmixer vdd vss rfp rfn lop lon ifp ifn vctrl pd bw1 bw0 pdb vbn vbp vb_gm vk vb vb_cm ct vcmfb_in
++ virbel_mixer
 xcmfb ct vb_cm vcmfb_out vbn vbp vb_gm vk vb pd pdb vdd vss virbel_cmfb
 
 * probe: voltage injection through vi, current injection through ii

@@ -7,9 +7,13 @@ vss vss 0 0
 vpd pd 0 0
 vctl vctrl 0 {vdd}
 
+* bandwidth code 00, the widest
+vbw1 bw1 0 0
+vbw0 bw0 0 0
+
 xrf rfp rfn rf_source
 xlo lop lon lo_source
-xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd virbel
+xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd bw1 bw0 virbel
 xnext ifp ifn if_load
 
 .save v(rfp) v(rfn) v(ifp) v(ifn)

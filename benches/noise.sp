@@ -7,6 +7,10 @@ vss vss 0 0
 vpd pd 0 0
 vctl vctrl 0 {vdd}
 
+* bandwidth code 00, the widest
+vbw1 bw1 0 0
+vbw0 bw0 0 0
+
 * one input for .noise: an ideal balun feeds the two 50 ohm source resistors;
 * the transient also uses it, at -40 dBm available
 vin in 0 dc 0 ac 1 sin(0 8.944m 2.44g)
@@ -17,7 +21,7 @@ rsrcn sn rfn 50
 
 * the LO sources sit at 0 V in .noise, so the quad is at its balanced point
 xlo lop lon lo_source
-xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd virbel
+xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd bw1 bw0 virbel
 xnext ifp ifn if_load
 
 .control

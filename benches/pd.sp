@@ -7,10 +7,14 @@ vss vss 0 0
 vpd pd 0 {vdd}
 vctl vctrl 0 0
 
+* bandwidth code 00, the widest
+vbw1 bw1 0 0
+vbw0 bw0 0 0
+
 * RF and LO sources present but idle
 xrf rfp rfn rf_source amplitude=0
 xlo lop lon lo_source amplitude=0
-xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd virbel
+xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd bw1 bw0 virbel
 xnext ifp ifn if_load
 
 .save v(vdd) i(vdd)

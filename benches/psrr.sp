@@ -8,10 +8,15 @@ vss vss 0 0
 vpd pd 0 0
 vctl vctrl 0 {vdd}
 
+* bandwidth code, 00 (the widest) unless a row sets bw1 and bw0
+.param bw1 = 0 bw0 = 0
+vbw1 bw1 0 {bw1 * vdd}
+vbw0 bw0 0 {bw0 * vdd}
+
 * RF sources present but silent, LO running
 xrf rfp rfn rf_source amplitude=0
 xlo lop lon lo_source
-xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd virbel
+xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd bw1 bw0 virbel
 xnext ifp ifn if_load
 
 .save v(vdd) v(ifp) v(ifn)

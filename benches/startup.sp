@@ -7,10 +7,14 @@ vss vss 0 0
 vpd pd 0 dc 0 pwl(0 0 1 0)
 vctl vctrl 0 {vdd}
 
+* bandwidth code 00, the widest
+vbw1 bw1 0 0
+vbw0 bw0 0 0
+
 * RF and LO idle
 xrf rfp rfn rf_source amplitude=0
 xlo lop lon lo_source amplitude=0
-xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd virbel
+xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd bw1 bw0 virbel
 xnext ifp ifn if_load
 
 * Copies of the start-up sense resistor and the core resistor of virbel_bias, to turn

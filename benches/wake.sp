@@ -6,13 +6,18 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vctl vctrl 0 {vdd}
 
+* bandwidth code, 00 (the widest) unless a row sets bw1 and bw0
+.param bw1 = 0 bw0 = 0
+vbw1 bw1 0 {bw1 * vdd}
+vbw0 bw0 0 {bw0 * vdd}
+
 * pd from a CMOS driver: 100 ohm, 200 ps fall at t = 0
 vpd pdsrc 0 pwl(0 {vdd} 200p 0)
 rpd pdsrc pd 100
 
 xrf rfp rfn rf_source
 xlo lop lon lo_source
-xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd virbel
+xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd bw1 bw0 virbel
 xnext ifp ifn if_load
 
 .save v(vdd) v(rfp) v(rfn) v(ifp) v(ifn)

@@ -4,15 +4,20 @@
 * 0.1 fF per um of metal 2 or 3 over substrate. The RF gate and source wires are 2 um and 4 um
 * of metal 3 (47 mOhm per square), so they also get their series resistance, split as a pi.
 * The core's own nets come from its extraction.
-.subckt virbel_wires gp gn gate_p gate_n sp sn ls_p ls_n lop lon qgp qgn ifp ifn ct vcmfb vk vb
-+ vb_gm vb_lo vr vbn vbp vb_cm vss
+.subckt virbel_wires gp gn gate_p gate_n sp sn ls_p ls_n lop lon qgp qgn qcp qcn ifp ifn ifbw_p
++ ifbw_n ct vcmfb vk vb vb_gm vb_lo vr vbn vbp vb_cm bw1 bw0 vss
 * RF gates, input network to core, 150 um
 cgp gp vss 7.5f
-rgp gp gate_p 3.5
-cgp_core gate_p vss 7.5f
+rgp gp gate_wire_p 3.5
+cgp_core gate_wire_p vss 7.5f
 cgn gn vss 7.5f
-rgn gn gate_n 3.5
-cgn_core gate_n vss 7.5f
+rgn gn gate_wire_n 3.5
+cgn_core gate_wire_n vss 7.5f
+
+* Gate resistance of M1 and M2, an estimate: 24 fingers of 5 um fed at both ends. The
+* extraction is capacitance only, so the poly's resistance is put in at the core's edge.
+rgate_p gate_wire_p gate_p 5.6
+rgate_n gate_wire_n gate_n 5.6
 
 * RF sources, core to Ls, 150 um
 csp sp vss 10f
@@ -30,9 +35,22 @@ clon lon vss 20f
 cqgp qgp vss 10f
 cqgn qgn vss 10f
 
+* Gate resistance of the quad, an estimate: each LO side drives two devices of 8 fingers,
+* 17 Ohm each, fed at both ends
+rqgp qgp qcp 8.5
+rqgn qgn qcn 8.5
+
 * IF to the load and the pins, 150 um
 cifp ifp vss 15f
 cifn ifn vss 15f
+
+* IF to the bandwidth bank beside the load, 50 um of 2 um metal 3
+cifbw_p ifp vss 2.5f
+rifbw_p ifp ifbw_p 1.2
+cifbw_p_bank ifbw_p vss 2.5f
+cifbw_n ifn vss 2.5f
+rifbw_n ifn ifbw_n 1.2
+cifbw_n_bank ifbw_n vss 2.5f
 
 * CMFB sense and PMOS gate line, 100 um
 cct ct vss 10f
@@ -49,4 +67,8 @@ cvr vr vss 20f
 cvbn vbn vss 20f
 cvbp vbp vss 20f
 cvb_cm vb_cm vss 20f
+
+* bandwidth code from the pins on the control edge, 200 um
+cbw1 bw1 vss 20f
+cbw0 bw0 vss 20f
 .ends virbel_wires

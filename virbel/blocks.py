@@ -130,7 +130,7 @@ def operating_point(directory, supply):
 
 def lo_amplitude(directory):
     gate_p, gate_n = complex_at(directory / "operating_lo.dat", LO_HZ,
-                                "v(xdut.xmixer.qgp)", "v(xdut.xmixer.qgn)")
+                                "v(xdut.xmixer.qcp)", "v(xdut.xmixer.qcn)")
     return abs(gate_p - gate_n) * LO_EMF_PEAK_V
 
 

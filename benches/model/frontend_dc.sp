@@ -26,11 +26,11 @@ xlsn ls_n srcn virbel_ls
 vsrcp srcp 0 dc 0
 vsrcn srcn 0 dc 0
 
-xcore gate_p gate_n sp sn vk vb qgp qgn ifp ifn vdd vss virbel_core
+xcore gate_p gate_n sp sn vk vb qcp qcn ifp ifn vdd vss virbel_core
 xctrl vctrl vk vb vr vbn vbp pd pdb vdd vss virbel_ctrl
 xbias vdd vss pd pdb vbn vbp vb_gm vb_lo vr vb_cm virbel_bias
-xwires gp gn gate_p gate_n sp sn ls_p ls_n lop lon qgp qgn ifp ifn ct vcmfb vk vb vb_gm vb_lo vr
-+ vbn vbp vb_cm vss virbel_wires
+xwires gp gn gate_p gate_n sp sn ls_p ls_n lop lon qgp qgn qcp qcn ifp ifn ifbw_p ifbw_n ct vcmfb
++ vk vb vb_gm vb_lo vr vbn vbp vb_cm bw1 bw0 vss virbel_wires
 
 vifp ifp 0 dc @IF_LEVEL@
 vifn ifn 0 dc @IF_LEVEL@
@@ -39,6 +39,10 @@ rlop lop 0 1g
 rlon lon 0 1g
 rct ct 0 1g
 rvcmfb vcmfb 0 1g
+rifbw_p ifbw_p 0 1g
+rifbw_n ifbw_n 0 1g
+rbw1 bw1 0 1g
+rbw0 bw0 0 1g
 
 .control
 set wr_singlescale

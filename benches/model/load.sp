@@ -7,6 +7,10 @@ vss vss 0 0
 vpd pd 0 0
 vctl vctrl 0 {vdd}
 
+* bandwidth code 00, the widest
+vbw1 bw1 0 0
+vbw0 bw0 0 0
+
 * quad current, with a differential part from vdiff (1 V per A)
 vdiff diff 0 dc 0
 iqp ifp 0 dc @QUAD_CURRENT@
@@ -15,11 +19,12 @@ gdp ifp 0 diff 0 1
 gdn ifn 0 diff 0 -1
 
 xload ifp ifn ct vcmfb vbn pd vdd vss virbel_load
+xifbw ifbw_p ifbw_n bw1 bw0 vdd vss virbel_ifbw
 xcmfb ct vb_cm vcmfb vbn vbp vb_gm vk vb pd pdb vdd vss virbel_cmfb
 xctrl vctrl vk vb vr vbn vbp pd pdb vdd vss virbel_ctrl
 xbias vdd vss pd pdb vbn vbp vb_gm vb_lo vr vb_cm virbel_bias
-xwires gp gn gate_p gate_n sp sn ls_p ls_n lop lon qgp qgn ifp ifn ct vcmfb vk vb vb_gm vb_lo vr
-+ vbn vbp vb_cm vss virbel_wires
+xwires gp gn gate_p gate_n sp sn ls_p ls_n lop lon qgp qgn qcp qcn ifp ifn ifbw_p ifbw_n ct vcmfb
++ vk vb vb_gm vb_lo vr vbn vbp vb_cm bw1 bw0 vss virbel_wires
 xnext ifp ifn if_load
 
 * wire nets of the cells left out
@@ -35,6 +40,8 @@ rlop lop 0 1g
 rlon lon 0 1g
 rqgp qgp 0 1g
 rqgn qgn 0 1g
+rqcp qcp 0 1g
+rqcn qcn 0 1g
 
 * differential test current: +1 into ifp, -1 into ifn
 iifp 0 ifp dc 0 ac 0

@@ -6,6 +6,10 @@ vss vss 0 0
 vpd pd 0 0
 vctl vctrl 0 {vdd}
 
+* bandwidth code 00, the widest
+vbw1 bw1 0 0
+vbw0 bw0 0 0
+
 * RF and LO through ideal baluns into the 50 ohm source resistors
 vin in 0 dc 0 ac 0
 ebalp rsp 0 in 0 0.5
@@ -18,7 +22,7 @@ elon lsn 0 lo 0 -0.5
 rlop lsp lop 50
 rlon lsn lon 50
 
-xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd virbel
+xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd bw1 bw0 virbel
 xnext ifp ifn if_load
 
 * differential test current: +1 into ifp, -1 into ifn
@@ -44,7 +48,7 @@ alter @iifn[acmag] = 0
 * LO path to the quad gates
 alter @vlo[acmag] = 1
 ac lin 3 2.29g 2.39g
-wrdata operating_lo.dat v(xdut.xmixer.qgp) v(xdut.xmixer.qgn)
+wrdata operating_lo.dat v(xdut.xmixer.qcp) v(xdut.xmixer.qcn)
 alter @vlo[acmag] = 0
 
 * quad, load and CMFB noise at the IF
