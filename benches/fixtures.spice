@@ -19,9 +19,9 @@ rn sn rfn 50
 .ends two_tone_source
 
 * LO: -6 dBm available per side from 50 ohm
-.subckt lo_source lop lon amplitude=0.3169
-vp sp 0 dc 0 sin(0 {amplitude} 2.39g)
-vn sn 0 dc 0 sin(0 {-amplitude} 2.39g)
+.subckt lo_source lop lon amplitude=0.3169 frequency=2.39g
+vp sp 0 dc 0 sin(0 {amplitude} {frequency})
+vn sn 0 dc 0 sin(0 {-amplitude} {frequency})
 rp sp lop 50
 rn sn lon 50
 .ends lo_source

@@ -46,11 +46,12 @@ def write_wrdata(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def mixer_columns(times, rf_amplitude, if_amplitude, common=0.9, leak=0.02, offset=0.0):
+def mixer_columns(times, rf_amplitude, if_amplitude, common=0.9, leak=0.02, offset=0.0,
+                  if_hz=IF_HZ):
     """v(rfp) v(rfn) v(ifp) v(ifn) of a mixer with RF and LO leaking to the IF outputs."""
     rf = cosine(times, rf_amplitude, RF_HZ, 30.0)
-    if_half = cosine(times, if_amplitude / 2, IF_HZ, -70.0)
-    lo = cosine(times, leak, LO_HZ, 10.0)
+    if_half = cosine(times, if_amplitude / 2, if_hz, -70.0)
+    lo = cosine(times, leak, RF_HZ - if_hz, 10.0)
     return [
         0.5 + rf / 2,
         0.5 - rf / 2,
@@ -59,9 +60,9 @@ def mixer_columns(times, rf_amplitude, if_amplitude, common=0.9, leak=0.02, offs
     ]
 
 
-def write_mixer(path, times, rf_amplitude, if_amplitude, offset=0.0):
+def write_mixer(path, times, rf_amplitude, if_amplitude, offset=0.0, if_hz=IF_HZ):
     names = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)"]
-    columns = mixer_columns(times, rf_amplitude, if_amplitude, offset=offset)
+    columns = mixer_columns(times, rf_amplitude, if_amplitude, offset=offset, if_hz=if_hz)
     write_wrdata(path, names, [times] + columns)
 
 

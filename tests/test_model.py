@@ -216,3 +216,55 @@ def test_deck_placeholder_without_a_value_fails(tmp_path):
         blocks.compose(template, "header.spice", "cells.spice", {})
     text = blocks.compose(template, "header.spice", "cells.spice", {"LO_HIGH": 1.5})
     assert "vq q 0 dc 1.5" in text and text.startswith("title\n.include header.spice\n")
+
+
+# bank poles
+
+def parallel_rc(ohms, farads, frequencies):
+    return np.array([1 / (1 / ohms + 2j * np.pi * f * farads) for f in frequencies])
+
+
+def test_bank_gains_follow_the_switched_resistance():
+    from virbel.bandwidth import BANK_IF_HZ, code_bandwidths
+    from virbel.model import bank_gains_db
+
+    # load alone 600 Ohm, quad 2 kOhm when balanced, weighted by a quarter
+    load_ohms, quad_ohms, weight = 600.0, 2000.0, 0.25
+    intrinsic, bank = 1.5e-12, {"00": 0.0, "01": 1.0e-12, "10": 2.0e-12, "11": 3.0e-12}
+    loads = {code: parallel_rc(load_ohms, intrinsic + extra, BANK_IF_HZ)
+             for code, extra in bank.items()}
+    balanced = 1 / (1 / loads["00"] + 1 / quad_ohms)
+    poles = code_bandwidths(bank_gains_db(loads, balanced, weight), *BANK_IF_HZ)
+
+    switched = 1 / (1 / load_ohms + weight / quad_ohms)
+    reference = 1 / (2 * np.pi * switched * intrinsic)
+    assert poles["00"] == pytest.approx(reference, rel=1e-9)
+
+    # each code's response over code 00's is (1 + j f / reference) / (1 + j f / whole)
+    low, high = BANK_IF_HZ
+    for code in ("01", "10", "11"):
+        whole = 1 / (2 * np.pi * switched * (intrinsic + bank[code]))
+        fall = [abs((1 + 1j * f / reference) / (1 + 1j * f / whole)) for f in (low, high)]
+        ratio = fall[1] / fall[0]
+        expected = np.sqrt((ratio**2 * high**2 - low**2) / (1 - ratio**2))
+        assert poles[code] == pytest.approx(expected, rel=1e-9)
+    assert poles["01"] > poles["10"] > poles["11"]
+
+
+def test_bank_gains_need_code_00():
+    from virbel.bandwidth import BANK_IF_HZ
+    from virbel.model import bank_gains_db
+
+    loads = {"11": parallel_rc(600.0, 4e-12, BANK_IF_HZ)}
+    with pytest.raises(MeasurementError, match="code 00"):
+        bank_gains_db(loads, loads["11"], 0.25)
+
+
+def test_missing_bank_record_fails(tmp_path):
+    for code in ("00", "01", "10"):
+        write_complex(tmp_path / f"load_bank_{code}.dat", np.array([50e6, 100e6, 150e6]),
+                      **{"v(ifp)": [1, 1, 1], "v(ifn)": [-1, -1, -1]})
+    write_complex(tmp_path / "operating_bank.dat", np.array([50e6, 100e6, 150e6]),
+                  **{"v(ifp)": [1, 1, 1], "v(ifn)": [-1, -1, -1]})
+    with pytest.raises(MeasurementError, match="load_bank_11.dat"):
+        blocks.bank_records(tmp_path)

@@ -179,6 +179,77 @@ def test_gain_missing_file_fails(tmp_path):
     assert "gain.dat" in result.stderr
 
 
+# ifbw
+
+def write_bank(folder, poles, reference_pole=460e6, level_db=15.0, seed=70):
+    """ifbw_CC_FFF.dat for a reference code with its own pole and codes that each add a pole."""
+    def fall_db(frequency, pole):
+        return -10 * np.log10(1 + (frequency / pole) ** 2)
+
+    gains = {}
+    for index, code in enumerate(["00"] + list(poles)):
+        for step, frequency in enumerate((50e6, 150e6)):
+            gain = level_db + fall_db(frequency, reference_pole)
+            if code != "00":
+                gain += fall_db(frequency, poles[code])
+            gains[code, frequency] = gain
+            times = uneven_grid(150e-9, 10e-12, seed=seed + 2 * index + step)
+            write_mixer(folder / f"ifbw_{code}_{int(frequency / 1e6):03d}.dat", times,
+                        RF_AMPLITUDE, if_amplitude(gain), if_hz=frequency)
+    return gains
+
+
+BANK_POLES = {"01": 180e6, "10": 130e6, "11": 100e6}
+
+
+def test_ifbw_end_to_end(tmp_path):
+    gains = write_bank(tmp_path, BANK_POLES)
+    result = run_post("ifbw", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["narrowing"] == 1
+    assert values["bw_00_mhz"] == pytest.approx(460, rel=0.02)
+    for code, pole in BANK_POLES.items():
+        assert values[f"bw_{code}_mhz"] == pytest.approx(pole / 1e6, rel=0.01)
+        assert values[f"gain_{code}_db"] == pytest.approx(gains[code, 50e6], abs=0.01)
+        assert values[f"gain_{code}_150_db"] == pytest.approx(gains[code, 150e6], abs=0.01)
+
+
+def test_ifbw_exchanged_codes_read_as_written(tmp_path):
+    # the 01 and 10 records exchanged give each other's bandwidth
+    write_bank(tmp_path, {"01": 130e6, "10": 180e6, "11": 100e6})
+    values = post.ifbw(tmp_path)
+    assert values["narrowing"] == 0
+    assert values["bw_01_mhz"] == pytest.approx(130, rel=0.01)
+    assert values["bw_10_mhz"] == pytest.approx(180, rel=0.01)
+
+
+def test_ifbw_missing_record_fails(tmp_path):
+    write_bank(tmp_path, BANK_POLES)
+    (tmp_path / "ifbw_10_150.dat").unlink()
+    result = run_post("ifbw", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "('10', 150000000.0)" in result.stderr
+
+
+def test_ifbw_garbled_record_fails(tmp_path):
+    write_bank(tmp_path, BANK_POLES)
+    (tmp_path / "ifbw_11_050.dat").write_text((ROOT / "tests/cases/garbled.dat").read_text())
+    result = run_post("ifbw", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_ifbw_record_at_the_wrong_frequency_fails(tmp_path):
+    # a 150 MHz record whose tone sits at 50 MHz reads no fall, so the pole can't be found
+    write_bank(tmp_path, BANK_POLES)
+    times = uneven_grid(150e-9, 10e-12, seed=90)
+    write_mixer(tmp_path / "ifbw_00_150.dat", times, RF_AMPLITUDE, if_amplitude(15.0))
+    result = run_post("ifbw", tmp_path)
+    assert result.returncode != 0
+
+
 # wake
 
 def release_gain_db(gain_db, tau, length=300e-9, window=100e-9):

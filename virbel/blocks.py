@@ -11,6 +11,7 @@ import numpy as np
 
 from .errors import MeasurementError
 from .model import COMPRESSION_DB, SOURCE_OHMS, Blocks, Model, input_match_db, polynomial
+from .bandwidth import BANK_CODES, BANK_IF_HZ
 from .post import (IF_HZ, RF_HZ, RIPPLE_HZ, format_figure, mixer_trace, one_line,
                    steady_gain_db)
 from .waveform import read_wrdata
@@ -172,6 +173,19 @@ def load_records(directory, quad_swing):
     }
 
 
+def bank_records(directory):
+    """Differential IF impedance of the load and bank at each code, and of the whole circuit with
+    the quad balanced at code 00, at each IF of the bandwidth figure."""
+    load = {}
+    for code in BANK_CODES:
+        path = directory / f"load_bank_{code}.dat"
+        load[code] = np.array([complex_at(path, frequency, "v(ifp)", "v(ifn)")
+                               for frequency in BANK_IF_HZ]) @ np.array([1, -1])
+    balanced = np.array([complex_at(directory / "operating_bank.dat", frequency, "v(ifp)", "v(ifn)")
+                         for frequency in BANK_IF_HZ]) @ np.array([1, -1])
+    return {"bank_ohms": load, "bank_balanced_ohms": balanced}
+
+
 def gate_source(gate_p, gate_n, source_p, source_n):
     return (gate_p - source_p) - (gate_n - source_n)
 
@@ -289,7 +303,7 @@ def simulate_blocks(directory, header, netlist, supply):
          IF_LOW=levels["if_level"] - IF_SWEEP_V)
     quad_current = frontend_dc_records(directory, levels)["quad_current"]
 
-    deck("load", DECKS / "load.sp", QUAD_CURRENT=quad_current,
+    deck("load", DECKS / "load.sp", SUPPLY=supply, QUAD_CURRENT=quad_current,
          CURRENT_STEP=quad_current / LOAD_SWEEP_STEPS)
     deck("frontend_ac", DECKS / "frontend_ac.sp", SUPPLY=supply,
          LO_HIGH=levels["lo_level"] + swing / 2, LO_LOW=levels["lo_level"] - swing / 2,
@@ -303,7 +317,8 @@ def read_blocks(directory, supply, temperature_c):
     transfer = frontend_dc_records(directory, levels)
     transfer.pop("quad_current")
     quad_swing = transfer.pop("quad_swing")
-    blocks = Blocks(**load_records(directory, quad_swing), **frontend_ac_records(directory, supply),
+    blocks = Blocks(**load_records(directory, quad_swing), **bank_records(directory),
+                    **frontend_ac_records(directory, supply),
                     **transfer, lo_amplitude=lo_amplitude(directory),
                     temperature_k=temperature_c + 273.15)
     return Model(blocks), levels
@@ -331,6 +346,7 @@ def figures(model, transistor_db):
         "model_load_ohms": abs(model.load_ohms),
         "model_share_max": model.share[-1],
         "model_share_min": model.share.min(),
+        **{f"model_bw_{code}_mhz": pole / 1e6 for code, pole in model.bandwidths_hz().items()},
     }
 
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .bandwidth import BANK_IF_HZ, code_bandwidths
 from .errors import MeasurementError
 from .intercept import available_power_dbm
 from .noise import dsb_noise_factor, noise_figure_db
@@ -72,10 +73,32 @@ def overlap(lo_volts, steering, amplitude, points=720):
     return float(np.mean(1 - np.clip(level, -1, 1) ** 2))
 
 
-def switched_load(load_ohms, balanced_ohms, weight):
-    """IF impedance with the quad's output admittance, taken from the balanced quad, weighted."""
-    quad = 1 / balanced_ohms - 1 / load_ohms
+def switched_load(load_ohms, balanced_ohms, weight, open_ohms=None):
+    """IF impedance with the quad's output admittance, taken from the balanced quad, weighted.
+
+    open_ohms is the load that the balanced record was taken against, where it differs from
+    load_ohms (another bank code).
+    """
+    reference = load_ohms if open_ohms is None else open_ohms
+    quad = 1 / balanced_ohms - 1 / reference
     return 1 / (1 / load_ohms + weight * quad)
+
+
+def bank_gains_db(bank_ohms, balanced_ohms, weight):
+    """{code: {IF: gain in dB}} up to a constant, from the IF impedance at each bank code.
+
+    bank_ohms: {code: impedance of the load and bank at each IF of BANK_IF_HZ}, the core left
+    out; balanced_ohms: the whole circuit at code 00 with the quad balanced. The quad's
+    admittance is weighted as in switched_load.
+    """
+    if "00" not in bank_ohms:
+        raise MeasurementError("no load impedance at bank code 00")
+    gains = {}
+    for code, load in bank_ohms.items():
+        switched = switched_load(np.asarray(load), np.asarray(balanced_ohms), weight,
+                                 open_ohms=np.asarray(bank_ohms["00"]))
+        gains[code] = dict(zip(BANK_IF_HZ, gain_db(switched)))
+    return gains
 
 
 def commutation_gain(lo_volts, steering, amplitude):
@@ -184,6 +207,8 @@ class Blocks:
     if_noise: float             # V^2/Hz, differential IF output, quad balanced
     supply_common_gain: complex  # IF common mode over supply ripple
     temperature_k: float
+    bank_ohms: dict             # {code: differential IF impedance of load and bank at each bank IF}
+    bank_balanced_ohms: np.ndarray  # whole circuit, quad balanced, code 00, at each bank IF
 
 
 class Model:
@@ -258,6 +283,11 @@ class Model:
                                   self.commutation * abs(self.load_ohms), SOURCE_OHMS,
                                   b.temperature_k)
         return float(noise_figure_db(factor))
+
+    def bandwidths_hz(self):
+        b = self.blocks
+        gains = bank_gains_db(b.bank_ohms, b.bank_balanced_ohms, self.overlap)
+        return code_bandwidths(gains, *BANK_IF_HZ)
 
     def supply_rejection_db(self, imbalance):
         """Supply ripple over the differential IF it causes when the two load halves differ

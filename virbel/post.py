@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .bandwidth import BANK_CODES, BANK_IF_HZ, code_bandwidths, narrowing
 from .envelope import envelope, settle_time
 from .errors import MeasurementError
 from .intercept import available_power_dbm, intercept, intermodulation_frequencies
@@ -65,12 +66,12 @@ def mixer_trace(path):
     return wave.scale, wave.require(*MIXER_COLUMNS)
 
 
-def steady_gain_db(times, columns):
-    """Conversion gain over the last window: differential IF at 50 MHz over RF at 2.44 GHz."""
+def steady_gain_db(times, columns, if_hz=IF_HZ):
+    """Conversion gain over the last window: differential IF at if_hz over RF at 2.44 GHz."""
     rf_positive, rf_negative, if_positive, if_negative = columns
     window = last_window(times, WINDOW_S)
     rf = differential(times, rf_positive, rf_negative, RF_HZ, *window)
-    if_phasor = differential(times, if_positive, if_negative, IF_HZ, *window)
+    if_phasor = differential(times, if_positive, if_negative, if_hz, *window)
     return ratio_db(if_phasor, rf)
 
 
@@ -110,6 +111,35 @@ def conv(directory):
 def gain(directory):
     # gain.dat: time v(rfp) v(rfn) v(ifp) v(ifn), one setting at maximum control
     return {"gain_db": steady_gain_db(*mixer_trace(Path(directory) / "gain.dat"))}
+
+
+def ifbw(directory):
+    # ifbw_CC_FFF.dat: time v(rfp) v(rfn) v(ifp) v(ifn) at bank code CC and an IF of FFF MHz
+    pattern = re.compile(r"ifbw_([01]{2})_(\d{3})\.dat")
+    found = {}
+    for path in Path(directory).iterdir():
+        match = pattern.fullmatch(path.name)
+        if match:
+            found[(match.group(1), int(match.group(2)) * 1e6)] = path
+    expected = {(code, frequency) for code in BANK_CODES for frequency in BANK_IF_HZ}
+    if set(found) != expected:
+        missing = sorted(expected - set(found))
+        extra = sorted(set(found) - expected)
+        raise MeasurementError(f"{directory}: bank files missing {missing}, unexpected {extra}")
+
+    gains = {code: {} for code in BANK_CODES}
+    for (code, frequency), path in sorted(found.items()):
+        gains[code][frequency] = steady_gain_db(*mixer_trace(path), if_hz=frequency)
+    low, high = BANK_IF_HZ
+    poles = code_bandwidths(gains, low, high)
+
+    figures = {"narrowing": narrowing(poles)}
+    for code in BANK_CODES:
+        figures[f"bw_{code}_mhz"] = poles[code] / 1e6
+    for code in BANK_CODES:
+        figures[f"gain_{code}_db"] = gains[code][low]
+        figures[f"gain_{code}_150_db"] = gains[code][high]
+    return figures
 
 
 def wake(directory):
@@ -314,7 +344,7 @@ def two_tone(directory):
     return figures
 
 
-BENCHES = {"conv": conv, "gain": gain, "wake": wake, "psrr": psrr, "cmfb": cmfb, "noise": noise,
+BENCHES = {"conv": conv, "gain": gain, "ifbw": ifbw, "wake": wake, "psrr": psrr, "cmfb": cmfb, "noise": noise,
            "two_tone": two_tone}
 
 

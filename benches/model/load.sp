@@ -56,6 +56,18 @@ alter @iifp[acmag] = 1
 alter @iifn[acmag] = 1
 ac lin 3 30meg 50meg
 wrdata load_if.dat v(ifp) v(ifn)
+
+* the same at each bank code, at a 50 and a 150 MHz IF
+foreach code 00 01 10 11
+  let high = @SUPPLY@ * floor($code / 10)
+  let low = @SUPPLY@ * ($code - 10 * floor($code / 10))
+  alter vbw1 dc = $&high
+  alter vbw0 dc = $&low
+  ac lin 3 50meg 150meg
+  wrdata load_bank_{$code}.dat v(ifp) v(ifn)
+end
+alter vbw1 dc = 0
+alter vbw0 dc = 0
 alter @iifp[acmag] = 0
 alter @iifn[acmag] = 0
 
