@@ -4,9 +4,11 @@ from scipy.optimize import brentq
 
 from virbel import blocks
 from virbel.errors import MeasurementError
-from virbel.model import (available_power_dbm, combined_intercept, commutation_gain,
-                          compression_emf, emf_peak, input_match_db, intercept_emf, overlap,
-                          polynomial, switched_load, third_order_term)
+from virbel.model import (Blocks, Model, available_power_dbm, combined_intercept,
+                          commutation_gain, compression_emf, emf_peak, if_output_noise,
+                          input_match_db, intercept_emf, lo_phases, overlap, polynomial,
+                          switched_load, switching_noise, third_order_term)
+from virbel.noise import BOLTZMANN
 
 from synthetic import write_wrdata
 
@@ -119,6 +121,105 @@ def test_quad_output_admittance_weighting():
     assert 440.0 < abs(switched_load(600.0, 440.0, 0.25)) < 600.0
 
 
+# noise of the switching quad
+
+LINEAR_VOLTS = np.linspace(-1, 1, 2001)
+AMPLITUDE = 0.5
+
+
+def phase_samples(quad, peak=5e-22, steps=24):
+    """IF noise at each held LO phase of a linear quad (s = cos theta): quad(s) plus s^2 peak."""
+    share = np.cos(np.pi * np.arange(steps + 1) / steps)
+    return quad(share) + share**2 * peak
+
+
+def test_lo_phases_run_from_peak_to_peak():
+    assert lo_phases(0.5, 4) == pytest.approx([0.5, 0.5 / np.sqrt(2), 0, -0.5 / np.sqrt(2), -0.5])
+    for steps in (0, 3):
+        with pytest.raises(MeasurementError, match="LO phase steps"):
+            lo_phases(0.5, steps)
+
+
+def test_switching_noise_of_a_linear_quad():
+    # quad noise Q (1 - s^2) = Q sin^2 theta averages to Q/2 once the RF share is taken out
+    samples = phase_samples(lambda share: 2e-22 * (1 - share**2))
+    assert switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples) == pytest.approx(
+        1e-22, rel=1e-9, abs=0)
+    # Q (1 - s^2)^2 averages to 3 Q / 8
+    samples = phase_samples(lambda share: 2e-22 * (1 - share**2) ** 2)
+    assert switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples) == pytest.approx(
+        0.75e-22, rel=1e-9, abs=0)
+
+
+def test_switching_noise_leaves_out_the_rf_stage():
+    # eight decades below the RF stage's share, the quad's noise still comes out
+    samples = phase_samples(lambda share: 2e-30 * (1 - share**2), peak=5e-22)
+    assert switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples) == pytest.approx(
+        1e-30, rel=1e-4, abs=0)
+
+
+def test_switching_noise_below_the_rf_share_fails():
+    samples = phase_samples(lambda share: 1e-30 * (1 - share**2))
+    samples[6] = samples[0] * 0.3
+    with pytest.raises(MeasurementError, match="RF stage's share"):
+        switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
+
+
+@pytest.mark.parametrize("bad", [np.nan, 0.0, -1e-22])
+def test_switching_noise_needs_positive_samples(bad):
+    samples = phase_samples(lambda share: 2e-22 * (1 - share**2))
+    samples[3] = bad
+    with pytest.raises(MeasurementError, match="finite and positive"):
+        switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
+
+
+def test_switching_noise_needs_an_even_number_of_steps():
+    samples = phase_samples(lambda share: 2e-22 * (1 - share**2))[:-1]
+    with pytest.raises(MeasurementError, match="LO phase steps"):
+        switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
+
+
+def test_if_output_noise_takes_the_magnitude_of_the_load():
+    assert if_output_noise(1e-22, 2e-22, 300 + 400j) == pytest.approx(7.5e-17, rel=1e-9, abs=0)
+    assert if_output_noise(1e-22, 0.0, 500.0) == pytest.approx(2.5e-17, rel=1e-9, abs=0)
+
+
+def noise_blocks(band_share, load_noise, quad_noise, ohms=500.0):
+    """Blocks of a mixer with a linear quad, whose noise parts are set against the source."""
+    kelvin = 290.0
+    gain = 0.01
+    source = 4 * BOLTZMANN * kelvin * 100 * gain**2
+    return Blocks(
+        input_ohms=100.0, controls=np.array([0.0, 1.8]), input_gain=np.array([1.0, 1.0]),
+        core_gain=np.array([0.001, 0.01]), emf_gate_gain=0.5, g1=0.02, g2=0.0, g3=-0.05,
+        feedback_rf=0.0, feedback_sum=0.0, feedback_difference=0.0, lo_volts=LINEAR_VOLTS,
+        steering=LINEAR_VOLTS, lo_amplitude=AMPLITUDE, load_ohms=ohms, balanced_ohms=ohms,
+        swing_volts=1.0, load_r1=ohms, load_r3=-1e6,
+        band_noise=np.full(2, source * (1 + band_share)), band_source_gain=np.full(2, gain),
+        load_noise=load_noise,
+        phase_noise=phase_samples(lambda share: 2 * quad_noise * (1 - share**2)),
+        supply_common_gain=0.1, temperature_k=kelvin)
+
+
+def test_model_noise_figure_of_known_parts():
+    # a linear quad commutes half the current, so the source gives 4kTR (0.5 x 0.01)^2 per band
+    source_if = 2 * 4 * BOLTZMANN * 290.0 * 100 * (0.5 * 0.01) ** 2
+    model = Model(noise_blocks(1.0, 0.3 * source_if, 0.7 * source_if))
+    assert model.quad_noise_share() == pytest.approx(0.5)
+    assert model.nf_rf_stage_db() == pytest.approx(10 * np.log10(2), abs=1e-6)
+    # RF stage doubles the source, load and quad add one more source's worth
+    assert model.nf_dsb_db() == pytest.approx(10 * np.log10(3), abs=1e-6)
+
+
+def test_model_noise_figure_does_not_follow_the_load():
+    # every part passes the same IF impedance, so it cancels
+    source_if = 2 * 4 * BOLTZMANN * 290.0 * 100 * (0.5 * 0.01) ** 2
+    low = Model(noise_blocks(0.5, 0.5 * source_if, 0.5 * source_if, ohms=300.0))
+    high = Model(noise_blocks(0.5, 0.5 * source_if, 0.5 * source_if, ohms=900.0))
+    assert low.nf_dsb_db() == pytest.approx(high.nf_dsb_db(), abs=1e-9)
+    assert low.nf_dsb_db() == pytest.approx(10 * np.log10(2.5), abs=1e-6)
+
+
 # fits and sweeps
 
 def test_polynomial_recovers_its_terms():
@@ -207,6 +308,84 @@ def test_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert blocks.main() == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def write_phase_noise(folder, steps, skip=None):
+    outputs = 1e-11 * (1 + np.arange(steps + 1))
+    for phase, output in enumerate(outputs):
+        if phase != skip:
+            write_wrdata(folder / f"frontend_phase_{phase:02d}.dat",
+                         ["frequency", "onoise_spectrum", "inoise_spectrum"],
+                         [np.array([40e6, 50e6]), np.array([9e-9, output]), np.full(2, 1e-3)])
+    return outputs
+
+
+def test_phase_noise_is_the_differential_mode_current(tmp_path):
+    outputs = write_phase_noise(tmp_path, 4)
+    # outp - outn is twice the differential-mode current
+    expected = (outputs / 2) ** 2
+    assert blocks.phase_noise_records(tmp_path, 4) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("skip", [0, 2, 4])
+def test_missing_lo_phase_fails(tmp_path, skip):
+    write_phase_noise(tmp_path, 4, skip=skip)
+    with pytest.raises(MeasurementError, match="LO phases"):
+        blocks.phase_noise_records(tmp_path, 4)
+
+
+def test_lo_phase_beyond_the_last_fails(tmp_path):
+    write_phase_noise(tmp_path, 6)
+    with pytest.raises(MeasurementError, match="LO phases"):
+        blocks.phase_noise_records(tmp_path, 4)
+
+
+def test_garbled_lo_phase_fails(tmp_path):
+    write_phase_noise(tmp_path, 4)
+    (tmp_path / "frontend_phase_03.dat").write_text(
+        " frequency onoise_spectrum inoise_spectrum\n 4e7 1e-9 1e-3\n 5e7 x 1e-3\n")
+    with pytest.raises(MeasurementError, match="unparsed"):
+        blocks.phase_noise_records(tmp_path, 4)
+
+
+def write_load_case(folder, ohms=400 + 300j, output=1e-8):
+    frequencies = np.array([30e6, 40e6, 50e6])
+    write_complex(folder / "load_if.dat", frequencies,
+                  **{"v(ifp)": np.full(3, ohms / 2), "v(ifn)": np.full(3, -ohms / 2)})
+    write_complex(folder / "operating_if.dat", frequencies,
+                  **{"v(ifp)": np.full(3, 200.0), "v(ifn)": np.full(3, -200.0)})
+    write_complex(folder / "load_supply.dat", np.array([1e6, 5.5e6, 10e6]),
+                  **{"v(ifp)": np.full(3, 0.1), "v(ifn)": np.full(3, 0.1)})
+    write_wrdata(folder / "load_noise.dat", ["frequency", "onoise_spectrum", "inoise_spectrum"],
+                 [np.array([40e6, 50e6]), np.array([2 * output, output]), np.full(2, 1e-11)])
+    currents = np.linspace(-1e-3, 1e-3, 101)
+    volts = -abs(ohms) * currents
+    write_wrdata(folder / "load_swing.dat", ["v-sweep", "v(ifp)", "v(ifn)"],
+                 [currents, 1.2 + volts / 2, 1.2 - volts / 2])
+
+
+def test_load_noise_is_a_current(tmp_path):
+    write_load_case(tmp_path)
+    records = blocks.load_records(tmp_path, 1.0)
+    # 10 nV/rtHz across 500 Ohm at 50 MHz, not the 20 nV/rtHz at 40 MHz
+    assert records["load_noise"] == pytest.approx((1e-8 / 500) ** 2, rel=1e-6, abs=0)
+    assert abs(records["load_ohms"]) == pytest.approx(500)
+
+
+def test_missing_load_noise_fails(tmp_path):
+    write_load_case(tmp_path)
+    (tmp_path / "load_noise.dat").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        blocks.load_records(tmp_path, 1.0)
+
+
+def test_deck_takes_a_list_as_it_is(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\nforeach phase @PHASES@\nlet lo = @SWING@ * 2\n.end\n")
+    text = blocks.compose(template, "header.spice", "cells.spice",
+                          {"PHASES": "00 01 02", "SWING": 0.5470897})
+    assert "foreach phase 00 01 02\n" in text
+    assert "let lo = 0.54709 * 2" in text
 
 
 def test_deck_placeholder_without_a_value_fails(tmp_path):

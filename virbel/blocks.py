@@ -36,6 +36,9 @@ LOAD_DEGREE = 7
 # load imbalance for the model's supply rejection
 IMBALANCE = 0.01
 
+# LO phases held for the quad's noise, peak to peak
+LO_PHASE_STEPS = 24
+
 DECKS = Path("benches/model")
 GAIN_DECK = Path("benches/gain.sp")
 LIBRARY = ("spice/inductors.spice", "spice/wire_loads.spice", "spice/virbel.spice",
@@ -72,7 +75,8 @@ def compose(template, header, cells, values):
     def value(match):
         if match.group(1) not in values:
             raise MeasurementError(f"{template}: no value for @{match.group(1)}@")
-        return f"{values[match.group(1)]:.6g}"
+        value = values[match.group(1)]
+        return value if isinstance(value, str) else f"{value:.6g}"
 
     body = PLACEHOLDER.sub(value, body)
     return f"{lines[0]}\n.include {header}\n.include {cells}\n{body}\n"
@@ -155,7 +159,7 @@ def load_records(directory, quad_swing):
     if_p, if_n = complex_at(directory / "load_if.dat", IF_HZ, "v(ifp)", "v(ifn)")
     balanced_p, balanced_n = complex_at(directory / "operating_if.dat", IF_HZ, "v(ifp)", "v(ifn)")
     supply_p, supply_n = complex_at(directory / "load_supply.dat", RIPPLE_HZ, "v(ifp)", "v(ifn)")
-    output, _ = complex_at(directory / "operating_noise.dat", IF_HZ,
+    output, _ = complex_at(directory / "load_noise.dat", IF_HZ,
                            "onoise_spectrum", "inoise_spectrum")
     currents, (swing_p, swing_n) = sweep(directory / "load_swing.dat", "v-sweep",
                                          "v(ifp)", "v(ifn)")
@@ -167,7 +171,7 @@ def load_records(directory, quad_swing):
         "load_ohms": if_p - if_n,
         "balanced_ohms": balanced_p - balanced_n,
         "supply_common_gain": (supply_p + supply_n) / 2,
-        "if_noise": abs(output) ** 2,
+        "load_noise": abs(output / (if_p - if_n)) ** 2,
         "swing_volts": min(swing_limit(swing_p - swing_n, currents), quad_swing),
     }
 
@@ -224,6 +228,23 @@ def frontend_ac_records(directory, supply):
         "band_noise": (outputs / 2) ** 2,
         "band_source_gain": outputs / referreds / 2,
     }
+
+
+def phase_noise_records(directory, steps=LO_PHASE_STEPS):
+    """IF current noise of the core with the LO gates held at each phase, first peak first."""
+    pattern = re.compile(r"frontend_phase_(\d{2})\.dat")
+    found = sorted((int(match.group(1)), path) for path in directory.iterdir()
+                   if (match := pattern.fullmatch(path.name)))
+    phases = [phase for phase, _ in found]
+    if phases != list(range(steps + 1)):
+        raise MeasurementError(f"{directory}: LO phases {phases}, expected 0 to {steps}")
+
+    noise = []
+    for _, path in found:
+        output, _ = complex_at(path, IF_HZ, "onoise_spectrum", "inoise_spectrum")
+        # outp - outn is twice the differential-mode current
+        noise.append(abs(output / 2) ** 2)
+    return np.array(noise)
 
 
 def frontend_dc_records(directory, levels):
@@ -293,7 +314,9 @@ def simulate_blocks(directory, header, netlist, supply):
          CURRENT_STEP=quad_current / LOAD_SWEEP_STEPS)
     deck("frontend_ac", DECKS / "frontend_ac.sp", SUPPLY=supply,
          LO_HIGH=levels["lo_level"] + swing / 2, LO_LOW=levels["lo_level"] - swing / 2,
-         IF_LEVEL=levels["if_level"])
+         LO_LEVEL=levels["lo_level"], LO_SWING=swing, IF_LEVEL=levels["if_level"],
+         PHASE_STEPS=LO_PHASE_STEPS,
+         PHASES=" ".join(f"{phase:02d}" for phase in range(LO_PHASE_STEPS + 1)))
     deck("gain", GAIN_DECK)
 
 
@@ -305,6 +328,7 @@ def read_blocks(directory, supply, temperature_c):
     quad_swing = transfer.pop("quad_swing")
     blocks = Blocks(**load_records(directory, quad_swing), **frontend_ac_records(directory, supply),
                     **transfer, lo_amplitude=lo_amplitude(directory),
+                    phase_noise=phase_noise_records(directory),
                     temperature_k=temperature_c + 273.15)
     return Model(blocks), levels
 
@@ -324,6 +348,8 @@ def figures(model, transistor_db):
         "model_p1db_dbm": model.p1db_dbm(),
         "model_swing_limit_dbm": model.swing_limited_dbm(),
         "model_nf_dsb_db": model.nf_dsb_db(),
+        "model_nf_rf_stage_db": model.nf_rf_stage_db(),
+        "model_quad_noise_share": model.quad_noise_share(),
         "model_supply_rejection_1pct_db": model.supply_rejection_db(IMBALANCE),
         "model_supply_common_db": model.supply_common_db(),
         "model_commutation": model.commutation,

@@ -11,6 +11,12 @@ from .noise import dsb_noise_factor, noise_figure_db
 SOURCE_OHMS = 100.0
 COMPRESSION_DB = 1.0
 
+# RF-stage share above the IF noise at a held LO phase, as a part of the peak's noise
+PHASE_NOISE_TOLERANCE = 0.05
+
+# the noise factor takes a positive IF noise, so a negligible one stands in for none
+NOISELESS_IF = 1e-30
+
 
 def emf_peak(power_dbm, source_ohms=SOURCE_OHMS):
     """Peak emf of a source that makes power_dbm available."""
@@ -72,10 +78,49 @@ def overlap(lo_volts, steering, amplitude, points=720):
     return float(np.mean(1 - np.clip(level, -1, 1) ** 2))
 
 
+def lo_phases(amplitude, steps):
+    """Differential LO voltage at steps + 1 equal phases from one peak to the other."""
+    if steps < 2 or steps % 2:
+        raise MeasurementError(f"{steps} LO phase steps, expected an even number of at least 2")
+    return amplitude * np.cos(np.pi * np.arange(steps + 1) / steps)
+
+
+def switching_noise(lo_volts, steering, amplitude, phase_noise):
+    """The quad's own IF current noise, averaged over one LO period.
+
+    phase_noise holds the core's IF current noise with the LO gates held at each of
+    lo_phases(amplitude, len(phase_noise) - 1). At the first peak it is all RF-stage noise at the
+    IF, which the quad passes to the other phases as s^2. That share is taken out, because the
+    model counts the RF stage at the RF and image frequencies instead.
+    """
+    phase_noise = np.asarray(phase_noise, dtype=float)
+    if phase_noise.ndim != 1 or not np.all(np.isfinite(phase_noise)) or np.any(phase_noise <= 0):
+        raise MeasurementError(f"phase noise must be finite and positive, got {phase_noise}")
+    volts = lo_phases(amplitude, phase_noise.size - 1)
+    share = normalised_steering(lo_volts, steering, amplitude)
+    level = np.clip(np.interp(volts, lo_volts, share), -1, 1)
+    quad = phase_noise - level**2 * phase_noise[0]
+
+    # a little below zero is rounding; more means the phases and the steering disagree
+    if np.any(quad < -PHASE_NOISE_TOLERANCE * phase_noise[0]):
+        raise MeasurementError("the RF stage's share exceeds the IF noise at an LO phase")
+    quad = np.clip(quad, 0, None)
+
+    # trapezoid rule over half a period, the other half being its mirror image
+    weights = np.ones(quad.size)
+    weights[[0, -1]] = 0.5
+    return float(np.sum(weights * quad) / np.sum(weights))
+
+
 def switched_load(load_ohms, balanced_ohms, weight):
     """IF impedance with the quad's output admittance, taken from the balanced quad, weighted."""
     quad = 1 / balanced_ohms - 1 / load_ohms
     return 1 / (1 / load_ohms + weight * quad)
+
+
+def if_output_noise(load_noise, quad_noise, load_ohms):
+    """Differential IF noise voltage from differential-mode noise currents into the IF impedance."""
+    return (load_noise + quad_noise) * abs(load_ohms) ** 2
 
 
 def commutation_gain(lo_volts, steering, amplitude):
@@ -181,7 +226,8 @@ class Blocks:
     load_r3: float              # V/A^3
     band_noise: np.ndarray      # A^2/Hz, differential-mode IF current, image and RF
     band_source_gain: np.ndarray  # A/V, the same current over the source emf
-    if_noise: float             # V^2/Hz, differential IF output, quad balanced
+    load_noise: float           # A^2/Hz, differential-mode IF current, load, CMFB and next stage
+    phase_noise: np.ndarray     # A^2/Hz, the same of the core, LO held at each phase
     supply_common_gain: complex  # IF common mode over supply ripple
     temperature_k: float
 
@@ -195,6 +241,7 @@ class Model:
         self.commutation = commutation_gain(b.lo_volts, b.steering, b.lo_amplitude)
         self.overlap = overlap(b.lo_volts, b.steering, b.lo_amplitude)
         self.load_ohms = switched_load(b.load_ohms, b.balanced_ohms, self.overlap)
+        self.quad_noise = switching_noise(b.lo_volts, b.steering, b.lo_amplitude, b.phase_noise)
 
     def gain(self):
         b = self.blocks
@@ -252,12 +299,27 @@ class Model:
         swing = self.blocks.swing_volts / self.emf_gain()
         return float(available_power_dbm(swing, SOURCE_OHMS))
 
-    def nf_dsb_db(self):
+    def if_noise(self):
+        """IF output noise of the load and the switching quad, V^2/Hz."""
+        return if_output_noise(self.blocks.load_noise, self.quad_noise, self.load_ohms)
+
+    def quad_noise_share(self):
+        """The quad's noise over the LO period against its noise when balanced, mid-sweep."""
         b = self.blocks
-        factor = dsb_noise_factor(b.band_noise, b.band_source_gain, b.if_noise,
-                                  self.commutation * abs(self.load_ohms), SOURCE_OHMS,
-                                  b.temperature_k)
-        return float(noise_figure_db(factor))
+        return self.quad_noise / b.phase_noise[b.phase_noise.size // 2]
+
+    def noise_factor(self, if_noise):
+        b = self.blocks
+        return dsb_noise_factor(b.band_noise, b.band_source_gain, if_noise,
+                                self.commutation * abs(self.load_ohms), SOURCE_OHMS,
+                                b.temperature_k)
+
+    def nf_dsb_db(self):
+        return float(noise_figure_db(self.noise_factor(self.if_noise())))
+
+    def nf_rf_stage_db(self):
+        """The RF stage alone, as the noise bench prints it."""
+        return float(noise_figure_db(self.noise_factor(NOISELESS_IF)))
 
     def supply_rejection_db(self, imbalance):
         """Supply ripple over the differential IF it causes when the two load halves differ

@@ -19,10 +19,11 @@ def dsb_noise_factor(band_noise_psd, band_source_gain, if_noise_psd, conversion_
                      source_ohms, temperature_k):
     """Noise factor with both sidebands counted as signal.
 
-    band_noise_psd: total noise PSD (V^2/Hz) at the quad sources, at RF and image
-    band_source_gain: |v at the quad sources / source emf| at the same frequencies
-    if_noise_psd: IF output noise PSD with the quad balanced
-    conversion_gain: |IF voltage / voltage at the quad sources| with the LO running
+    band_noise_psd: total noise PSD at the quad sources at RF and image, as a voltage in the
+        noise bench and as a current in the model
+    band_source_gain: the same quantity over the source emf, at the same frequencies
+    if_noise_psd: IF output noise PSD of the quad, load and CMFB (V^2/Hz)
+    conversion_gain: |IF voltage| over that quantity, with the LO running
     """
     band_noise_psd = _positive(band_noise_psd, "band noise")
     band_source_gain = _positive(band_source_gain, "band source gain")

@@ -1,6 +1,7 @@
 Virbel model blocks: input network, transconductor and steering pair at RF
 * The extracted core with its LO gates held at the LO peak and its IF pins held at their
 * DC level, so the currents in vifp and vifn are the RF current that the quad passes.
+* The last runs hold the LO gates at each phase for the quad's own noise at the IF.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -85,5 +86,17 @@ alter @vin[acmag] = 1
 noise v(outp, outn) vin lin 2 2.34g 2.44g
 setplot previous
 wrdata frontend_noise.dat onoise_spectrum inoise_spectrum
+
+* IF noise with the LO gates held at each phase from one peak to the other, for the quad's share
+foreach phase @PHASES@
+  let lo = @LO_SWING@ * cos(pi * $phase / @PHASE_STEPS@)
+  let high = @LO_LEVEL@ + lo / 2
+  let low = @LO_LEVEL@ - lo / 2
+  alter vqgp dc = $&high
+  alter vqgn dc = $&low
+  noise v(outp, outn) vin lin 2 40meg 50meg
+  setplot previous
+  wrdata frontend_phase_{$phase}.dat onoise_spectrum inoise_spectrum
+end
 .endc
 .end

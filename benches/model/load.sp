@@ -56,6 +56,11 @@ alter @iifp[acmag] = 1
 alter @iifn[acmag] = 1
 ac lin 3 30meg 50meg
 wrdata load_if.dat v(ifp) v(ifn)
+
+* IF noise of the load, the CMFB and the next stage
+noise v(ifp, ifn) iifp lin 2 40meg 50meg
+setplot previous
+wrdata load_noise.dat onoise_spectrum inoise_spectrum
 alter @iifp[acmag] = 0
 alter @iifn[acmag] = 0
 

@@ -1,4 +1,4 @@
-Virbel model blocks: operating point, LO path and IF noise on the whole circuit
+Virbel model blocks: operating point, LO path and IF impedance on the whole circuit
 * RF idle and the LO sources at 0 V, so the quad sits at its balanced point
 
 vdd vdd 0 {vdd}
@@ -50,11 +50,5 @@ alter @vlo[acmag] = 1
 ac lin 3 2.29g 2.39g
 wrdata operating_lo.dat v(xdut.xmixer.qcp) v(xdut.xmixer.qcn)
 alter @vlo[acmag] = 0
-
-* quad, load and CMFB noise at the IF
-alter @vin[acmag] = 1
-noise v(ifp, ifn) vin lin 2 40meg 50meg
-setplot previous
-wrdata operating_noise.dat onoise_spectrum inoise_spectrum
 .endc
 .end
