@@ -6,8 +6,9 @@ from virbel import blocks
 from virbel.errors import MeasurementError
 from virbel.model import (Blocks, Model, available_power_dbm, combined_intercept,
                           commutation_gain, compression_emf, emf_peak, if_output_noise,
-                          input_match_db, intercept_emf, lo_phases, overlap, polynomial,
-                          switched_load, switching_noise, third_order_term)
+                          input_match_db, intercept_emf, lo_phases, overlap, period_mean,
+                          polynomial, quad_phase_noise, switched_load, switching_noise,
+                          third_order_term)
 from virbel.noise import BOLTZMANN
 
 from synthetic import write_wrdata
@@ -140,43 +141,80 @@ def test_lo_phases_run_from_peak_to_peak():
             lo_phases(0.5, steps)
 
 
-def test_switching_noise_of_a_linear_quad():
-    # quad noise Q (1 - s^2) = Q sin^2 theta averages to Q/2 once the RF share is taken out
-    samples = phase_samples(lambda share: 2e-22 * (1 - share**2))
-    assert switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples) == pytest.approx(
-        1e-22, rel=1e-9, abs=0)
-    # Q (1 - s^2)^2 averages to 3 Q / 8
-    samples = phase_samples(lambda share: 2e-22 * (1 - share**2) ** 2)
-    assert switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples) == pytest.approx(
-        0.75e-22, rel=1e-9, abs=0)
-
-
-def test_switching_noise_leaves_out_the_rf_stage():
+def test_quad_phase_noise_takes_out_the_rf_stage():
+    samples = phase_samples(lambda share: 2e-22 * (1 - share**2), peak=5e-22)
+    share = np.cos(np.pi * np.arange(25) / 24)
+    expected = 2e-22 * (1 - share**2)
+    quad = quad_phase_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
+    assert quad == pytest.approx(expected, rel=1e-6, abs=1e-6 * 5e-22)
     # eight decades below the RF stage's share, the quad's noise still comes out
     samples = phase_samples(lambda share: 2e-30 * (1 - share**2), peak=5e-22)
-    assert switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples) == pytest.approx(
-        1e-30, rel=1e-4, abs=0)
+    quad = quad_phase_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
+    assert quad[12] == pytest.approx(2e-30, rel=1e-4, abs=0)
 
 
-def test_switching_noise_below_the_rf_share_fails():
+def test_quad_phase_noise_below_the_rf_share_fails():
     samples = phase_samples(lambda share: 1e-30 * (1 - share**2))
     samples[6] = samples[0] * 0.3
     with pytest.raises(MeasurementError, match="RF stage's share"):
-        switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
+        quad_phase_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
 
 
 @pytest.mark.parametrize("bad", [np.nan, 0.0, -1e-22])
-def test_switching_noise_needs_positive_samples(bad):
+def test_quad_phase_noise_needs_positive_samples(bad):
     samples = phase_samples(lambda share: 2e-22 * (1 - share**2))
     samples[3] = bad
     with pytest.raises(MeasurementError, match="finite and positive"):
-        switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
+        quad_phase_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
 
 
-def test_switching_noise_needs_an_even_number_of_steps():
+def test_quad_phase_noise_needs_an_even_number_of_steps():
     samples = phase_samples(lambda share: 2e-22 * (1 - share**2))[:-1]
     with pytest.raises(MeasurementError, match="LO phase steps"):
-        switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
+        quad_phase_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples)
+
+
+def test_period_mean_of_known_waveforms():
+    theta = np.pi * np.arange(25) / 24
+    assert period_mean(np.sin(theta) ** 2) == pytest.approx(0.5, rel=1e-12)
+    assert period_mean(np.sin(theta) ** 4) == pytest.approx(3 / 8, rel=1e-12)
+    # |sin| is not smooth at the peaks, so the rule is only close to 2/pi
+    assert period_mean(np.abs(np.sin(theta))) == pytest.approx(2 / np.pi, rel=2e-3)
+
+
+def test_switching_noise_of_white_noise():
+    # Q sin^2 theta averages to Q/2, and white noise is the same at both frequencies
+    samples = phase_samples(lambda share: 2e-22 * (1 - share**2))
+    noise = switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples, samples)
+    assert noise == pytest.approx(1e-22, rel=1e-9, abs=0)
+
+
+def test_switching_noise_of_flicker_noise():
+    # F sin^2 theta at the IF alone: the mean of its root, F^(1/2) 2/pi, squared
+    white = phase_samples(lambda share: 1e-30 * (1 - share**2))
+    flicker = phase_samples(lambda share: 2e-22 * (1 - share**2))
+    noise = switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, flicker, white)
+    assert noise == pytest.approx(2e-22 * (2 / np.pi) ** 2, rel=4e-3, abs=0)
+    # taken as white it would read Q/2, 23 % more
+    assert noise < 0.85e-22
+
+
+def test_switching_noise_adds_white_and_flicker():
+    white = phase_samples(lambda share: 2e-22 * (1 - share**2) ** 2)
+    both = phase_samples(lambda share: 2e-22 * (1 - share**2) ** 2 + 4e-22 * (1 - share**2) ** 2)
+    # 3/8 of the white, and (1/2)^2 of the flicker
+    noise = switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, both, white)
+    assert noise == pytest.approx(0.75e-22 + 1e-22, rel=1e-9, abs=0)
+    # a white figure above the IF's is no flicker, never a negative one
+    noise = switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, white, both)
+    assert noise == pytest.approx(6 * 3 / 8 * 1e-22, rel=1e-9, abs=0)
+
+
+def test_switching_noise_needs_equal_phase_counts():
+    samples = phase_samples(lambda share: 2e-22 * (1 - share**2))
+    fewer = phase_samples(lambda share: 2e-22 * (1 - share**2), steps=12)
+    with pytest.raises(MeasurementError, match="differ in length"):
+        switching_noise(LINEAR_VOLTS, LINEAR_VOLTS, AMPLITUDE, samples, fewer)
 
 
 def test_if_output_noise_takes_the_magnitude_of_the_load():
@@ -198,6 +236,7 @@ def noise_blocks(band_share, load_noise, quad_noise, ohms=500.0):
         band_noise=np.full(2, source * (1 + band_share)), band_source_gain=np.full(2, gain),
         load_noise=load_noise,
         phase_noise=phase_samples(lambda share: 2 * quad_noise * (1 - share**2)),
+        phase_white_noise=phase_samples(lambda share: 2 * quad_noise * (1 - share**2)),
         supply_common_gain=0.1, temperature_k=kelvin)
 
 
@@ -316,15 +355,18 @@ def write_phase_noise(folder, steps, skip=None):
         if phase != skip:
             write_wrdata(folder / f"frontend_phase_{phase:02d}.dat",
                          ["frequency", "onoise_spectrum", "inoise_spectrum"],
-                         [np.array([40e6, 50e6]), np.array([9e-9, output]), np.full(2, 1e-3)])
+                         [np.array([50e6, 2.44e9]), np.array([output, output / 3]),
+                          np.full(2, 1e-3)])
     return outputs
 
 
 def test_phase_noise_is_the_differential_mode_current(tmp_path):
     outputs = write_phase_noise(tmp_path, 4)
+    records = blocks.phase_noise_records(tmp_path, 4)
     # outp - outn is twice the differential-mode current
     expected = (outputs / 2) ** 2
-    assert blocks.phase_noise_records(tmp_path, 4) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert records["phase_noise"] == pytest.approx(expected, rel=1e-6, abs=0)
+    assert records["phase_white_noise"] == pytest.approx(expected / 9, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("skip", [0, 2, 4])
@@ -343,8 +385,17 @@ def test_lo_phase_beyond_the_last_fails(tmp_path):
 def test_garbled_lo_phase_fails(tmp_path):
     write_phase_noise(tmp_path, 4)
     (tmp_path / "frontend_phase_03.dat").write_text(
-        " frequency onoise_spectrum inoise_spectrum\n 4e7 1e-9 1e-3\n 5e7 x 1e-3\n")
+        " frequency onoise_spectrum inoise_spectrum\n 5e7 1e-9 1e-3\n 2.44e9 x 1e-3\n")
     with pytest.raises(MeasurementError, match="unparsed"):
+        blocks.phase_noise_records(tmp_path, 4)
+
+
+def test_lo_phase_without_its_rf_row_fails(tmp_path):
+    write_phase_noise(tmp_path, 4)
+    write_wrdata(tmp_path / "frontend_phase_02.dat",
+                 ["frequency", "onoise_spectrum", "inoise_spectrum"],
+                 [np.array([40e6, 50e6]), np.full(2, 1e-11), np.full(2, 1e-3)])
+    with pytest.raises(MeasurementError, match="no row at 2.44e"):
         blocks.phase_noise_records(tmp_path, 4)
 
 

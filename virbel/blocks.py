@@ -231,7 +231,8 @@ def frontend_ac_records(directory, supply):
 
 
 def phase_noise_records(directory, steps=LO_PHASE_STEPS):
-    """IF current noise of the core with the LO gates held at each phase, first peak first."""
+    """IF current noise of the core at the IF and at RF, LO gates held at each phase, first peak
+    first."""
     pattern = re.compile(r"frontend_phase_(\d{2})\.dat")
     found = sorted((int(match.group(1)), path) for path in directory.iterdir()
                    if (match := pattern.fullmatch(path.name)))
@@ -239,12 +240,14 @@ def phase_noise_records(directory, steps=LO_PHASE_STEPS):
     if phases != list(range(steps + 1)):
         raise MeasurementError(f"{directory}: LO phases {phases}, expected 0 to {steps}")
 
-    noise = []
+    noise, white = [], []
     for _, path in found:
-        output, _ = complex_at(path, IF_HZ, "onoise_spectrum", "inoise_spectrum")
         # outp - outn is twice the differential-mode current
+        output, _ = complex_at(path, IF_HZ, "onoise_spectrum", "inoise_spectrum")
         noise.append(abs(output / 2) ** 2)
-    return np.array(noise)
+        output, _ = complex_at(path, RF_HZ, "onoise_spectrum", "inoise_spectrum")
+        white.append(abs(output / 2) ** 2)
+    return {"phase_noise": np.array(noise), "phase_white_noise": np.array(white)}
 
 
 def frontend_dc_records(directory, levels):
@@ -328,7 +331,7 @@ def read_blocks(directory, supply, temperature_c):
     quad_swing = transfer.pop("quad_swing")
     blocks = Blocks(**load_records(directory, quad_swing), **frontend_ac_records(directory, supply),
                     **transfer, lo_amplitude=lo_amplitude(directory),
-                    phase_noise=phase_noise_records(directory),
+                    **phase_noise_records(directory),
                     temperature_k=temperature_c + 273.15)
     return Model(blocks), levels
 

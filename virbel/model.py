@@ -85,13 +85,13 @@ def lo_phases(amplitude, steps):
     return amplitude * np.cos(np.pi * np.arange(steps + 1) / steps)
 
 
-def switching_noise(lo_volts, steering, amplitude, phase_noise):
-    """The quad's own IF current noise, averaged over one LO period.
+def quad_phase_noise(lo_volts, steering, amplitude, phase_noise):
+    """The quad's own IF current noise at each held LO phase.
 
     phase_noise holds the core's IF current noise with the LO gates held at each of
-    lo_phases(amplitude, len(phase_noise) - 1). At the first peak it is all RF-stage noise at the
-    IF, which the quad passes to the other phases as s^2. That share is taken out, because the
-    model counts the RF stage at the RF and image frequencies instead.
+    lo_phases(amplitude, len(phase_noise) - 1). At the first peak it is all RF-stage noise, which
+    the quad passes to the other phases as s^2. That share is taken out, because the model counts
+    the RF stage at the RF and image frequencies instead.
     """
     phase_noise = np.asarray(phase_noise, dtype=float)
     if phase_noise.ndim != 1 or not np.all(np.isfinite(phase_noise)) or np.any(phase_noise <= 0):
@@ -104,12 +104,31 @@ def switching_noise(lo_volts, steering, amplitude, phase_noise):
     # a little below zero is rounding; more means the phases and the steering disagree
     if np.any(quad < -PHASE_NOISE_TOLERANCE * phase_noise[0]):
         raise MeasurementError("the RF stage's share exceeds the IF noise at an LO phase")
-    quad = np.clip(quad, 0, None)
+    return np.clip(quad, 0, None)
 
-    # trapezoid rule over half a period, the other half being its mirror image
-    weights = np.ones(quad.size)
+
+def period_mean(samples):
+    """Mean over one LO period of samples taken at lo_phases, by the trapezoid rule."""
+    # the other half period is the mirror image of the one sampled
+    weights = np.ones(len(samples))
     weights[[0, -1]] = 0.5
-    return float(np.sum(weights * quad) / np.sum(weights))
+    return float(np.sum(weights * samples) / np.sum(weights))
+
+
+def switching_noise(lo_volts, steering, amplitude, if_noise, white_noise):
+    """The quad's own IF current noise over one LO period.
+
+    if_noise and white_noise hold the core's IF current noise at each held LO phase (see
+    quad_phase_noise), at the IF and at a frequency where the quad's flicker noise has faded.
+    The white part folds onto the IF from every LO harmonic, so its mean is taken. The flicker
+    part reaches the IF only through the mean of each device's transfer, which keeps its sign
+    over the period, so the mean of its root is squared.
+    """
+    if np.shape(if_noise) != np.shape(white_noise):
+        raise MeasurementError("the IF and white phase noise differ in length")
+    white = quad_phase_noise(lo_volts, steering, amplitude, white_noise)
+    flicker = quad_phase_noise(lo_volts, steering, amplitude, if_noise) - white
+    return period_mean(white) + period_mean(np.sqrt(np.clip(flicker, 0, None))) ** 2
 
 
 def switched_load(load_ohms, balanced_ohms, weight):
@@ -228,6 +247,7 @@ class Blocks:
     band_source_gain: np.ndarray  # A/V, the same current over the source emf
     load_noise: float           # A^2/Hz, differential-mode IF current, load, CMFB and next stage
     phase_noise: np.ndarray     # A^2/Hz, the same of the core, LO held at each phase
+    phase_white_noise: np.ndarray  # A^2/Hz, the same at RF, where the quad's flicker has faded
     supply_common_gain: complex  # IF common mode over supply ripple
     temperature_k: float
 
@@ -241,7 +261,8 @@ class Model:
         self.commutation = commutation_gain(b.lo_volts, b.steering, b.lo_amplitude)
         self.overlap = overlap(b.lo_volts, b.steering, b.lo_amplitude)
         self.load_ohms = switched_load(b.load_ohms, b.balanced_ohms, self.overlap)
-        self.quad_noise = switching_noise(b.lo_volts, b.steering, b.lo_amplitude, b.phase_noise)
+        self.quad_noise = switching_noise(b.lo_volts, b.steering, b.lo_amplitude,
+                                          b.phase_noise, b.phase_white_noise)
 
     def gain(self):
         b = self.blocks
@@ -304,7 +325,7 @@ class Model:
         return if_output_noise(self.blocks.load_noise, self.quad_noise, self.load_ohms)
 
     def quad_noise_share(self):
-        """The quad's noise over the LO period against its noise when balanced, mid-sweep."""
+        """The quad's noise over the LO period against its noise at the IF when balanced."""
         b = self.blocks
         return self.quad_noise / b.phase_noise[b.phase_noise.size // 2]
 

@@ -87,14 +87,15 @@ noise v(outp, outn) vin lin 2 2.34g 2.44g
 setplot previous
 wrdata frontend_noise.dat onoise_spectrum inoise_spectrum
 
-* IF noise with the LO gates held at each phase from one peak to the other, for the quad's share
+* noise at the IF and at RF, where the quad's flicker noise has faded, with the LO gates held at
+* each phase from one peak to the other, for the quad's share
 foreach phase @PHASES@
   let lo = @LO_SWING@ * cos(pi * $phase / @PHASE_STEPS@)
   let high = @LO_LEVEL@ + lo / 2
   let low = @LO_LEVEL@ - lo / 2
   alter vqgp dc = $&high
   alter vqgn dc = $&low
-  noise v(outp, outn) vin lin 2 40meg 50meg
+  noise v(outp, outn) vin lin 2 50meg 2.44g
   setplot previous
   wrdata frontend_phase_{$phase}.dat onoise_spectrum inoise_spectrum
 end
