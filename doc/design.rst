@@ -426,20 +426,22 @@ flat, so the front end is characterised on the extracted core itself with its ot
      - Figures
    * - operating.sp
      - whole circuit, RF idle, LO sources at 0 V so the quad is balanced
-     - IF common mode, vb_gm and vb_lo, LO amplitude at the quad gates, IF impedance and noise
-       with the quad balanced
+     - IF common mode, vb_gm and vb_lo, LO amplitude at the quad gates, IF impedance with the
+       quad balanced
    * - frontend_dc.sp
      - extracted core with the RF gates, the LO gates and the IF pins held, maximum control
      - M1 drain current against the gate-source voltage (differential fit to seventh order, one
        side alone for the second-order term), quad DC transfer, IF swing on the quad side
    * - load.sp
      - load and CMFB with ideal sinks for the quad's DC current, the core left out
-     - IF impedance, supply to IF common mode at 10 MHz, DC swing at 1 dB compression, the
-       load's third-order term
+     - IF impedance and noise, supply to IF common mode at 10 MHz, DC swing at 1 dB
+       compression, the load's third-order term
    * - frontend_ac.sp
-     - extracted core and input network, LO held at its peak, IF pins held at their DC level
+     - extracted core and input network, LO held at its peak, IF pins held at their DC level,
+       then the LO held at 25 phases from one peak to the other
      - RF pin to gate-source voltage and gate-source voltage to IF current at every 0.1 V of
-       vctrl, source feedback at RF, twice RF and the tone spacing, RF-stage noise
+       vctrl, source feedback at RF, twice RF and the tone spacing, RF-stage noise, IF current
+       noise at 50 MHz and 2.44 GHz at each LO phase
    * - benches/gain.sp
      - whole circuit at maximum control with RF and LO running
      - the transistor gain that the model is compared with
@@ -460,11 +462,20 @@ against the two-tone transient at tt (doc/two_tone.md, doc/notes/model-iip3-memo
 The 1 dB compression point is the lower of the third-order estimate and the input that drives the
 IF to its swing limit, which sets it at every corner.
 
-The noise figure follows the noise bench's sum, with the RF-stage noise taken with the LO held at
-its peak, so the quad's noise is counted only at the IF, with the quad balanced. The supply figure
-is the load's common-mode gain from vdd at 10 MHz, and a rejection for a 1% imbalance between the
-two halves of the load. At nominal devices the differential coupling is zero, so the supply row
-itself stays on the psrr bench's mismatch seeds.
+The noise figure adds the RF stage's noise at RF and image, taken with the LO held at its peak and
+carried to the IF like the signal, and the noise currents of the load and the quad in the switched
+IF impedance. The quad's noise comes from the LO phases held in frontend_ac.sp. At each phase the
+RF stage's own noise passes the quad as s^2, and it is taken out with the noise at the first peak,
+where the quad adds nothing. The quad's white noise folds onto the IF from every LO harmonic, so
+its mean over the period counts. Its flicker noise, about three quarters of its noise at 50 MHz
+when balanced, reaches the IF only through the mean of each device's transfer, so the mean of its
+root is squared. The white part is read at 2.44 GHz, where the flicker has mostly faded. The model
+reads about 6 dB below the noise bench's estimate, and the gap lies in the bench's approximations
+(doc/notes/model-noise-against-bench.md).
+
+The supply figure is the load's common-mode gain from vdd at 10 MHz, and a rejection for a 1%
+imbalance between the two halves of the load. At nominal devices the differential coupling is
+zero, so the supply row itself stays on the psrr bench's mismatch seeds.
 
 Sign-off configurations
 -----------------------

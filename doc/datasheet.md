@@ -109,8 +109,9 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 the RF stage's noise at the RF and image frequencies into the quad sources, translates it by the
 conversion gain of a transient with the LO running, and adds the quad, load and CMFB noise at the
 IF with the quad at its balanced operating point. It misses the 12 dB stretch row at every corner,
-and that row stays unmet in signoff/pending. The model counts the quad's noise only at the IF,
-which is why its figure is lower.
+and that row stays unmet in signoff/pending. The model reads lower because the bench divides its
+IF-side noise by a source path 3.4 to 4.0 dB below the conversion gain and counts the quad's noise
+at RF as well as at the IF (doc/notes/model-noise-against-bench.md).
 
 ## Linearity
 
