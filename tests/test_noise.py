@@ -51,6 +51,19 @@ def test_one_sideband_only_reads_3_db_above_both():
     assert noise_figure_db(single) == pytest.approx(10 * np.log10(2), abs=1e-3)
 
 
+def test_band_as_a_current_through_an_impedance_reads_as_a_voltage():
+    # the model gives the band as a current and the conversion gain in ohms
+    volts = np.array([0.4, 0.4])
+    band = 2.5 * source_psd(volts)
+    ohms = 600.0
+    as_voltage = dsb_noise_factor(band, volts, 1e-17, GAIN, SOURCE_OHMS, 290.0)
+    as_current = dsb_noise_factor(band / ohms**2, volts / ohms, 1e-17, GAIN * ohms, SOURCE_OHMS,
+                                  290.0)
+    assert as_current == pytest.approx(as_voltage, rel=1e-9)
+    assert as_voltage == pytest.approx(
+        2.5 + 1e-17 / (GAIN**2 * np.sum(source_psd(volts))), rel=1e-9)
+
+
 @pytest.mark.parametrize("bad", [np.nan, -1.0, 0.0])
 def test_bad_temperature_fails(bad):
     gains = np.array([0.4, 0.4])
