@@ -119,10 +119,10 @@ def switching_noise(lo_volts, steering, amplitude, if_noise, white_noise):
     """The quad's own IF current noise over one LO period.
 
     if_noise and white_noise hold the core's IF current noise at each held LO phase (see
-    quad_phase_noise), at the IF and at a frequency where the quad's flicker noise has faded.
-    The white part folds onto the IF from every LO harmonic, so its mean is taken. The flicker
-    part reaches the IF only through the mean of each device's transfer, which keeps its sign
-    over the period, so the mean of its root is squared.
+    quad_phase_noise), at the IF and at a frequency where the quad's flicker noise has mostly
+    faded. The white part folds onto the IF from every LO harmonic, so its mean is taken. The
+    flicker part reaches the IF only through the mean of each device's transfer, which keeps its
+    sign over the period, so the mean of its root is squared.
     """
     if np.shape(if_noise) != np.shape(white_noise):
         raise MeasurementError("the IF and white phase noise differ in length")
