@@ -37,6 +37,9 @@ LOAD_DEGREE = 7
 # load imbalance for the model's supply rejection
 IMBALANCE = 0.01
 
+# LO phases held for the quad's noise, peak to peak
+LO_PHASE_STEPS = 24
+
 DECKS = Path("benches/model")
 GAIN_DECK = Path("benches/gain.sp")
 LIBRARY = ("spice/inductors.spice", "spice/wire_loads.spice", "spice/virbel.spice",
@@ -73,7 +76,8 @@ def compose(template, header, cells, values):
     def value(match):
         if match.group(1) not in values:
             raise MeasurementError(f"{template}: no value for @{match.group(1)}@")
-        return f"{values[match.group(1)]:.6g}"
+        value = values[match.group(1)]
+        return value if isinstance(value, str) else f"{value:.6g}"
 
     body = PLACEHOLDER.sub(value, body)
     return f"{lines[0]}\n.include {header}\n.include {cells}\n{body}\n"
@@ -156,7 +160,7 @@ def load_records(directory, quad_swing):
     if_p, if_n = complex_at(directory / "load_if.dat", IF_HZ, "v(ifp)", "v(ifn)")
     balanced_p, balanced_n = complex_at(directory / "operating_if.dat", IF_HZ, "v(ifp)", "v(ifn)")
     supply_p, supply_n = complex_at(directory / "load_supply.dat", RIPPLE_HZ, "v(ifp)", "v(ifn)")
-    output, _ = complex_at(directory / "operating_noise.dat", IF_HZ,
+    output, _ = complex_at(directory / "load_noise.dat", IF_HZ,
                            "onoise_spectrum", "inoise_spectrum")
     currents, (swing_p, swing_n) = sweep(directory / "load_swing.dat", "v-sweep",
                                          "v(ifp)", "v(ifn)")
@@ -168,7 +172,7 @@ def load_records(directory, quad_swing):
         "load_ohms": if_p - if_n,
         "balanced_ohms": balanced_p - balanced_n,
         "supply_common_gain": (supply_p + supply_n) / 2,
-        "if_noise": abs(output) ** 2,
+        "load_noise": abs(output / (if_p - if_n)) ** 2,
         "swing_volts": min(swing_limit(swing_p - swing_n, currents), quad_swing),
     }
 
@@ -240,6 +244,26 @@ def frontend_ac_records(directory, supply):
     }
 
 
+def phase_noise_records(directory, steps=LO_PHASE_STEPS):
+    """IF current noise of the core at the IF and at RF, LO gates held at each phase, first peak
+    first."""
+    pattern = re.compile(r"frontend_phase_(\d{2})\.dat")
+    found = sorted((int(match.group(1)), path) for path in directory.iterdir()
+                   if (match := pattern.fullmatch(path.name)))
+    phases = [phase for phase, _ in found]
+    if phases != list(range(steps + 1)):
+        raise MeasurementError(f"{directory}: LO phases {phases}, expected 0 to {steps}")
+
+    noise, white = [], []
+    for _, path in found:
+        # outp - outn is twice the differential-mode current
+        output, _ = complex_at(path, IF_HZ, "onoise_spectrum", "inoise_spectrum")
+        noise.append(abs(output / 2) ** 2)
+        output, _ = complex_at(path, RF_HZ, "onoise_spectrum", "inoise_spectrum")
+        white.append(abs(output / 2) ** 2)
+    return {"phase_noise": np.array(noise), "phase_white_noise": np.array(white)}
+
+
 def frontend_dc_records(directory, levels):
     path = directory / "frontend_dc_differential.dat"
     _, (gate_p, gate_n, source_p, source_n, drain_p, drain_n) = sweep(
@@ -307,7 +331,9 @@ def simulate_blocks(directory, header, netlist, supply):
          CURRENT_STEP=quad_current / LOAD_SWEEP_STEPS)
     deck("frontend_ac", DECKS / "frontend_ac.sp", SUPPLY=supply,
          LO_HIGH=levels["lo_level"] + swing / 2, LO_LOW=levels["lo_level"] - swing / 2,
-         IF_LEVEL=levels["if_level"])
+         LO_LEVEL=levels["lo_level"], LO_SWING=swing, IF_LEVEL=levels["if_level"],
+         PHASE_STEPS=LO_PHASE_STEPS,
+         PHASES=" ".join(f"{phase:02d}" for phase in range(LO_PHASE_STEPS + 1)))
     deck("gain", GAIN_DECK)
 
 
@@ -320,6 +346,7 @@ def read_blocks(directory, supply, temperature_c):
     blocks = Blocks(**load_records(directory, quad_swing), **bank_records(directory),
                     **frontend_ac_records(directory, supply),
                     **transfer, lo_amplitude=lo_amplitude(directory),
+                    **phase_noise_records(directory),
                     temperature_k=temperature_c + 273.15)
     return Model(blocks), levels
 
@@ -339,6 +366,8 @@ def figures(model, transistor_db):
         "model_p1db_dbm": model.p1db_dbm(),
         "model_swing_limit_dbm": model.swing_limited_dbm(),
         "model_nf_dsb_db": model.nf_dsb_db(),
+        "model_nf_rf_stage_db": model.nf_rf_stage_db(),
+        "model_quad_noise_share": model.quad_noise_share(),
         "model_supply_rejection_1pct_db": model.supply_rejection_db(IMBALANCE),
         "model_supply_common_db": model.supply_common_db(),
         "model_commutation": model.commutation,

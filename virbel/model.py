@@ -12,6 +12,12 @@ from .noise import dsb_noise_factor, noise_figure_db
 SOURCE_OHMS = 100.0
 COMPRESSION_DB = 1.0
 
+# RF-stage share above the IF noise at a held LO phase, as a part of the peak's noise
+PHASE_NOISE_TOLERANCE = 0.05
+
+# the noise factor takes a positive IF noise, so a negligible one stands in for none
+NOISELESS_IF = 1e-30
+
 
 def emf_peak(power_dbm, source_ohms=SOURCE_OHMS):
     """Peak emf of a source that makes power_dbm available."""
@@ -71,6 +77,64 @@ def overlap(lo_volts, steering, amplitude, points=720):
     theta = np.linspace(0, 2 * np.pi, points, endpoint=False)
     level = np.interp(amplitude * np.cos(theta), lo_volts, share)
     return float(np.mean(1 - np.clip(level, -1, 1) ** 2))
+
+
+def lo_phases(amplitude, steps):
+    """Differential LO voltage at steps + 1 equal phases from one peak to the other."""
+    if steps < 2 or steps % 2:
+        raise MeasurementError(f"{steps} LO phase steps, expected an even number of at least 2")
+    return amplitude * np.cos(np.pi * np.arange(steps + 1) / steps)
+
+
+def quad_phase_noise(lo_volts, steering, amplitude, phase_noise):
+    """The quad's own IF current noise at each held LO phase.
+
+    phase_noise holds the core's IF current noise with the LO gates held at each of
+    lo_phases(amplitude, len(phase_noise) - 1). At the first peak it is all RF-stage noise, which
+    the quad passes to the other phases as s^2. That share is taken out, because the model counts
+    the RF stage at the RF and image frequencies instead.
+    """
+    phase_noise = np.asarray(phase_noise, dtype=float)
+    if phase_noise.ndim != 1 or not np.all(np.isfinite(phase_noise)) or np.any(phase_noise <= 0):
+        raise MeasurementError(f"phase noise must be finite and positive, got {phase_noise}")
+    volts = lo_phases(amplitude, phase_noise.size - 1)
+    share = normalised_steering(lo_volts, steering, amplitude)
+    level = np.clip(np.interp(volts, lo_volts, share), -1, 1)
+    quad = phase_noise - level**2 * phase_noise[0]
+
+    # a little below zero is rounding; more means the phases and the steering disagree
+    if np.any(quad < -PHASE_NOISE_TOLERANCE * phase_noise[0]):
+        raise MeasurementError("the RF stage's share exceeds the IF noise at an LO phase")
+    return np.clip(quad, 0, None)
+
+
+def period_mean(samples):
+    """Mean over one LO period of samples taken at lo_phases, by the trapezoid rule."""
+    # the other half period is the mirror image of the one sampled
+    weights = np.ones(len(samples))
+    weights[[0, -1]] = 0.5
+    return float(np.sum(weights * samples) / np.sum(weights))
+
+
+def switching_noise(lo_volts, steering, amplitude, if_noise, white_noise):
+    """The quad's own IF current noise over one LO period.
+
+    if_noise and white_noise hold the core's IF current noise at each held LO phase (see
+    quad_phase_noise), at the IF and at a frequency where the quad's flicker noise has mostly
+    faded. The white part folds onto the IF from every LO harmonic, so its mean is taken. The
+    flicker part reaches the IF only through the mean of each device's transfer, which keeps its
+    sign over the period, so the mean of its root is squared.
+    """
+    if np.shape(if_noise) != np.shape(white_noise):
+        raise MeasurementError("the IF and white phase noise differ in length")
+    white = quad_phase_noise(lo_volts, steering, amplitude, white_noise)
+    flicker = quad_phase_noise(lo_volts, steering, amplitude, if_noise) - white
+    return period_mean(white) + period_mean(np.sqrt(np.clip(flicker, 0, None))) ** 2
+
+
+def if_output_noise(load_noise, quad_noise, load_ohms):
+    """Differential IF noise voltage from differential-mode noise currents into the IF impedance."""
+    return (load_noise + quad_noise) * abs(load_ohms) ** 2
 
 
 def switched_load(load_ohms, balanced_ohms, weight, open_ohms=None):
@@ -204,7 +268,9 @@ class Blocks:
     load_r3: float              # V/A^3
     band_noise: np.ndarray      # A^2/Hz, differential-mode IF current, image and RF
     band_source_gain: np.ndarray  # A/V, the same current over the source emf
-    if_noise: float             # V^2/Hz, differential IF output, quad balanced
+    load_noise: float           # A^2/Hz, differential-mode IF current, load, CMFB and next stage
+    phase_noise: np.ndarray     # A^2/Hz, the same of the core, LO held at each phase
+    phase_white_noise: np.ndarray  # A^2/Hz, the same at RF, where the quad's flicker has faded
     supply_common_gain: complex  # IF common mode over supply ripple
     temperature_k: float
     bank_ohms: dict             # {code: differential IF impedance of load and bank at each bank IF}
@@ -220,6 +286,8 @@ class Model:
         self.commutation = commutation_gain(b.lo_volts, b.steering, b.lo_amplitude)
         self.overlap = overlap(b.lo_volts, b.steering, b.lo_amplitude)
         self.load_ohms = switched_load(b.load_ohms, b.balanced_ohms, self.overlap)
+        self.quad_noise = switching_noise(b.lo_volts, b.steering, b.lo_amplitude,
+                                          b.phase_noise, b.phase_white_noise)
 
     def gain(self):
         b = self.blocks
@@ -277,12 +345,27 @@ class Model:
         swing = self.blocks.swing_volts / self.emf_gain()
         return float(available_power_dbm(swing, SOURCE_OHMS))
 
-    def nf_dsb_db(self):
+    def if_noise(self):
+        """IF output noise of the load and the switching quad, V^2/Hz."""
+        return if_output_noise(self.blocks.load_noise, self.quad_noise, self.load_ohms)
+
+    def quad_noise_share(self):
+        """The quad's noise over the LO period against its noise at the IF when balanced."""
         b = self.blocks
-        factor = dsb_noise_factor(b.band_noise, b.band_source_gain, b.if_noise,
-                                  self.commutation * abs(self.load_ohms), SOURCE_OHMS,
-                                  b.temperature_k)
-        return float(noise_figure_db(factor))
+        return self.quad_noise / b.phase_noise[b.phase_noise.size // 2]
+
+    def noise_factor(self, if_noise):
+        b = self.blocks
+        return dsb_noise_factor(b.band_noise, b.band_source_gain, if_noise,
+                                self.commutation * abs(self.load_ohms), SOURCE_OHMS,
+                                b.temperature_k)
+
+    def nf_dsb_db(self):
+        return float(noise_figure_db(self.noise_factor(self.if_noise())))
+
+    def nf_rf_stage_db(self):
+        """The RF stage alone, as the noise bench prints it."""
+        return float(noise_figure_db(self.noise_factor(NOISELESS_IF)))
 
     def bandwidths_hz(self):
         b = self.blocks

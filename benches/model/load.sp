@@ -57,7 +57,12 @@ alter @iifn[acmag] = 1
 ac lin 3 30meg 50meg
 wrdata load_if.dat v(ifp) v(ifn)
 
-* the same at each bank code, at a 50 and a 150 MHz IF
+* IF noise of the load, the CMFB and the next stage
+noise v(ifp, ifn) iifp lin 2 40meg 50meg
+setplot previous
+wrdata load_noise.dat onoise_spectrum inoise_spectrum
+
+* IF impedance at each bank code, at a 50 and a 150 MHz IF
 foreach code 00 01 10 11
   let high = @SUPPLY@ * floor($code / 10)
   let low = @SUPPLY@ * ($code - 10 * floor($code / 10))
