@@ -387,6 +387,8 @@ def write_records(directory, model, levels):
             stream.write(f"{control:.3f},{value:.4f}\n")
 
     def plain(value):
+        if isinstance(value, dict):
+            return {key: plain(item) for key, item in value.items()}
         if isinstance(value, np.ndarray):
             return [plain(item) for item in value]
         if isinstance(value, (complex, np.complexfloating)):
