@@ -52,6 +52,10 @@ Blocks
      - constant-gm core with res_high_po, start-up, replicas for vb_gm, vb_lo, the translator
        reference and the sinks, a switched divider for vb_cm, pd buffer
      - no
+   * - virbel_ifbw
+     - IF bandwidth bank: two switched MIM units between ifp and ifn, the buffers that drive
+       their switches from bw1 and bw0
+     - no
 
 The inductors Lg (6.5 nH) and Ls (1.2 nH) are lumped models with Q = 10 at 2.44 GHz and a
 self-resonance of 12 GHz, placed at the top level outside the core. Every bias voltage under a
@@ -197,6 +201,18 @@ few ohms there count against the 50 Ohm match and against Ls's own 1.8 Ohm of lo
      - 200 um
      - 20 fF
      -
+   * - ifp, ifn to the bandwidth bank
+     - 50 um, 2 um metal 3
+     - 5 fF
+     - 1.2 Ohm
+   * - bw1, bw0 (pins to the bank)
+     - 200 um
+     - 20 fF
+     -
+
+The gate resistance of M1, M2 and the quad is put in the same file as an estimate, since the
+core's extraction is capacitance only (see Routes): 5.6 Ohm in series with each side's gate at
+the core's edge and 8.5 Ohm with each LO side, which drives two quad devices of about 17 Ohm each.
 
 The nets inside the core (X, Y and the core's share of the others) come from its extraction. The
 input match is set by Lg, Ls, the gate capacitance of M1 and a 15 um by 15 um MIM capacitor from
@@ -476,6 +492,69 @@ reads about 6 dB below the noise bench's estimate, and the gap lies in the bench
 The supply figure is the load's common-mode gain from vdd at 10 MHz, and a rejection for a 1%
 imbalance between the two halves of the load. At nominal devices the differential coupling is
 zero, so the supply row itself stays on the psrr bench's mismatch seeds.
+
+IF bandwidth bank
+-----------------
+
+Two static pins, bw1 and bw0, narrow the IF from the intrinsic pole (code 00) to about 100 MHz
+(code 11). They must be driven, never left open. The bank sits between ifp and ifn only, so it
+loads the differential mode and leaves the common mode, and with it the CMFB loop, the wake-up
+and the supply rejection, as they are.
+
+Each unit is a row of MIM plates from ifp to an inner node, an NMOS switch between the two inner
+nodes, and the mirror row from the other inner node to ifn. Unit 0 has two plates a side and unit 1
+three, all 1.18 pF (24.15 um square), so they add 1.18 pF and 1.77 pF across the IF. The inner
+nodes are held at vss by 100 kOhm of res_high_po, so the switch sees the whole supply as gate
+drive with no body effect. A switch at the IF common mode would not turn on at ss_cold, where the
+common mode is about 1.17 V. Each switch is sized so that its on-resistance puts the unit's zero
+near 2 GHz (MS1 25 um, MS0 15 um, both 0.15 um long), and two minimum inverters buffer each pin
+onto its switch gate. Off, a unit leaves a few fF on each output through the inner node's
+junctions. The bank draws no DC current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Code
+     - Units on
+     - Across the IF (tt)
+     - Bandwidth at tt
+     - Gain at 50 MHz at tt
+   * - 00
+     - none
+     - 0.02 pF
+     - 446 MHz
+     - 14.86 dB
+   * - 01
+     - unit 0
+     - 1.19 pF
+     - 173 MHz
+     - 14.50 dB
+   * - 10
+     - unit 1
+     - 1.78 pF
+     - 129 MHz
+     - 14.21 dB
+   * - 11
+     - both
+     - 2.95 pF
+     - 86 MHz
+     - 13.48 dB
+
+The figures come from the bank and ifbw benches on commit f1fcfbf (``signoff sim
+signoff/virbel.toml ifbw bank``). The bandwidth is measured by conversion on the transistors at
+maximum control, at a 50 MHz and a 150 MHz IF with the RF held at 2.44 GHz and the LO moved to
+2.29 GHz, so the input match takes no part. Each code's fall from 50 to 150 MHz is divided by code
+00's, which takes out what the LO path and the IF node's own capacitance do at 150 MHz, and is
+turned into a first-order pole. Code 00 is read from its own fall. An AC run with the quad
+balanced would see about 221 Ohm per side instead of the 271 Ohm of the switching quad, and read
+code 11 about a third too wide.
+
+The pole moves with the IF resistance and the MIM, and over the corners each code's bandwidth
+moves by a factor of about 1.65, which just exceeds a window of plus and minus 25 %. The bank is
+sized to balance the misses, and codes 01, 10 and 11 each miss their row at one corner by 2.5 to
+7 % (doc/notes/ifbw-corner-spread.md). The order of the codes holds at every corner, and a row
+checks it.
 
 Sign-off configurations
 -----------------------

@@ -384,3 +384,74 @@ One reviewer read the specification and the floorplan for about ten minutes, wit
      - Short wire lengths assumed compact spirals.
      - The RF wires are taken at 150 um.
      - conv at every corner
+
+Review of the IF bandwidth plan
+-------------------------------
+
+The plan for the bandwidth bank and the model's repairs was read by one reviewer, with no
+simulation, against the design document and the CI record of the drawn core. MB3 and MB6 belong
+to the drawn macro and are not built yet. BW1 was found while sizing the bank, and M1 and M2 while
+comparing the model with the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - MB1
+     - serious
+     - Switches at the IF common mode do not turn on at ss_cold: the common mode is about 1.17 V,
+       a pfet_01v8 with its gate at 0 V has about 1.28 V of threshold with its body effect, and
+       an nfet_01v8 with its gate at vdd has 0.53 V of drive. Every code would read code 00.
+     - Each unit is MIM, NMOS switch, MIM, with the inner nodes held at vss by 100 kOhm of
+       res_high_po, so the switch gets the whole supply as gate drive.
+     - bank bench (rows bank_balance, bank_zero) and ifbw at every corner (row ifbw_narrowing)
+   * - MB2
+     - serious
+     - An AC bench with the quad held balanced sees about 221 Ohm per side instead of the
+       271 Ohm of the switching quad and reads code 11 about a third wide.
+     - The bandwidth comes from transient conversion on the transistors at a 50 and a 150 MHz IF,
+       each code's fall divided by code 00's.
+     - ifbw at every corner; pytest of the pole and the division (tests/test_bandwidth.py)
+   * - MB4
+     - minor
+     - A rule of 1 fF between the two outputs' capacitances is far tighter than the supply
+       rejection needs (35 dB allows some 300 fF).
+     - The rule is 20 fF. The schematic bank reads under 5 fF at every corner, from the
+       switch's unequal drain and source junctions.
+     - bank bench (row bank_balance); psrr over 16 seeds at code 11 (row supply_rejection_code11)
+   * - MB5
+     - minor
+     - Moving the RF to 2.54 GHz for the 150 MHz point would mix the input match's roll-off into
+       the IF pole and read 9 to 16 % low.
+     - The RF stays at 2.44 GHz and the LO moves to 2.29 GHz.
+     - benches/ifbw.sp
+   * - BW1
+     - serious
+     - Over the four corners each code's bandwidth moves by a factor of about 1.65 (IF
+       resistance 223 to 329 Ohm, MIM plus 12.5 and minus 11.8 %), where plus and minus 25 %
+       allows 1.67. With two units, no sizing meets the rows of codes 01, 10 and 11 together.
+     - Not fixed. Three sizings were run, and the bank keeps the one with the smallest misses
+       (2.5 to 7 % at one corner for each code). The rows stay in signoff/pending.
+     - ifbw at every corner; doc/notes/ifbw-corner-spread.md
+   * - M1
+     - moderate
+     - The model's IIP3 came from DC sweeps and was 4.7 dB above the two-tone transient at tt
+       and up to about 7 dB above it at two other corners, so the locked iip3 row was judged on
+       an optimistic figure.
+     - The third-order terms come from block simulations that keep the device capacitances and
+       the quad, and the two-tone record runs at all four corners.
+     - model bench at every corner (row iip3); make two-tone (doc/two_tone.md)
+   * - M2
+     - moderate
+     - The model's noise figure was 3.4 to 3.8 dB below the noise bench's estimate at every
+       corner.
+     - The model now averages the quad's own noise over LO phases held in .noise and takes the
+       load's noise into the switched IF impedance. It reads lower still, about 6 dB below the
+       bench, whose estimate divides the IF noise by a source path taken with the quad balanced
+       (2.3 times too small in power) and counts the quad twice.
+     - model bench at every corner (model_nf_dsb_db); doc/notes/model-noise-against-bench.md

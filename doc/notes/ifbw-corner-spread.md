@@ -1,0 +1,40 @@
+# IF bandwidth rows wider than the corners allow
+
+The project's rows hold the IF bandwidth of codes 01, 10 and 11 within 25 % of 180, 130 and
+100 MHz at every corner. No sizing of the two-unit bank met all three rows at all four corners.
+Each attempt below was run with `signoff sim signoff/virbel.toml ifbw bank -j 2` at tt, ss_cold,
+ss_hot and ff_hot. The figures are the lowest and highest over the four corners.
+
+| attempt | across the IF, unit 0 / unit 1 | code 01 (MHz) | code 10 (MHz) | code 11 (MHz) |
+|---|---|---|---|---|
+| 1, first cut (commit 0c7a1ee) | 0.75 / 1.48 pF | 195.3 to 317.3 | 119.9 to 198.0 | 88.1 to 146.2 |
+| 2, binary and larger (0c7a1ee with the MIMs edited to 32.25 um, not committed) | 1.06 / 2.10 pF | 150.6 to 244.9 | 91.2 to 149.7 | 66.8 to 109.2 |
+| 3, two and three plates a side (commit f1fcfbf) | 1.19 / 1.78 pF | 140.4 to 230.7 | 104.6 to 173.5 | 70.5 to 116.7 |
+| row | | 135 to 225 | 97.5 to 162.5 | 75 to 125 |
+
+Cause: each code's figure moves by a factor of 1.64 to 1.66 between the slow corners and ff_hot,
+while a window of plus and minus 25 % spans 1.67. The bank's pole is the IF resistance against
+the bank's capacitance. The MIM moves by 12.5 % up and 11.8 % down with the cap corner, which the
+slow corners take high and ff_hot low. Fitting the IF resistance and the intrinsic IF capacitance
+of each corner to its three codes (the fit leaves under 0.2 % of error) gives 329 Ohm per side at
+ss_cold and ss_hot, 283 Ohm at tt and 223 Ohm at ff_hot, a factor of 1.48. R_L alone moves by
+1.29 (res_high_po is 15 % high at ss_hot and 11 % low at ff_hot). The rest is the quad's output
+conductance, which the switching weights by the share of the LO period in which both devices of a
+pair conduct, and which is about four times larger at ff_hot than at the slow corners.
+
+Dividing by code 00 compresses the spread a little, but two units are only two sizes for three
+codes. The same fit puts the best two-unit bank at about 6 % outside one corner for every code,
+and a bank with the units in a ratio of two, as in attempt 2, at 11 %. Attempt 3 is close to the
+best. Its units are two and three plates of 1.18 pF a side, so every MIM is the same 24.15 um
+square, under the kit's 30 um.
+
+Not fixed. The bank keeps attempt 3's sizes, and the three rows are in signoff/pending with
+these figures. A third unit with its own decoding would let each code be centred, but with under
+1 % of room at the corners, which the drawn bank's parasitics would use up. What would fix it is
+an IF resistance that moves less with the corner (a quad whose output conductance depends less on
+the corner, through longer devices or more LO overdrive) or a trim of the bank against an RC
+replica. Both change more than the bank.
+
+Code 11 costs 1.4 dB of gain at 50 MHz at tt against code 00, more than the 1 dB that the first
+estimate gave, because its capacitance is set by the bandwidth rows. The gain row at code 11
+(at least 8 dB) holds at every corner.
