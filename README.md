@@ -27,6 +27,10 @@ so the split follows vctrl while the supply current stays about the same. The qu
 kept current into 330 ohm loads with PMOS sources in parallel. The PMOS gates come from a master
 diode fed by replicas of the kept and keep-alive currents, and an integrating CMFB loop trims the
 rest, so the output common mode holds from minimum to maximum control and wakes up with the bias.
+A bank of switched MIM units between ifp and ifn (virbel_ifbw) narrows the IF from about 450 MHz
+at code 00 to about 90 MHz at code 11, set by the static pins bw1 and bw0. It loads only the
+differential mode, so the common-mode loop, the wake-up and the supply rejection are the same at
+every code.
 
 ## Pins
 
@@ -38,6 +42,7 @@ rest, so the output common mode holds from minimum to maximum control and wakes 
 | ifp, ifn | output | IF, differential, common mode at 0.69 vdd, pulled to vss in power-down |
 | vctrl | input | gain control, 0 V (minimum) to vdd (maximum), gate load only |
 | pd | input | power-down, active high, CMOS levels |
+| bw1, bw0 | input | IF bandwidth code, static CMOS levels, 00 the widest; must be driven, never left open |
 
 ## Results
 
