@@ -1,9 +1,9 @@
 * Bench sources and loads around the Virbel pins
 
 * RF: 100 ohm differential source, peak emf per side; -40 dBm available is 4.472 mV
-.subckt rf_source rfp rfn amplitude=4.472m
-vp sp 0 dc 0 sin(0 {amplitude} 2.44g)
-vn sn 0 dc 0 sin(0 {-amplitude} 2.44g)
+.subckt rf_source rfp rfn amplitude=4.472m frequency=2.44g
+vp sp 0 dc 0 sin(0 {amplitude} {frequency})
+vn sn 0 dc 0 sin(0 {-amplitude} {frequency})
 rp sp rfp 50
 rn sn rfn 50
 .ends rf_source
@@ -19,9 +19,9 @@ rn sn rfn 50
 .ends two_tone_source
 
 * LO: -6 dBm available per side from 50 ohm
-.subckt lo_source lop lon amplitude=0.3169
-vp sp 0 dc 0 sin(0 {amplitude} 2.39g)
-vn sn 0 dc 0 sin(0 {-amplitude} 2.39g)
+.subckt lo_source lop lon amplitude=0.3169 frequency=2.39g
+vp sp 0 dc 0 sin(0 {amplitude} {frequency})
+vn sn 0 dc 0 sin(0 {-amplitude} {frequency})
 rp sp lop 50
 rn sn lon 50
 .ends lo_source
