@@ -11,6 +11,7 @@ from .envelope import envelope, settle_time
 from .errors import MeasurementError
 from .intercept import available_power_dbm, intercept, intermodulation_frequencies
 from .loop import phase_margin, tian_loop_gain
+from .model import input_match_db
 from .noise import dsb_noise_factor, noise_figure_db
 from .spectrum import differential, last_window, mean, ratio_db, tone
 from .sweep import gain_range, monotonic, sort_by_control, worst_of
@@ -31,7 +32,16 @@ SECOND_RF_HZ = 2.45e9
 TWO_TONE_POWERS_DBM = (-40, -35, -30, -25, -20)
 POWER_TOLERANCE_DB = 0.05
 
+# band and IF response: RF and LO in MHz, all on the 10 MHz grid
+BAND_RF_MHZ = (2400, 2440, 2480)
+BAND_IF_MHZ = 50
+IF_RESPONSE_MHZ = (20, 50, 100, 150, 200, 250, 300)
+SOURCE_PURITY = 0.99
+PIN_TOLERANCE = 0.05
+
 MIXER_COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)")
+SOURCE_COLUMNS = ("v(xrf.sp)", "v(xrf.sn)", "v(xlo.sp)", "v(xlo.sn)")
+CODE_COLUMNS = ("v(vdd)", "v(bw1)", "v(bw0)")
 TWO_TONE_COLUMNS = ("v(xrf.sp)", "v(xrf.sn)", "v(ifp)", "v(ifn)")
 
 
@@ -58,19 +68,19 @@ def settings(directory, prefix):
     return dict(sorted(found.items()))
 
 
-def mixer_trace(path):
+def mixer_trace(path, columns=MIXER_COLUMNS):
     wave = read_wrdata(path)
     if wave.scale_name != "time":
         raise MeasurementError(f"{path}: scale is {wave.scale_name!r}, expected 'time'")
-    return wave.scale, wave.require(*MIXER_COLUMNS)
+    return wave.scale, wave.require(*columns)
 
 
-def steady_gain_db(times, columns):
-    """Conversion gain over the last window: differential IF at 50 MHz over RF at 2.44 GHz."""
+def steady_gain_db(times, columns, rf_hz=RF_HZ, if_hz=IF_HZ):
+    """Conversion gain over the last window: differential IF at if_hz over RF at rf_hz."""
     rf_positive, rf_negative, if_positive, if_negative = columns
     window = last_window(times, WINDOW_S)
-    rf = differential(times, rf_positive, rf_negative, RF_HZ, *window)
-    if_phasor = differential(times, if_positive, if_negative, IF_HZ, *window)
+    rf = differential(times, rf_positive, rf_negative, rf_hz, *window)
+    if_phasor = differential(times, if_positive, if_negative, if_hz, *window)
     return ratio_db(if_phasor, rf)
 
 
@@ -314,8 +324,141 @@ def two_tone(directory):
     return figures
 
 
+# band and IF response
+
+def check_source(path, times, positive, negative, frequency, name):
+    """Refuse a source whose swing over the last window is not one tone at frequency.
+
+    A tone fitted at any other frequency of the 10 MHz grid is close to zero, so a deck that
+    ran its source somewhere else than its file name says fails here.
+    """
+    window = last_window(times, WINDOW_S)
+    swing = np.asarray(positive) - np.asarray(negative)
+    level = mean(times, swing, *window)
+    rms = np.sqrt(mean(times, (swing - level) ** 2, *window))
+    fitted = abs(differential(times, positive, negative, frequency, *window))
+    if not fitted > SOURCE_PURITY * np.sqrt(2) * rms:
+        raise MeasurementError(
+            f"{path}: the {name} source is not a tone at {frequency / 1e6:g} MHz"
+            f" ({fitted:.3g} V fitted of {np.sqrt(2) * rms:.3g} V peak)"
+        )
+
+
+def input_ohms(emf, pins):
+    """Differential input impedance from the source's emf and the voltage across the pins."""
+    drop = emf - pins
+    if drop == 0 or not np.isfinite(drop):
+        raise MeasurementError("no current flows into the RF pins, so the impedance is unbounded")
+    return SOURCE_OHMS * pins / drop
+
+
+def conversion_point(path, rf_hz, lo_hz):
+    """Gain and input impedance at one RF and LO after checking that the sources ran there."""
+    times, columns = mixer_trace(path, MIXER_COLUMNS + SOURCE_COLUMNS)
+    rf_positive, rf_negative, _, _, emf_positive, emf_negative, lo_positive, lo_negative = columns
+    check_source(path, times, emf_positive, emf_negative, rf_hz, "RF")
+    check_source(path, times, lo_positive, lo_negative, lo_hz, "LO")
+    gain = steady_gain_db(times, columns[:4], rf_hz, rf_hz - lo_hz)
+
+    window = last_window(times, WINDOW_S)
+    pins = differential(times, rf_positive, rf_negative, rf_hz, *window)
+    emf = differential(times, emf_positive, emf_negative, rf_hz, *window)
+    return gain, input_ohms(emf, pins)
+
+
+def ac_input_ohms(path, frequencies):
+    """Input impedance at each frequency from an .ac record of the source and the pins."""
+    wave = read_wrdata(path)
+    if wave.scale_name != "frequency":
+        raise MeasurementError(f"{path}: scale is {wave.scale_name!r}, expected 'frequency'")
+    columns = wave.require("v(xrf.sp)", "v(xrf.sn)", "v(rfp)", "v(rfn)")
+    if not all(np.iscomplexobj(column) for column in columns):
+        raise MeasurementError(f"{path}: an .ac record is complex")
+    if len(wave.scale) != len(frequencies) or np.any(np.abs(wave.scale - frequencies) > 1.0):
+        listed = " ".join(f"{value / 1e6:g}" for value in wave.scale)
+        raise MeasurementError(f"{path}: frequencies {listed} MHz, expected"
+                               f" {' '.join(f'{value / 1e6:g}' for value in frequencies)}")
+    emf_positive, emf_negative, rf_positive, rf_negative = columns
+    return [input_ohms(emf, pins) for emf, pins in
+            zip(emf_positive - emf_negative, rf_positive - rf_negative)]
+
+
+def expect_files(directory, prefix, names):
+    """{name: path} of prefix_NNNN.dat for exactly the given names."""
+    found = settings(directory, prefix)
+    if sorted(found) != sorted(names):
+        listed = " ".join(f"{name:04d}" for name in found)
+        raise MeasurementError(f"{directory}: {prefix} files {listed}, expected"
+                               f" {' '.join(f'{name:04d}' for name in sorted(names))}")
+    return found
+
+
+def band(directory):
+    # band_MMMM.dat: RF at MMMM MHz, LO 50 MHz below
+    #   time v(rfp) v(rfn) v(ifp) v(ifn) v(xrf.sp) v(xrf.sn) v(xlo.sp) v(xlo.sn)
+    # band_ac.dat: frequency v(xrf.sp) v(xrf.sn) v(rfp) v(rfn), complex, at each RF
+    found = expect_files(directory, "band", BAND_RF_MHZ)
+    gains, running = [], []
+    for megahertz in BAND_RF_MHZ:
+        rf_hz = megahertz * 1e6
+        gain, ohms = conversion_point(found[megahertz], rf_hz, rf_hz - BAND_IF_MHZ * 1e6)
+        gains.append(gain)
+        running.append(input_match_db(ohms))
+    frequencies = np.array(BAND_RF_MHZ) * 1e6
+    matches = [input_match_db(ohms) for ohms in
+               ac_input_ohms(Path(directory) / "band_ac.dat", frequencies)]
+
+    figures = {}
+    for megahertz, gain in zip(BAND_RF_MHZ, gains):
+        figures[f"gain_{megahertz}_db"] = gain
+    for megahertz, match in zip(BAND_RF_MHZ, matches):
+        figures[f"s11_{megahertz}_db"] = match
+    for megahertz, match in zip(BAND_RF_MHZ, running):
+        figures[f"s11_tran_{megahertz}_db"] = match
+    _, figures["gain_lowest_db"] = worst_of(BAND_RF_MHZ, gains, highest=False)
+    _, figures["s11_highest_db"] = worst_of(BAND_RF_MHZ, matches, highest=True)
+    return figures
+
+
+def pin_level(path, volts, supply, name):
+    """0 or 1 for a static pin held at vss or vdd over the whole record."""
+    volts = np.asarray(volts, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    for bit, target in ((0, 0.0 * supply), (1, supply)):
+        if np.all(np.abs(volts - target) <= PIN_TOLERANCE * supply):
+            return bit
+    raise MeasurementError(f"{path}: {name} is not held at vss or vdd"
+                           f" ({volts.min():.3g} to {volts.max():.3g} V)")
+
+
+def if_response_points(directory):
+    """The bandwidth code ("00" to "11"), IF frequencies in Hz and gains in dB by rising IF."""
+    # if_response_MMMM.dat: IF at MMMM MHz, RF at 2.44 GHz, LO MMMM MHz below
+    #   time v(rfp) v(rfn) v(ifp) v(ifn) v(xrf.sp) v(xrf.sn) v(xlo.sp) v(xlo.sn)
+    #   v(vdd) v(bw1) v(bw0)
+    found = expect_files(directory, "if_response", IF_RESPONSE_MHZ)
+    codes, gains = set(), []
+    for megahertz in IF_RESPONSE_MHZ:
+        path = found[megahertz]
+        gain, _ = conversion_point(path, RF_HZ, RF_HZ - megahertz * 1e6)
+        gains.append(gain)
+        _, (supply, high, low) = mixer_trace(path, CODE_COLUMNS)
+        codes.add(f"{pin_level(path, high, supply, 'bw1')}{pin_level(path, low, supply, 'bw0')}")
+    if len(codes) != 1:
+        raise MeasurementError(f"{directory}: the files hold codes {' '.join(sorted(codes))}")
+    return codes.pop(), np.array(IF_RESPONSE_MHZ) * 1e6, np.array(gains)
+
+
+def if_response(directory):
+    code, _, gains = if_response_points(directory)
+    figures = {"bw1": int(code[0]), "bw0": int(code[1])}
+    for megahertz, gain in zip(IF_RESPONSE_MHZ, gains):
+        figures[f"gain_{megahertz:04d}_db"] = gain
+    return figures
+
+
 BENCHES = {"conv": conv, "gain": gain, "wake": wake, "psrr": psrr, "cmfb": cmfb, "noise": noise,
-           "two_tone": two_tone}
+           "two_tone": two_tone, "band": band, "if_response": if_response}
 
 
 def format_figure(value):
