@@ -128,6 +128,7 @@ def test_band_end_to_end(band_run):
 
 def test_match_is_reflection_not_its_square():
     # 300 ohm against 100 ohm reflects one half, -6.02 dB
+    assert post.input_ohms(1.0, 0.75) == pytest.approx(300)
     assert post.input_match_db(post.input_ohms(1.0, 0.75)) == pytest.approx(-6.02, abs=0.01)
     # 100 ohm against 100 ohm: the pins see half the emf and nothing returns
     assert abs(post.input_ohms(1.0, 0.5) - 100) < 1e-9
