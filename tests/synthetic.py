@@ -93,6 +93,47 @@ def write_two_tone(path, times, power_dbm, gain, a1, a3, spurs=()):
     write_wrdata(path, names, [times] + columns)
 
 
+# band and IF response: a mixer of known gain and input impedance behind the 100 ohm source
+
+BAND_EMF = 4.472e-3
+BAND_LO_EMF = 0.3169
+BAND_SUPPLY = 1.8
+BAND_NAMES = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)",
+              "v(xrf.sp)", "v(xrf.sn)", "v(xlo.sp)", "v(xlo.sn)"]
+
+
+def band_columns(times, rf_hz, lo_hz, gain_db, ohms):
+    pins = 2 * BAND_EMF * ohms / (ohms + 100)
+    rf = abs(pins) * np.cos(2 * np.pi * rf_hz * times + 0.35 + np.angle(pins))
+    if_half = cosine(times, abs(pins) * 10 ** (gain_db / 20) / 2, rf_hz - lo_hz, -70.0)
+    leak = cosine(times, 0.02, lo_hz, 10.0)
+    emf = BAND_EMF * np.cos(2 * np.pi * rf_hz * times + 0.35)
+    lo = cosine(times, BAND_LO_EMF, lo_hz, 25.0)
+    return [0.5 + rf / 2, 0.5 - rf / 2,
+            1.2 + if_half + leak + 0.01 * rf, 1.2 - if_half + leak - 0.01 * rf,
+            emf, -emf, lo, -lo]
+
+
+def write_band_point(path, rf_hz, lo_hz, gain_db, ohms, seed, code=None):
+    """One transient of the band or IF response bench; code adds the supply and bw pins."""
+    times = uneven_grid(130e-9, 10e-12, seed=seed)
+    names = list(BAND_NAMES)
+    columns = [times] + band_columns(times, rf_hz, lo_hz, gain_db, ohms)
+    if code is not None:
+        names += ["v(vdd)", "v(bw1)", "v(bw0)"]
+        columns += [np.full_like(times, BAND_SUPPLY)]
+        columns += [np.full_like(times, BAND_SUPPLY * int(bit)) for bit in code]
+    write_wrdata(path, names, columns)
+
+
+def write_if_response(folder, code, gain, megahertz, seed=300):
+    """if_response_MMMM.dat at each IF in megahertz, gain(IF in Hz) in dB, RF at 2.44 GHz."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for index, value in enumerate(megahertz):
+        write_band_point(folder / f"if_response_{value:04d}.dat", RF_HZ, RF_HZ - value * 1e6,
+                         gain(value * 1e6), 100.0, seed + index, code=code)
+
+
 def figures(stdout):
     """The "name = value" lines that a post script prints."""
     values = {}

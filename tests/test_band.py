@@ -6,14 +6,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from synthetic import cosine, figures, uneven_grid, write_wrdata
+from synthetic import (BAND_NAMES, BAND_SUPPLY, band_columns, figures, uneven_grid,
+                       write_band_point, write_if_response, write_wrdata)
 from virbel import MeasurementError
 from virbel import post
 
 ROOT = Path(__file__).resolve().parent.parent
-EMF = 4.472e-3
-LO_EMF = 0.3169
-SUPPLY = 1.8
 
 # known gains and impedances at 2.40, 2.44 and 2.48 GHz
 GAINS = {2400: 14.0, 2440: 15.5, 2480: 13.2}
@@ -28,40 +26,6 @@ def reflection_db(ohms):
 
 def pole_db(frequency):
     return 15.0 - 10 * np.log10(1 + (frequency / POLE_HZ) ** 2)
-
-
-def mixer_point(times, rf_hz, lo_hz, gain_db, ohms):
-    """Pins, IF and source columns of a mixer with input impedance ohms behind 100 ohm."""
-    pins = 2 * EMF * ohms / (ohms + 100)
-    rf = abs(pins) * np.cos(2 * np.pi * rf_hz * times + 0.35 + np.angle(pins))
-    if_half = abs(pins) * 10 ** (gain_db / 20) / 2
-    if_signal = cosine(times, if_half, rf_hz - lo_hz, -70.0)
-    leak = cosine(times, 0.02, lo_hz, 10.0)
-    return [
-        0.5 + rf / 2,
-        0.5 - rf / 2,
-        1.2 + if_signal + leak + 0.01 * rf,
-        1.2 - if_signal + leak - 0.01 * rf,
-        EMF * np.cos(2 * np.pi * rf_hz * times + 0.35),
-        -EMF * np.cos(2 * np.pi * rf_hz * times + 0.35),
-        cosine(times, LO_EMF, lo_hz, 25.0),
-        cosine(times, -LO_EMF, lo_hz, 25.0),
-    ]
-
-
-MIXER_NAMES = ["time", "v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)",
-               "v(xrf.sp)", "v(xrf.sn)", "v(xlo.sp)", "v(xlo.sn)"]
-
-
-def write_point(path, rf_hz, lo_hz, gain_db, ohms, seed, code=None, stop=130e-9):
-    times = uneven_grid(stop, 10e-12, seed=seed)
-    names = list(MIXER_NAMES)
-    columns = [times] + mixer_point(times, rf_hz, lo_hz, gain_db, ohms)
-    if code is not None:
-        names += ["v(vdd)", "v(bw1)", "v(bw0)"]
-        columns += [np.full_like(times, SUPPLY)]
-        columns += [np.full_like(times, SUPPLY * int(bit)) for bit in code]
-    write_wrdata(path, names, columns)
 
 
 def write_ac(path, impedances, frequencies=None):
@@ -80,17 +44,13 @@ def write_ac(path, impedances, frequencies=None):
 def write_band(folder, gains=GAINS, impedances=OHMS, seed=200):
     for index, megahertz in enumerate(gains):
         rf_hz = megahertz * 1e6
-        write_point(folder / f"band_{megahertz}.dat", rf_hz, rf_hz - 50e6, gains[megahertz],
-                    impedances[megahertz], seed + index)
+        write_band_point(folder / f"band_{megahertz}.dat", rf_hz, rf_hz - 50e6, gains[megahertz],
+                         impedances[megahertz], seed + index)
     write_ac(folder / "band_ac.dat", impedances)
 
 
-def write_response(folder, code, gain=pole_db, seed=300):
-    folder.mkdir(parents=True, exist_ok=True)
-    for index, megahertz in enumerate(post.IF_RESPONSE_MHZ):
-        if_hz = megahertz * 1e6
-        write_point(folder / f"if_response_{megahertz:04d}.dat", 2.44e9, 2.44e9 - if_hz,
-                    gain(if_hz), 100.0, seed + index, code=code)
+def write_response(folder, code):
+    write_if_response(folder, code, pole_db, post.IF_RESPONSE_MHZ)
 
 
 def run_post(bench, folder):
@@ -156,7 +116,7 @@ def test_worst_match_in_both_orders(tmp_path, impedances, worst):
 
 def test_lo_at_the_wrong_frequency_fails(tmp_path):
     write_band(tmp_path)
-    write_point(tmp_path / "band_2440.dat", 2.44e9, 2.38e9, 15.5, OHMS[2440], seed=210)
+    write_band_point(tmp_path / "band_2440.dat", 2.44e9, 2.38e9, 15.5, OHMS[2440], seed=210)
     result = run_post("band", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -165,7 +125,7 @@ def test_lo_at_the_wrong_frequency_fails(tmp_path):
 
 def test_rf_at_the_wrong_frequency_fails(tmp_path):
     write_band(tmp_path)
-    write_point(tmp_path / "band_2400.dat", 2.44e9, 2.35e9, 14.0, OHMS[2400], seed=211)
+    write_band_point(tmp_path / "band_2400.dat", 2.44e9, 2.35e9, 14.0, OHMS[2400], seed=211)
     with pytest.raises(MeasurementError, match="band_2400.dat: the RF source is not a tone at 2400"):
         post.band(tmp_path)
 
@@ -185,7 +145,7 @@ def test_missing_band_file_fails(tmp_path, name, message):
 
 def test_stray_band_file_fails(tmp_path):
     write_band(tmp_path)
-    write_point(tmp_path / "band_2460.dat", 2.46e9, 2.41e9, 15.0, 100.0, seed=212)
+    write_band_point(tmp_path / "band_2460.dat", 2.46e9, 2.41e9, 15.0, 100.0, seed=212)
     with pytest.raises(MeasurementError, match="band files 2400 2440 2460 2480, expected"):
         post.band(tmp_path)
 
@@ -250,16 +210,16 @@ def test_pin_between_the_rails_fails(tmp_path):
     write_response(tmp_path, "00")
     path = tmp_path / "if_response_0150.dat"
     times = uneven_grid(130e-9, 10e-12, seed=320)
-    columns = [times] + mixer_point(times, 2.44e9, 2.29e9, 14.0, 100.0)
-    columns += [np.full_like(times, SUPPLY), np.full_like(times, 0.9), np.zeros_like(times)]
-    write_wrdata(path, MIXER_NAMES + ["v(vdd)", "v(bw1)", "v(bw0)"], columns)
+    columns = [times] + band_columns(times, 2.44e9, 2.29e9, 14.0, 100.0)
+    columns += [np.full_like(times, BAND_SUPPLY), np.full_like(times, 0.9), np.zeros_like(times)]
+    write_wrdata(path, BAND_NAMES + ["v(vdd)", "v(bw1)", "v(bw0)"], columns)
     with pytest.raises(MeasurementError, match="if_response_0150.dat: bw1 is not held at vss or vdd"):
         post.if_response(tmp_path)
 
 
 def test_code_that_changes_between_files_fails(tmp_path):
     write_response(tmp_path, "01")
-    write_point(tmp_path / "if_response_0300.dat", 2.44e9, 2.14e9, 10.0, 100.0, seed=330,
+    write_band_point(tmp_path / "if_response_0300.dat", 2.44e9, 2.14e9, 10.0, 100.0, seed=330,
                 code="10")
     with pytest.raises(MeasurementError, match="the files hold codes 01 10"):
         post.if_response(tmp_path)
@@ -276,7 +236,7 @@ def test_missing_if_point_fails(tmp_path):
 
 def test_missing_code_columns_fail(tmp_path):
     write_response(tmp_path, "11")
-    write_point(tmp_path / "if_response_0020.dat", 2.44e9, 2.42e9, 15.0, 100.0, seed=340)
+    write_band_point(tmp_path / "if_response_0020.dat", 2.44e9, 2.42e9, 15.0, 100.0, seed=340)
     with pytest.raises(MeasurementError, match=r"missing column v\(vdd\) v\(bw1\) v\(bw0\)"):
         post.if_response(tmp_path)
 

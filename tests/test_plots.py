@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from synthetic import uneven_grid, write_mixer
+from synthetic import uneven_grid, write_if_response, write_mixer
 from virbel import MeasurementError
 from virbel import plots, post
 
@@ -251,3 +251,73 @@ def test_missing_model_leaves_no_partial_set(tmp_path, one_corner, capsys):
 def test_bad_commit_fails(tmp_path, conv_records, commit):
     with pytest.raises(MeasurementError, match="is not 7 to 40 hex digits"):
         plots.make_plots(conv_records, tmp_path, commit, ["tt"], ["gain"])
+
+
+# IF response, one run folder per code as signoff names them
+
+POLES_HZ = {"00": 600e6, "01": 180e6, "10": 130e6, "11": 100e6}
+
+
+def first_order(pole_hz):
+    return lambda frequency: 15.0 - 10 * np.log10(1 + (frequency / pole_hz) ** 2)
+
+
+@pytest.fixture(scope="module")
+def if_records(tmp_path_factory):
+    records = tmp_path_factory.mktemp("if_records")
+    # folders in another order than the codes, so the plot must sort them itself
+    for index, code in enumerate(["11", "00", "10", "01"]):
+        folder = records / "if_response" / f"tt_bw0_{float(code[1])}_bw1_{float(code[0])}"
+        write_if_response(folder, code, first_order(POLES_HZ[code]), post.IF_RESPONSE_MHZ,
+                          seed=400 + 10 * index)
+    return records
+
+
+def test_if_response_curves_equal_the_post(if_records):
+    curves = plots.if_response_curves(if_records)
+    assert list(curves) == ["00", "01", "10", "11"]
+    for code, (frequencies, gains) in curves.items():
+        np.testing.assert_array_equal(frequencies, np.array(post.IF_RESPONSE_MHZ) * 1e6)
+        np.testing.assert_allclose(gains, first_order(POLES_HZ[code])(frequencies), atol=0.01)
+        folder = if_records / "if_response" / f"tt_bw0_{float(code[1])}_bw1_{float(code[0])}"
+        printed = post.if_response(folder)
+        assert [printed[f"gain_{value:04d}_db"] for value in post.IF_RESPONSE_MHZ] == list(gains)
+
+    lines = plots.if_response_figure(curves, COMMIT).axes[0].lines
+    assert [line.get_label() for line in lines] == ["code 00", "code 01", "code 10", "code 11"]
+    for line, (frequencies, gains) in zip(lines, curves.values()):
+        np.testing.assert_array_equal(line.get_xdata(), frequencies / 1e6)
+        np.testing.assert_array_equal(line.get_ydata(), gains)
+
+
+def test_missing_code_fails(tmp_path, if_records):
+    shutil.copytree(if_records / "if_response", tmp_path / "if_response")
+    shutil.rmtree(tmp_path / "if_response" / "tt_bw0_0.0_bw1_1.0")
+    with pytest.raises(MeasurementError, match="no run at code 10"):
+        plots.if_response_curves(tmp_path)
+
+
+def test_repeated_code_fails(tmp_path, if_records):
+    shutil.copytree(if_records / "if_response", tmp_path / "if_response")
+    shutil.copytree(tmp_path / "if_response" / "tt_bw0_1.0_bw1_0.0",
+                    tmp_path / "if_response" / "tt_again")
+    with pytest.raises(MeasurementError, match="code 01 appears in more than one run"):
+        plots.if_response_curves(tmp_path)
+
+
+def test_missing_if_response_folder_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="if_response: no such folder"):
+        plots.if_response_curves(tmp_path)
+
+
+def test_if_response_plot_names_make_records(tmp_path, if_records, capsys):
+    code = plots.main(["--commit", COMMIT, "--records", str(if_records), "--out", str(tmp_path),
+                       "--plots", "if_response"])
+    assert code == 0, capsys.readouterr().err
+    path = tmp_path / "virbel_if_response.png"
+    assert [item.name for item in tmp_path.iterdir()] == [path.name]
+    assert path.stat().st_size < 100_000
+    with Image.open(path) as image:
+        assert image.size == (800, 500)
+        assert image.info["Description"] == plots.caption(COMMIT, plots.RECORDS_SOURCE)
+    assert "make records" in image.info["Description"]

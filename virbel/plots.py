@@ -1,4 +1,4 @@
-"""Datasheet plots made from the records of a signoff run: python3 -m virbel.plots --commit C."""
+"""Datasheet plots from the records of a signoff run or of make records: python3 -m virbel.plots."""
 
 import argparse
 import io
@@ -19,6 +19,11 @@ from .sweep import sort_by_control, worst_of
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 PLOTS = ("gain", "wake", "model")
+RECORD_PLOTS = ("if_response",)
+CODES = ("00", "01", "10", "11")
+CODE_COLOURS = {"00": "black", "01": "tab:blue", "10": "tab:green", "11": "tab:red"}
+SIGNOFF_SOURCE = "signoff run signoff/virbel.toml"
+RECORDS_SOURCE = "make records"
 CONTROL_STEP_MV = 100
 MODEL_HEADER = "vctrl_v,gain_db"
 MODEL_FILE = "model_gain.csv"
@@ -147,6 +152,25 @@ def wake_curves(records, corner):
     return settings, worst
 
 
+# IF response
+
+def if_response_curves(records):
+    """{code: (IF in Hz, gain in dB)} for codes 00 to 11, from one run folder per code."""
+    folder = Path(records) / "if_response"
+    if not folder.is_dir():
+        raise MeasurementError(f"{folder}: no such folder, so no if_response records")
+    curves = {}
+    for run in sorted(path for path in folder.iterdir() if path.is_dir()):
+        code, frequencies, gains = post.if_response_points(run)
+        if code in curves:
+            raise MeasurementError(f"{folder}: code {code} appears in more than one run")
+        curves[code] = (frequencies, gains)
+    missing = [code for code in CODES if code not in curves]
+    if missing:
+        raise MeasurementError(f"{folder}: no run at code {' '.join(missing)}")
+    return {code: curves[code] for code in CODES}
+
+
 # figures
 
 def check_commit(commit):
@@ -155,15 +179,16 @@ def check_commit(commit):
     return commit
 
 
-def caption(commit):
-    return f"Made by python3 -m virbel.plots from the records of signoff run signoff/virbel.toml, commit {commit}"
+def caption(commit, source=SIGNOFF_SOURCE):
+    return f"Made by python3 -m virbel.plots from the records of {source}, commit {commit}"
 
 
-def new_figure(commit, title, rows=1, columns=1):
+def new_figure(commit, title, rows=1, columns=1, source=SIGNOFF_SOURCE):
     figure = Figure(figsize=SIZE_IN, dpi=DPI)
     axes = figure.subplots(rows, columns, sharex=True, sharey=True, squeeze=False)
     figure.suptitle(title, fontsize=11)
-    figure.text(0.99, 0.01, caption(commit), ha="right", va="bottom", fontsize=7, color="dimgray")
+    figure.text(0.99, 0.01, caption(commit, source), ha="right", va="bottom", fontsize=7,
+                color="dimgray")
     return figure, axes
 
 
@@ -243,7 +268,22 @@ def wake_figure(wakes, commit):
     return figure
 
 
-def save(figure, path, commit):
+def if_response_figure(curves, commit):
+    figure, axes = new_figure(commit, "Conversion gain against IF at maximum control, tt",
+                              source=RECORDS_SOURCE)
+    axis = axes[0, 0]
+    for index, (code, (frequencies, gains)) in enumerate(curves.items()):
+        axis.plot(frequencies / 1e6, gains, marker="o", markersize=3,
+                  color=CODE_COLOURS.get(code, f"C{index}"), label=f"code {code}")
+    axis.set_xlabel("IF (MHz), RF at 2.44 GHz")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(loc="lower left", fontsize=8, title="bw1 bw0", title_fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
+
+
+def save(figure, path, commit, source=SIGNOFF_SOURCE):
     # A full-colour PNG of the four wake panels is close to 100 kB, so every plot is saved with
     # a 64-colour palette, which looks the same at a third of the size.
     buffer = io.BytesIO()
@@ -251,7 +291,7 @@ def save(figure, path, commit):
     image = Image.open(buffer).convert("RGB").quantize(colors=PALETTE_COLOURS,
                                                         dither=Image.Dither.NONE)
     info = PngImagePlugin.PngInfo()
-    info.add_text("Description", caption(commit))
+    info.add_text("Description", caption(commit, source))
     image.save(path, optimize=True, pnginfo=info)
     print(f"wrote {path} ({Path(path).stat().st_size // 1024} kB)")
 
@@ -260,7 +300,9 @@ def make_plots(records, out, commit, corners=CORNERS, plots=PLOTS):
     commit = check_commit(commit)
 
     # read every record first, so a missing one leaves no partial set
-    curves, models, wakes = {}, {}, {}
+    curves, models, wakes, responses = {}, {}, {}, {}
+    if "if_response" in plots:
+        responses = if_response_curves(records)
     for corner in corners:
         if "gain" in plots or "model" in plots:
             curves[corner] = conv_curve(records, corner)
@@ -281,6 +323,9 @@ def make_plots(records, out, commit, corners=CORNERS, plots=PLOTS):
     if "model" in plots:
         written.append(out / "virbel_model.png")
         save(model_figure(curves, models, commit), written[-1], commit)
+    if "if_response" in plots:
+        written.append(out / "virbel_if_response.png")
+        save(if_response_figure(responses, commit), written[-1], commit, RECORDS_SOURCE)
     return written
 
 
@@ -292,8 +337,9 @@ def main(argv=None):
     parser.add_argument("--out", default="doc", help="folder for the PNGs (default %(default)s)")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS),
                         help="corners to plot (default %(default)s)")
-    parser.add_argument("--plots", nargs="+", choices=PLOTS, default=list(PLOTS),
-                        help="plots to make (default all)")
+    parser.add_argument("--plots", nargs="+", choices=PLOTS + RECORD_PLOTS, default=list(PLOTS),
+                        help="plots to make (default %(default)s); if_response reads the spec"
+                             " folder of make records' if_response run")
     arguments = parser.parse_args(argv)
 
     try:
