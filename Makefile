@@ -17,7 +17,15 @@ TWO_TONE := two_tone/virbel.toml
 TWO_TONE_LOGS := build/two_tone
 TWO_TONE_RUN := build/signoff/virbel_two_tone.sim.two_tone/spec/two_tone/tt
 
-.PHONY: all netlists core layout plot plots test signoff crossings two-tone clean
+RECORDS_CONFIG := records/virbel.toml
+RECORDS_LOGS := build/records
+RECORDS_CORNERS := tt,ss_cold,ss_hot,ff_hot
+RECORDS_RUNS := band wake if_response
+records_band := band --corner $(RECORDS_CORNERS)
+records_wake := wake --corner $(RECORDS_CORNERS) --at bw1=1 --at bw0=1
+records_if_response := if_response --corner tt --at bw1=0,1 --at bw0=0,1
+
+.PHONY: all netlists core layout plot plots test signoff crossings two-tone records records-run clean
 
 all: netlists core layout
 
@@ -108,6 +116,28 @@ two-tone: netlists core layout
 	echo "wall time of the two-tone run: $$seconds s"; \
 	python3 two_tone/record.py --config $(TWO_TONE) --log $$log --post $(TWO_TONE_LOGS)/two_tone.tt.post.log \
 		--status $$status --wall $$seconds --out doc/two_tone.md
+
+# Datasheet records outside CI: gain and match across the band and the wake-up at code 11 at
+# every corner, the IF response of each code at tt, then doc/records.md and the IF response plot.
+# Each signoff sim runs two simulations at once. The record is written whatever the runs give,
+# and a failed run fails the target after that.
+records: netlists core layout
+	@rm -rf $(RECORDS_LOGS) && mkdir -p $(RECORDS_LOGS)
+	@$(foreach run,$(RECORDS_RUNS),$(MAKE) --no-print-directory records-run NAME=$(run) \
+		COMMAND="signoff sim $(RECORDS_CONFIG) $(records_$(run)) -j 2 --out $(RECORDS_LOGS)/$(run)";)
+	@$(MAKE) --no-print-directory records-run NAME=plot \
+		COMMAND="python3 -m virbel.plots --commit $$(git rev-parse --short HEAD) --records $(RECORDS_LOGS)/if_response/spec --out doc --plots if_response"
+	python3 records/record.py --config $(RECORDS_CONFIG) --logs $(RECORDS_LOGS) --out doc/records.md
+
+# One command of make records: its line, printout, exit status and wall time under build/records
+records-run:
+	@log=$(RECORDS_LOGS)/$(NAME); \
+	echo '$(COMMAND)' > $$log.log; \
+	start=$$(date +%s); \
+	$(COMMAND) >> $$log.log 2>&1; echo $$? > $$log.rc; \
+	echo $$(( $$(date +%s) - start )) > $$log.wall; \
+	sed 1d $$log.log; \
+	echo "wall time of $(NAME): $$(cat $$log.wall) s"
 
 clean:
 	rm -rf build

@@ -1,0 +1,396 @@
+"""Writes doc/records.md from the printouts and run folders that make records leaves in build/records."""
+
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+PAIR = re.compile(rf"^[A-Za-z_][A-Za-z0-9_]*={NUMBER}$")
+SHORTENED = re.compile(r" and \d+ more$")
+FIGURE_LINE = re.compile(rf"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>{NUMBER})$")
+SETTING = re.compile(rf"^(?P<name>[A-Za-z_][A-Za-z0-9_]*)=(?P<value>{NUMBER})$")
+
+# make records runs these commands in this order; each leaves NAME.log (the command, then its
+# printout), NAME.rc (exit status) and NAME.wall (seconds)
+SIMULATIONS = ("band", "wake", "if_response")
+PLOT = "plot"
+CODES = ("00", "01", "10", "11")
+WAKE_CODE = "11"
+BAND_MHZ = (2400, 2440, 2480)
+IF_MHZ = (20, 50, 100, 150, 200, 250, 300)
+LIMITS = Path("signoff/virbel.limits.toml")
+
+
+class Command:
+    """One command of make records: its line, exit status, wall time and printout."""
+
+    def __init__(self, logs, name):
+        self.name = name
+        log = Path(logs) / f"{name}.log"
+        lines = log.read_text().splitlines() if log.exists() else []
+        self.line = lines[0] if lines else ""
+        # paths in messages are relative to the project, wherever it was run
+        root = str(Path.cwd()) + "/"
+        self.printout = [line.replace(root, "") for line in lines[1:]]
+        self.status = read_number(Path(logs) / f"{name}.rc")
+        self.wall = read_number(Path(logs) / f"{name}.wall")
+        self.error = None
+        if not lines:
+            self.error = f"no printout in {log}"
+        elif self.status is None:
+            self.error = f"no exit status in {Path(logs) / name}.rc"
+
+    @property
+    def failed(self):
+        return bool(self.error or self.status)
+
+
+def read_number(path):
+    try:
+        return int(Path(path).read_text().strip())
+    except (FileNotFoundError, ValueError):
+        return None
+
+
+class Run:
+    """One bench at one corner and setting, from its printed line and its post's own output."""
+
+    def __init__(self, bench, label, rest, spec):
+        self.bench = bench
+        self.label = label
+        words = label.split()
+        self.corner = words[0]
+        self.settings = {}
+        self.error = None
+        self.figures = {}
+        self.wall = None
+        for word in words[1:]:
+            found = SETTING.match(word)
+            if not found:
+                self.error = f"unparsed setting {word!r} in {label!r}"
+                return
+            self.settings[found["name"]] = float(found["value"])
+
+        pairs = SHORTENED.sub("", rest).split(", ")
+        if not all(PAIR.match(pair) for pair in pairs):
+            self.error = rest
+            return
+        printed = {name: float(value) for name, value in (pair.split("=", 1) for pair in pairs)}
+
+        # signoff shortens a long line of figures, so they are taken from the post's output
+        folder = Path(spec) / bench / label.replace(" ", "_").replace("=", "_")
+        self.figures = self.read_post(folder / "post.log")
+        for name, value in printed.items():
+            if self.error:
+                break
+            if name not in self.figures:
+                self.error = f"{name} is printed but not in {folder}/post.log"
+            elif abs(self.figures[name] - value) > 1e-4 * max(abs(value), 1.0):
+                self.error = f"{name} is {value} in the printout and {self.figures[name]} in {folder}/post.log"
+        if self.error:
+            self.figures = {}
+            return
+        self.wall = wall_seconds(folder)
+
+    def read_post(self, path):
+        if not path.exists():
+            self.error = f"no post output in {path}"
+            return {}
+        figures = {}
+        for number, line in enumerate(path.read_text().splitlines(), start=1):
+            found = FIGURE_LINE.match(line)
+            if not found:
+                self.error = f"{path}:{number}: unparsed line {line[:60]!r}"
+                return {}
+            figures[found["name"]] = float(found["value"])
+        return figures
+
+    @property
+    def code(self):
+        """The bandwidth code that signoff set, 00 when it set none."""
+        bits = [self.settings.get(name, 0.0) for name in ("bw1", "bw0")]
+        if any(bit not in (0.0, 1.0) for bit in bits):
+            return None
+        return "".join(str(int(bit)) for bit in bits)
+
+
+def wall_seconds(folder):
+    """Seconds from the run's command file to its post output, or None when either is missing."""
+    try:
+        start = (folder / "run.log.cmd").stat().st_mtime
+        stop = (folder / "post.log").stat().st_mtime
+    except FileNotFoundError:
+        return None
+    return stop - start
+
+
+def runs_of(command, logs):
+    """Runs of a signoff sim command, by label, from the lines that begin with its bench."""
+    spec = Path(logs) / command.name / "spec"
+    runs = {}
+    line = re.compile(rf"^{re.escape(command.name)} (?P<label>[^:]+): (?P<rest>.*)$")
+    for text in command.printout:
+        found = line.match(text)
+        if found and found["label"] not in runs:
+            runs[found["label"]] = Run(command.name, found["label"], found["rest"], spec)
+    return runs
+
+
+def git(*arguments):
+    return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout.strip()
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def limit_rows(path=LIMITS):
+    rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    return {row["name"]: row for row in rows}
+
+
+def limit_words(row):
+    words = []
+    if "min" in row:
+        words.append(f"at least {row['min']:g}")
+    if "max" in row:
+        words.append(f"at most {row['max']:g}")
+    return " and ".join(words) + (f" {row['unit']}" if "unit" in row else "")
+
+
+def misses(row, value):
+    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+
+
+def cell(run, name, digits, row=None):
+    if run is None:
+        return "not run"
+    if run.error:
+        return "**failed**"
+    if name not in run.figures:
+        return "**not printed**"
+    value = run.figures[name]
+    text = f"{value:.{digits}f}"
+    return f"**{text}, missed**" if row and misses(row, value) else text
+
+
+def seconds(value):
+    return "unknown" if value is None else f"{value:.0f}"
+
+
+class Record:
+    def __init__(self, config, logs):
+        self.config = config
+        self.logs = Path(logs)
+        self.corners = tomllib.loads(Path(config).read_text()).get("corner", [])
+        self.names = [corner["name"] for corner in self.corners]
+        self.commands = {name: Command(logs, name) for name in SIMULATIONS + (PLOT,)}
+        self.runs = {name: runs_of(self.commands[name], logs) for name in SIMULATIONS}
+        self.failures = []
+
+        for name, command in self.commands.items():
+            if command.error:
+                self.failures.append(f"`{command.line or name}`: {command.error}")
+            elif command.status:
+                self.failures.append(f"`{command.line}` exited with status {command.status}")
+        for runs in self.runs.values():
+            for run in runs.values():
+                if run.error:
+                    self.failures.append(f"{run.bench} at {run.label}: {run.error}")
+
+        self.band = self.by_corner("band", "00")
+        self.wake = self.by_corner("wake", WAKE_CODE)
+        self.response = self.by_code()
+
+    def by_corner(self, bench, code):
+        """{corner: run} of a bench that runs once at every corner, at one code."""
+        found = {}
+        for run in self.runs[bench].values():
+            if run.code != code:
+                self.failures.append(f"{bench} at {run.label} is not at code {code}")
+            elif run.corner in found:
+                self.failures.append(f"{bench} ran twice at {run.corner}")
+            else:
+                found[run.corner] = run
+        for corner in self.names:
+            if corner not in found:
+                self.failures.append(f"{bench} did not run at {corner}")
+        return found
+
+    def by_code(self):
+        """{code: run} of the IF response at tt; the code the pins held must be the code set."""
+        found = {}
+        for run in self.runs["if_response"].values():
+            code = run.code
+            if run.corner != "tt" or code is None:
+                self.failures.append(f"if_response at {run.label} is not at tt and one code")
+                continue
+            if run.figures:
+                held = f"{run.figures.get('bw1', -1):g}{run.figures.get('bw0', -1):g}"
+                if held != code:
+                    self.failures.append(f"if_response at {run.label}: the pins held code {held}")
+                    run.error = f"pins at code {held}"
+            if code in found:
+                self.failures.append(f"if_response ran twice at code {code}")
+            else:
+                found[code] = run
+        for code in CODES:
+            if code not in found:
+                self.failures.append(f"if_response did not run at code {code}")
+        return found
+
+    @property
+    def failed(self):
+        return bool(self.failures)
+
+    def text(self):
+        # taken before the record is written, so the old record never counts
+        commit = git("rev-parse", "--short", "HEAD")
+        dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
+        when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        limits = limit_rows()
+
+        text = [
+            "Generated by records/record.py from the printouts and run folders of `make records`. "
+            "Do not edit.",
+            "",
+            "# Band, IF response and wake-up at code 11",
+            "",
+            "These are the datasheet's records that CI does not run. The whole mixer runs at "
+            "maximum control (vctrl = vdd) with the drawn core taken from its capacitance-only "
+            "extraction and the other cells simulated from their schematics with their estimated "
+            "wire loads. Sources, IF load, settling and the 100 ns window are those of the "
+            "conversion bench, and every tone lies on the 10 MHz grid.",
+            "",
+            f"The runs were on commit {commit}"
+            + (" with uncommitted changes in the tree" if dirty else " with a clean tree")
+            + f", finished {when}. Every figure is copied from the output of its bench's post "
+            f"script, kept with its run in {self.logs}. A run's wall time is taken from its "
+            "folder, from the command file to the post output, and two runs share the machine "
+            "at a time.",
+            "",
+            table(["command", "wall time (s)", "exit status"],
+                  [[f"`{command.line or name}`", seconds(command.wall),
+                    "none" if command.status is None else str(command.status)]
+                   for name, command in self.commands.items()]),
+            "",
+            table(["corner", "process", "vdd (V)", "temp (C)", "res and cap"],
+                  [[corner["name"], corner["process"], str(corner["vdd"]), str(corner["temp"]),
+                    corner.get("res", "typical")] for corner in self.corners]),
+            "",
+        ]
+        text += self.band_text(limits) + self.response_text() + self.wake_text(limits)
+
+        if self.failures:
+            text += ["## Failures", ""]
+            text += [f"- {failure}" for failure in self.failures]
+            text.append("")
+        return "\n".join(text)
+
+    def band_text(self, limits):
+        gain_row = limits.get("gain_max")
+        rows = []
+        for megahertz in BAND_MHZ:
+            rows.append([f"gain at {megahertz / 1000:.2f} GHz (dB)",
+                         limit_words(gain_row) if gain_row else "",
+                         *(cell(self.band.get(corner), f"gain_{megahertz}_db", 2, gain_row)
+                           for corner in self.names)])
+        for megahertz in BAND_MHZ:
+            rows.append([f"S11 at {megahertz / 1000:.2f} GHz (dB)", "",
+                         *(cell(self.band.get(corner), f"s11_{megahertz}_db", 1)
+                           for corner in self.names)])
+        for megahertz in BAND_MHZ:
+            rows.append([f"S11 at {megahertz / 1000:.2f} GHz, LO running (dB)", "",
+                         *(cell(self.band.get(corner), f"s11_tran_{megahertz}_db", 1)
+                           for corner in self.names)])
+        rows.append(["wall time of the run (s)", "",
+                     *(seconds(self.band[corner].wall) if corner in self.band else "not run"
+                       for corner in self.names)])
+        return [
+            "## Gain and input match across the band",
+            "",
+            "The RF runs at 2.40, 2.44 and 2.48 GHz with the LO 50 MHz below, at bandwidth code "
+            "00 (benches/band.sp). The gain is the differential IF at 50 MHz over the "
+            "differential RF at the pins. S11 is |(Zin - 100)/(Zin + 100)| of the differential "
+            "input impedance, from an AC run with the LO sources at rest, so the quad sits at "
+            "its balanced point. The rows with the LO running take Zin from the same transients "
+            "as the gain, as a check on that. The limit shown is the one that the "
+            f"gain_max row of {LIMITS} sets at 2.44 GHz.",
+            "",
+            table(["figure", "limit", *self.names], rows),
+            "",
+        ]
+
+    def response_text(self):
+        rows = []
+        for megahertz in IF_MHZ:
+            rows.append([f"{megahertz}", f"{2440 - megahertz}",
+                         *(cell(self.response.get(code), f"gain_{megahertz:04d}_db", 2)
+                           for code in CODES)])
+        rows.append(["wall time of the run (s)", "",
+                     *(seconds(self.response[code].wall) if code in self.response else "not run"
+                       for code in CODES)])
+        return [
+            "## IF response",
+            "",
+            "The RF is held at 2.44 GHz and the LO moved, at tt, once for each bandwidth code "
+            "(benches/if_response.sp). The code is read back from the bw1 and bw0 pins in every "
+            "transient and must be the one that the run set.",
+            "",
+            table(["IF (MHz)", "LO (MHz)", *(f"code {code} (dB)" for code in CODES)], rows),
+            "",
+            "![Gain against IF](virbel_if_response.png)",
+            "",
+        ]
+
+    def wake_text(self, limits):
+        wake_row = limits.get("wakeup")
+        gain_row = limits.get("function_corners")
+        rows = [
+            ["wake-up to within 1 dB (ns)", limit_words(wake_row) if wake_row else "",
+             *(cell(self.wake.get(corner), "wake_ns", 0, wake_row) for corner in self.names)],
+            ["gain after wake-up (dB)", limit_words(gain_row) if gain_row else "",
+             *(cell(self.wake.get(corner), "gain_db", 2, gain_row) for corner in self.names)],
+            ["wall time of the run (s)", "",
+             *(seconds(self.wake[corner].wall) if corner in self.wake else "not run"
+               for corner in self.names)],
+        ]
+        return [
+            f"## Wake-up at code {WAKE_CODE}",
+            "",
+            "The wake-up bench of CI (benches/wake.sp) runs with bw1 and bw0 high, the "
+            "narrowest IF bandwidth. pd falls at t = 0 with RF and LO running, and the wake-up "
+            "is the last entry of the IF envelope into 1 dB of its steady amplitude, the worst "
+            "of vctrl at 1.0 V, 1.2 V and vdd. The limits shown are those of the wakeup and "
+            f"function_corners rows of {LIMITS}, which CI judges at code 00.",
+            "",
+            table(["figure", "limit", *self.names], rows),
+            "",
+        ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", required=True)
+    parser.add_argument("--logs", required=True)
+    parser.add_argument("--out", required=True)
+    arguments = parser.parse_args(argv)
+
+    record = Record(arguments.config, arguments.logs)
+    Path(arguments.out).write_text(record.text())
+    print(f"wrote {arguments.out}")
+    if record.failed:
+        for failure in record.failures:
+            print(f"records: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
