@@ -287,11 +287,33 @@ class Record:
         ]
         text += self.band_text(limits) + self.response_text() + self.wake_text(limits)
 
+        if self.missed:
+            text += ["## Missed limits", ""]
+            text += [f"- {miss}" for miss in self.missed]
+            text.append("")
         if self.failures:
-            text += ["## Failures", ""]
+            text += ["## Failed runs", ""]
             text += [f"- {failure}" for failure in self.failures]
             text.append("")
         return "\n".join(text)
+
+    @property
+    def missed(self):
+        limits = limit_rows()
+        found = []
+        checks = [(self.band, f"gain_{megahertz}_db", "gain_max",
+                   f"gain at {megahertz / 1000:.2f} GHz") for megahertz in BAND_MHZ]
+        checks += [(self.wake, "wake_ns", "wakeup", f"wake-up at code {WAKE_CODE}"),
+                   (self.wake, "gain_db", "function_corners",
+                    f"gain after wake-up at code {WAKE_CODE}")]
+        for runs, figure, name, words in checks:
+            row = limits.get(name)
+            for corner in self.names:
+                run = runs.get(corner)
+                if row and run and figure in run.figures and misses(row, run.figures[figure]):
+                    found.append(f"{words} at {corner} is {run.figures[figure]:g}"
+                                 f" against {limit_words(row)} (row {name})")
+        return found
 
     def band_text(self, limits):
         gain_row = limits.get("gain_max")

@@ -138,8 +138,11 @@ signoff sim signoff/virbel.toml conv --corner tt
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
 process ranges, outside CI, and writes doc/crossings.md. `make two-tone` runs the two-tone
 bench on the transistors at tt, also outside CI, and writes the IIP3 it measures to
-doc/two_tone.md. `make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which
-must have the klayout module.
+doc/two_tone.md. `make records` runs the datasheet's records that CI leaves out (gain and input
+match at 2.40, 2.44 and 2.48 GHz and the wake-up at bandwidth code 11 at every corner, and the
+gain against IF frequency at each code at tt), writes doc/records.md and draws
+doc/virbel_if_response.png. `make plot` draws doc/virbel_core.png from the layout with
+`$PYTHON_EXE`, which must have the klayout module.
 
 `make plots COMMIT=28c085a` draws the datasheet's plots into doc/ from the records that
 `signoff run signoff/virbel.toml` leaves in build/signoff/virbel/spec (another folder can be given
@@ -162,4 +165,5 @@ any plot, and `PLOTS="gain wake"` leaves the model plot out.
 | signoff/ | the configurations, the copied limits and the pending list |
 | crossings/ | the crossing corners and the script that writes their record |
 | two_tone/ | the two-tone configuration and the script that writes its record |
-| doc/ | the design document, the design review, the crossings and two-tone records and notes on design failures |
+| records/ | the configuration of the band, IF response and code 11 wake-up records, and the script that writes them |
+| doc/ | the design document, the design review, the crossings, two-tone and other records, and notes on design failures |
