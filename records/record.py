@@ -23,6 +23,12 @@ WAKE_CODE = "11"
 BAND_MHZ = (2400, 2440, 2480)
 IF_MHZ = (20, 50, 100, 150, 200, 250, 300)
 LIMITS = Path("signoff/virbel.limits.toml")
+EXPECTED = {
+    "band": [f"{kind}_{megahertz}_db" for kind in ("gain", "s11", "s11_tran")
+             for megahertz in BAND_MHZ],
+    "wake": ["wake_ns", "gain_db"],
+    "if_response": ["bw1", "bw0"] + [f"gain_{megahertz:04d}_db" for megahertz in IF_MHZ],
+}
 
 
 class Command:
@@ -43,10 +49,6 @@ class Command:
             self.error = f"no printout in {log}"
         elif self.status is None:
             self.error = f"no exit status in {Path(logs) / name}.rc"
-
-    @property
-    def failed(self):
-        return bool(self.error or self.status)
 
 
 def read_number(path):
@@ -199,10 +201,14 @@ class Record:
                 self.failures.append(f"`{command.line or name}`: {command.error}")
             elif command.status:
                 self.failures.append(f"`{command.line}` exited with status {command.status}")
-        for runs in self.runs.values():
+        for bench, runs in self.runs.items():
             for run in runs.values():
                 if run.error:
                     self.failures.append(f"{run.bench} at {run.label}: {run.error}")
+                    continue
+                missing = [name for name in EXPECTED[bench] if name not in run.figures]
+                if missing:
+                    self.failures.append(f"{run.bench} at {run.label} printed no {missing[0]}")
 
         self.band = self.by_corner("band", "00")
         self.wake = self.by_corner("wake", WAKE_CODE)

@@ -211,3 +211,12 @@ def test_missing_exit_status_fails(tmp_path, capsys):
     assert code == 1
     assert "no exit status" in capsys.readouterr().err
     assert "## Failed runs" in out.read_text()
+
+
+def test_figure_left_out_by_the_post_fails(tmp_path):
+    wake = [(f"{corner} bw0=1.0 bw1=1.0", {"wake_ns": 200.0, "gain_db": 14.0}) for corner in CORNERS]
+    wake[2] = ("ss_hot bw0=1.0 bw1=1.0", {"wake_ns": 200.0})
+    write_logs(tmp_path, wake=wake)
+    made, text = make_record(tmp_path)
+    assert made.failures == ["wake at ss_hot bw0=1.0 bw1=1.0 printed no gain_db"]
+    assert table_row(text, "gain after wake-up (dB)")[4] == "**not printed**"
