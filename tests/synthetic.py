@@ -114,9 +114,9 @@ def band_columns(times, rf_hz, lo_hz, gain_db, ohms):
             emf, -emf, lo, -lo]
 
 
-def write_band_point(path, rf_hz, lo_hz, gain_db, ohms, seed, code=None):
+def write_band_point(path, rf_hz, lo_hz, gain_db, ohms, seed, code=None, step=10e-12):
     """One transient of the band or IF response bench; code adds the supply and bw pins."""
-    times = uneven_grid(130e-9, 10e-12, seed=seed)
+    times = uneven_grid(130e-9, step, seed=seed)
     names = list(BAND_NAMES)
     columns = [times] + band_columns(times, rf_hz, lo_hz, gain_db, ohms)
     if code is not None:
@@ -126,12 +126,12 @@ def write_band_point(path, rf_hz, lo_hz, gain_db, ohms, seed, code=None):
     write_wrdata(path, names, columns)
 
 
-def write_if_response(folder, code, gain, megahertz, seed=300):
+def write_if_response(folder, code, gain, megahertz, seed=300, step=10e-12):
     """if_response_MMMM.dat at each IF in megahertz, gain(IF in Hz) in dB, RF at 2.44 GHz."""
     folder.mkdir(parents=True, exist_ok=True)
     for index, value in enumerate(megahertz):
         write_band_point(folder / f"if_response_{value:04d}.dat", RF_HZ, RF_HZ - value * 1e6,
-                         gain(value * 1e6), 100.0, seed + index, code=code)
+                         gain(value * 1e6), 100.0, seed + index, code=code, step=step)
 
 
 def figures(stdout):

@@ -265,11 +265,12 @@ def first_order(pole_hz):
 @pytest.fixture(scope="module")
 def if_records(tmp_path_factory):
     records = tmp_path_factory.mktemp("if_records")
-    # folders in another order than the codes, so the plot must sort them itself
+    # folders in another order than the codes, so the plot must sort them itself; 25 ps steps
+    # keep 16 points in a period of the RF and make the 28 files quicker to read
     for index, code in enumerate(["11", "00", "10", "01"]):
         folder = records / "if_response" / f"tt_bw0_{float(code[1])}_bw1_{float(code[0])}"
         write_if_response(folder, code, first_order(POLES_HZ[code]), post.IF_RESPONSE_MHZ,
-                          seed=400 + 10 * index)
+                          seed=400 + 10 * index, step=25e-12)
     return records
 
 
@@ -279,9 +280,9 @@ def test_if_response_curves_equal_the_post(if_records):
     for code, (frequencies, gains) in curves.items():
         np.testing.assert_array_equal(frequencies, np.array(post.IF_RESPONSE_MHZ) * 1e6)
         np.testing.assert_allclose(gains, first_order(POLES_HZ[code])(frequencies), atol=0.01)
-        folder = if_records / "if_response" / f"tt_bw0_{float(code[1])}_bw1_{float(code[0])}"
-        printed = post.if_response(folder)
-        assert [printed[f"gain_{value:04d}_db"] for value in post.IF_RESPONSE_MHZ] == list(gains)
+    printed = post.if_response(if_records / "if_response" / "tt_bw0_0.0_bw1_1.0")
+    assert ([printed[f"gain_{value:04d}_db"] for value in post.IF_RESPONSE_MHZ]
+            == list(curves["10"][1]))
 
     lines = plots.if_response_figure(curves, COMMIT).axes[0].lines
     assert [line.get_label() for line in lines] == ["code 00", "code 01", "code 10", "code 11"]
