@@ -278,8 +278,8 @@ class Record:
             + (" with uncommitted changes in the tree" if dirty else " with a clean tree")
             + f", finished {when}. Every figure is copied from the output of its bench's post "
             f"script, kept with its run in {self.logs}. A run's wall time is taken from its "
-            "folder, from the command file to the post output, and two runs share the machine "
-            "at a time.",
+            "folder, from the command file to the post output, and signoff runs two at a "
+            "time.",
             "",
             table(["command", "wall time (s)", "exit status"],
                   [[f"`{command.line or name}`", seconds(command.wall),
