@@ -283,9 +283,10 @@ Review of the drawn-core plan
      - A capacitance-only extraction shows no gate resistance, and one-end contacts would put
        about 22 Ohm in series with each input.
      - Every gm and quad finger is fed from both ends (poly bars join the finger ends), about
-       5.6 Ohm per gm side and 17 Ohm per quad device. No run with that resistance was made, so
-       its effect on the match and the noise figure is an estimate only.
-     - the design document's estimate
+       5.6 Ohm per gm side and 17 Ohm per quad device. The wire file carries that estimate in
+       series with each gate (8.5 Ohm per LO side), so every bench sees it. It moved the input
+       match at tt from -31.6 to -30.6 dB and the gain at maximum control from 14.97 to 14.86 dB.
+     - every bench; the model bench's s11_db and the noise bench at every corner
    * - DC4
      - minor
      - The conversion sweep on the extraction is slower than on the schematic.
