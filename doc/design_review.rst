@@ -284,8 +284,9 @@ Review of the drawn-core plan
        about 22 Ohm in series with each input.
      - Every gm and quad finger is fed from both ends (poly bars join the finger ends), about
        5.6 Ohm per gm side and 17 Ohm per quad device. The wire file carries that estimate in
-       series with each gate (8.5 Ohm per LO side), so every bench sees it. It moved the input
-       match at tt from -31.6 to -30.6 dB and the gain at maximum control from 14.97 to 14.86 dB.
+       series with each gate (8.5 Ohm per LO side), so every bench sees it. With it and the
+       bandwidth bank added (commit 0c7a1ee), the input match at tt went from -31.6 to -30.6 dB
+       and the gain at maximum control from 14.97 to 14.86 dB.
      - every bench; the model bench's s11_db and the noise bench at every corner
    * - DC4
      - minor
