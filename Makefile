@@ -10,7 +10,7 @@ CORE_CELLS := virbel_gm virbel_bleed virbel_quad
 
 CROSSINGS := crossings/virbel.toml
 CROSSING_CORNERS := ss_cold ff_lowv_hot ff_cold ss_res_low ff_res_high
-CROSSING_BENCHES := gain cmfb startup pd bank
+CROSSING_BENCHES := gain cmfb startup pd ifbw
 CROSSING_LOGS := build/crossings
 
 TWO_TONE := two_tone/virbel.toml
