@@ -256,9 +256,11 @@ class Record:
         return bool(self.failures)
 
     def text(self):
-        # taken before the record is written, so the old record never counts
+        # taken before the record is written, so the old record never counts; the plot is
+        # drawn by the same make records before this, so it doesn't count either
         commit = git("rev-parse", "--short", "HEAD")
-        dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
+        dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", ".",
+                         ":!doc/virbel_if_response.png"))
         when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         limits = limit_rows()
 
