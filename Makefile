@@ -14,8 +14,8 @@ CROSSING_BENCHES := gain cmfb startup pd
 CROSSING_LOGS := build/crossings
 
 TWO_TONE := two_tone/virbel.toml
+TWO_TONE_CORNERS := tt ss_cold ss_hot ff_hot
 TWO_TONE_LOGS := build/two_tone
-TWO_TONE_RUN := build/signoff/virbel_two_tone.sim.two_tone/spec/two_tone/tt
 
 .PHONY: all netlists core layout plot plots test signoff crossings two-tone clean
 
@@ -93,21 +93,31 @@ crossing-%:
 		sed 1d $$log.log; \
 	done
 
-# The two-tone bench at tt, outside CI, then the record in doc/two_tone.md. signoff shortens
-# the line of figures it prints, so the post's own output is kept beside the printout. The
-# record is written whatever the run gives, and a failed run fails the target after that.
+# The two-tone bench at each corner, outside CI, then the record in doc/two_tone.md. Every corner
+# is its own signoff sim with its own output folder, because two runs of one bench would
+# otherwise share build/signoff/virbel_two_tone.sim.two_tone and the later one empties it. Two
+# corners run at once, one ngspice each. signoff shortens the line of figures it prints, so the
+# post's own output is kept beside the printout. The record is written whatever the runs give,
+# and a failed corner fails the target after that.
 two-tone: netlists core layout
 	@rm -rf $(TWO_TONE_LOGS) && mkdir -p $(TWO_TONE_LOGS)
-	@log=$(TWO_TONE_LOGS)/two_tone.tt.log; \
-	echo "signoff sim $(TWO_TONE) two_tone --corner tt" > $$log; \
-	start=$$(date +%s); \
-	signoff sim $(TWO_TONE) two_tone --corner tt >> $$log 2>&1; status=$$?; \
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -j2 $(TWO_TONE_CORNERS:%=two-tone-%); \
 	seconds=$$(( $$(date +%s) - start )); \
-	cp $(TWO_TONE_RUN)/post.log $(TWO_TONE_LOGS)/two_tone.tt.post.log 2>/dev/null; \
-	sed 1d $$log; \
-	echo "wall time of the two-tone run: $$seconds s"; \
-	python3 two_tone/record.py --config $(TWO_TONE) --log $$log --post $(TWO_TONE_LOGS)/two_tone.tt.post.log \
-		--status $$status --wall $$seconds --out doc/two_tone.md
+	echo "wall time of the two-tone runs: $$seconds s"; \
+	python3 two_tone/record.py --config $(TWO_TONE) --logs $(TWO_TONE_LOGS) \
+		--corners $(TWO_TONE_CORNERS) --wall $$seconds --out doc/two_tone.md
+
+two-tone-%:
+	@log=$(TWO_TONE_LOGS)/two_tone.$*; \
+	command="signoff sim $(TWO_TONE) two_tone --corner $* --out $(TWO_TONE_LOGS)/$*"; \
+	echo "$$command" > $$log.log; \
+	start=$$(date +%s); \
+	$$command >> $$log.log 2>&1; \
+	echo $$? > $$log.rc; \
+	echo $$(( $$(date +%s) - start )) > $$log.wall; \
+	cp $(TWO_TONE_LOGS)/$*/spec/two_tone/$*/post.log $$log.post.log 2>/dev/null; \
+	sed 1d $$log.log
 
 clean:
 	rm -rf build

@@ -25,7 +25,9 @@ xnext ifp ifn if_load
 set wr_singlescale
 set wr_vecnames
 
-* -40 to -20 dBm available per tone, each with 30 ns of settling and one 100 ns window
+* -40 to -20 dBm available per tone, each read over the last 100 ns. The tones' second-order
+* products pull the IF common mode down when they start, and the CMFB takes it back with a time
+* constant of about 85 ns at ss_hot, so each point settles for 330 ns rather than 30 ns.
 foreach level 40 35 30 25 20
   let amplitude = sqrt(0.2 * 10^(-$level / 10))
   alterparam tone_amplitude = $&amplitude
@@ -33,7 +35,7 @@ foreach level 40 35 30 25 20
 
   * The shell line is quoted, or ngspice takes the redirection for its own.
   shell 'date +%s.%N > two_tone_m{$level}.clock'
-  tran 10p 130n 29n 10p
+  tran 10p 430n 329n 10p
   shell 'date +%s.%N >> two_tone_m{$level}.clock'
   wrdata two_tone_m{$level}.dat v(xrf.sp) v(xrf.sn) v(ifp) v(ifn)
 end

@@ -20,7 +20,6 @@ FIGURE_LINE = re.compile(rf"^(?P<name>[A-Za-z_][A-Za-z0-9_]*) = (?P<value>{NUMBE
 LEVEL = re.compile(r"^if1_(?P<label>[mp]\d+)_dbv$")
 POINT_FIGURES = ["if1", "if2", "im3_low", "im3_high"]
 REQUIRED = ["iip3_dbm", "fit_lowest_dbm", "fit_highest_dbm"]
-CORNER = re.compile(r"--corner (?P<name>\S+)")
 
 
 class Run:
@@ -85,24 +84,22 @@ class Run:
 
     @property
     def failed(self):
-        return bool(self.error or self.status)
+        return bool(self.error or self.status or self.status is None)
 
 
 def label_power(label):
     return -int(label[1:]) if label[0] == "m" else int(label[1:])
 
 
-def corners_run(command, config):
-    """The corner that the command ran, in words, and the configuration's corners it left out."""
-    corners = tomllib.loads(Path(config).read_text()).get("corner", [])
-    found = CORNER.search(command)
-    name = found["name"] if found else None
-    ran = [corner for corner in corners if corner["name"] == name]
-    if not ran:
-        return f"an unknown corner ({name})", [corner["name"] for corner in corners]
-    corner = ran[0]
-    words = f"{name} ({corner['process']} devices, {corner['vdd']} V, {corner['temp']} C)"
-    return words, [other["name"] for other in corners if other["name"] != name]
+def corner_words(corner):
+    words = f"{corner['process']} devices, {corner['vdd']} V, {corner['temp']} C"
+    if "res" in corner:
+        words += f", res and cap {corner['res']}"
+    return words
+
+
+def configured_corners(config):
+    return {corner["name"]: corner for corner in tomllib.loads(Path(config).read_text()).get("corner", [])}
 
 
 def git(*arguments):
@@ -119,30 +116,30 @@ def number(figures, name, digits=2):
     return f"{figures[name]:.{digits}f}" if name in figures else "not printed"
 
 
-def results(run):
-    figures = run.figures
+def fit_points(figures):
+    """Input powers of the points in the mean, from the post's fit bounds."""
     labels = [LEVEL.match(name)["label"] for name in figures if LEVEL.match(name)]
     lowest, highest = figures["fit_lowest_dbm"], figures["fit_highest_dbm"]
-    used = [label for label in labels if lowest <= label_power(label) <= highest]
+    return labels, [label for label in labels if lowest <= label_power(label) <= highest]
+
+
+def fit_slopes(figures):
+    """Lowest and highest slope of either product over the steps in the mean."""
+    labels, used = fit_points(figures)
+    slopes = [figures[f"slope_{side}_{start}_{stop}"] for start, stop in zip(used, used[1:])
+              for side in ("low", "high") if f"slope_{side}_{start}_{stop}" in figures]
+    return (min(slopes), max(slopes)) if slopes else None
+
+
+def results(run):
+    figures = run.figures
+    labels, used = fit_points(figures)
+    lowest, highest = figures["fit_lowest_dbm"], figures["fit_highest_dbm"]
     points = ", ".join(f"{label_power(label)}" for label in used)
 
     text = [
-        "## Result",
-        "",
-        f"IIP3 is {figures['iip3_dbm']:.2f} dBm of available power per tone. It is the mean of "
-        f"the figures of the {len(used)} points at {points} dBm, which are joined by the longest "
-        f"run of steps in which both IM3 products rise by {CUBIC_SLOPE:g} dB per dB within "
-        f"{SLOPE_TOLERANCE:g}. That mean is where a line of slope 1 through the tones and a line "
-        f"of slope {CUBIC_SLOPE:g} through the products meet.",
-        "",
-        "Each point's figure is its input power plus half the distance in dB from a tone down to "
-        "the product next to it (50 MHz to 40 MHz, 60 MHz to 70 MHz), on the side that gives "
-        "the lower figure.",
-        "",
-        "## Levels",
-        "",
-        "Levels are the peak amplitude of ifp - ifn in dBV (-32 dBV is 25 mV). The last "
-        "column is the wall time of the point's transient.",
+        f"IIP3 is {figures['iip3_dbm']:.2f} dBm, the mean of the figures of the {len(used)} "
+        f"points at {points} dBm.",
         "",
     ]
     rows = []
@@ -156,8 +153,7 @@ def results(run):
                        "IM3 at 40 MHz (dBV)", "IM3 at 70 MHz (dBV)", "IIP3 from the point (dBm)",
                        "in the mean", "transient (s)"], rows))
 
-    text += ["", "## Slopes", "",
-             "Rise of each product per dB of input power, between neighbouring points.", ""]
+    text += ["", "Rise of each product per dB of input power, between neighbouring points:", ""]
     rows = []
     for start, stop in zip(labels, labels[1:]):
         step = f"{start}_{stop}"
@@ -169,12 +165,34 @@ def results(run):
     return text
 
 
-def record(run, config, wall_seconds):
+def failure(run):
+    ended = f" with exit status {run.status}" if run.status is not None else ""
+    text = [f"The run failed{ended}." + (f" It printed: {run.error}" if run.error else "")]
+    if not run.figures:
+        text += ["", "No IIP3 was measured at this corner."]
+    return text
+
+
+def summary_row(name, corner, run):
+    if run.failed:
+        reason = run.error or f"exit status {run.status}"
+        return [name, corner_words(corner), "failed", "", "", str(run.wall), f"failed: {reason}"]
+    figures = run.figures
+    _, used = fit_points(figures)
+    slopes = fit_slopes(figures)
+    return [name, corner_words(corner), f"{figures['iip3_dbm']:.2f}",
+            ", ".join(str(label_power(label)) for label in used),
+            f"{slopes[0]:.2f} to {slopes[1]:.2f}" if slopes else "one point",
+            str(run.wall), "measured"]
+
+
+def record(runs, config, logs, wall_seconds):
     # taken before the record is written, so the old record never counts
     commit = git("rev-parse", "--short", "HEAD")
     dirty = bool(git("status", "--porcelain", "--untracked-files=no"))
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    corner, left_out = corners_run(run.command, config)
+    corners = configured_corners(config)
+    left_out = [name for name in corners if name not in runs]
 
     text = [
         "Generated by two_tone/record.py from the printouts of `make two-tone`. Do not edit.",
@@ -186,50 +204,78 @@ def record(run, config, wall_seconds):
         "equal tones at 2.44 and 2.45 GHz come from the 100 ohm differential source, the LO runs "
         "at 2.39 GHz and -6 dBm per side, and the IF load is that of every bench. The tones fall "
         "at 50 and 60 MHz at the IF and the third-order products at 40 and 70 MHz. Each input "
-        "power is one "
-        "transient of 130 ns (10 ps maximum step, reltol 1e-4), read over its last 100 ns "
-        "(benches/two_tone.sp).",
+        "power is one transient of 430 ns (10 ps maximum step, reltol 1e-4), read over its last "
+        "100 ns (benches/two_tone.sp). The 330 ns before the window let the CMFB bring the IF "
+        "common mode back after the tones' second-order products have pulled it down.",
         "",
-        f"The run was `{run.command or 'not recorded'}` on commit {commit}"
+        f"IIP3 is given in dBm of available power per tone. At each point it is the input power "
+        f"plus half the distance in dB from a tone down to the product next to it (50 MHz to "
+        f"40 MHz, 60 MHz to 70 MHz), on the side that gives the lower figure. The corner's IIP3 "
+        f"is the mean of those figures over the longest run of steps in which both products rise "
+        f"by {CUBIC_SLOPE:g} dB per dB within {SLOPE_TOLERANCE:g}, which is where a line of slope 1 "
+        f"through the tones and a line of slope {CUBIC_SLOPE:g} through the products meet.",
+        "",
+        f"The runs were made by `make two-tone` on commit {commit}"
         + (" with uncommitted changes in the tree" if dirty else " with a clean tree")
-        + f", finished {when}. It ran at {corner}, and the other corners of {config} "
-        f"({', '.join(left_out) or 'none'}) were not run. It took {wall_seconds} s of "
-        "wall time. Every figure is copied from the output of the bench's post script, which is "
-        "kept in build/two_tone with the printout.",
+        + f", finished {when}. Each corner is one `signoff sim {config} two_tone --corner CORNER` "
+        f"with its own output folder, two corners at a time, and the runs took {wall_seconds} s "
+        "of wall time in all. "
+        + (f"The corners {', '.join(left_out)} of {config} were not run. " if left_out else "")
+        + f"Every figure is copied from the output of the bench's post script, which is kept "
+        f"in {logs} with the printouts.",
+        "",
+        table(["corner", "conditions", "IIP3 (dBm)", "points in the mean (dBm)",
+               "slopes in the mean", "wall time (s)", "result"],
+              [summary_row(name, corners.get(name, {"process": "?", "vdd": "?", "temp": "?"}), run)
+               for name, run in runs.items()]),
         "",
     ]
 
-    if run.figures and not run.error:
-        text += results(run)
-        text.append("")
-
-    if run.failed:
-        text += ["## Failure", "",
-                 f"The run exited with status {run.status}."
-                 + (f" It printed: {run.error}" if run.error else "")]
-        if not run.figures:
-            text += ["", "No IIP3 was measured in this run."]
-        text.append("")
+    for name, run in runs.items():
+        text += [f"## {name}", "", f"`{run.command or 'not recorded'}`, {run.wall} s of wall time.", ""]
+        if run.figures and not run.error:
+            text += results(run)
+            text.append("")
+        if run.failed:
+            text += failure(run)
+            text.append("")
     return "\n".join(text)
+
+
+def read_run(logs, corner):
+    """The printout, exit status, wall time and post output that make two-tone left for a corner."""
+    def path(suffix):
+        return Path(logs) / f"two_tone.{corner}.{suffix}"
+
+    status_path, wall_path = path("rc"), path("wall")
+    status = int(status_path.read_text()) if status_path.exists() else None
+    run = Run(path("log"), status, path("post.log"))
+    if status is None:
+        # a run that never finished has no exit status, whatever it printed
+        run.error = run.error or f"no exit status in {status_path}"
+        run.figures = {}
+    run.wall = wall_path.read_text().strip() if wall_path.exists() else "not recorded"
+    return run
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", required=True)
-    parser.add_argument("--log", required=True, help="printout of signoff sim")
-    parser.add_argument("--post", required=True, help="output of the bench's post script")
-    parser.add_argument("--status", required=True, type=int, help="exit status of signoff sim")
-    parser.add_argument("--wall", required=True, type=int, help="wall time of the run in seconds")
+    parser.add_argument("--logs", required=True, help="folder of the printouts of make two-tone")
+    parser.add_argument("--corners", required=True, nargs="+")
+    parser.add_argument("--wall", required=True, type=int, help="wall time of all runs in seconds")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
 
-    run = Run(arguments.log, arguments.status, arguments.post)
-    Path(arguments.out).write_text(record(run, arguments.config, arguments.wall))
+    runs = {corner: read_run(arguments.logs, corner) for corner in arguments.corners}
+    Path(arguments.out).write_text(record(runs, arguments.config, arguments.logs, arguments.wall))
     print(f"wrote {arguments.out}")
-    if run.failed:
-        print(f"two-tone run failed: {run.error or f'exit status {run.status}'}", file=sys.stderr)
-        return 1
-    return 0
+    failed = [name for name, run in runs.items() if run.failed]
+    for name in failed:
+        run = runs[name]
+        print(f"two-tone run at {name} failed: {run.error or f'exit status {run.status}'}",
+              file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
