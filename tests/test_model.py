@@ -4,63 +4,131 @@ from scipy.optimize import brentq
 
 from virbel import blocks
 from virbel.errors import MeasurementError
-from virbel.model import (available_power_dbm, combined_intercept, commutation_gain,
-                          compression_emf, emf_peak, input_match_db, intercept_emf, overlap,
-                          polynomial, switched_load, third_order_term)
+from virbel.model import (available_power_dbm, cascade_ratio, commutation_gain, compression_dbm,
+                          emf_peak, input_match_db, overlap, polynomial, ratio_intercept,
+                          switched_load, third_order_ratio)
 
-from synthetic import write_wrdata
+from synthetic import cubic_two_tone_columns, uneven_grid, write_wrdata
+from virbel import model
 
 
-def two_tone_intercept(g1, g3, amplitude=0.01, points=4096):
-    """IIP3 amplitude of y = g1 x + g3 x^3 from the spectrum of a sampled two-tone."""
+# third-order terms
+
+def cubic_tones(a1, a3, amplitude, phases=(0.4, -1.3), points=4096):
+    """Phasors at f1, f2, 2 f1 - f2 and 2 f2 - f1 of y = a1 x + a3 x^3 on two equal tones."""
     # tones on bins 40 and 44, products on 36 and 48
     times = np.arange(points) / points
-    x = amplitude * (np.cos(2 * np.pi * 40 * times) + np.cos(2 * np.pi * 44 * times))
-    spectrum = np.abs(np.fft.rfft(g1 * x + g3 * x**3)) * 2 / points
-    fundamental, product = spectrum[40], spectrum[36]
-    return amplitude * np.sqrt(fundamental / product)
+    x = amplitude * (np.cos(2 * np.pi * 40 * times + phases[0])
+                     + np.cos(2 * np.pi * 44 * times + phases[1]))
+    spectrum = np.fft.rfft(a1 * x + a3 * x**3) * 2 / points
+    return [spectrum[40], spectrum[44], spectrum[36], spectrum[48]], x
 
 
-# third-order intercept
-
-def test_pure_cubic_gives_the_textbook_intercept():
-    g1, g3 = 0.02, -0.05
-    emf = intercept_emf(g1, 1.0, 0.0, third_order_term(0.0, g3, 0.0, 0.0))
-    assert emf**2 == pytest.approx((4 / 3) * abs(g1 / g3), rel=1e-12)
-    # the spectrum of the same device agrees, to its small-signal error
-    assert emf == pytest.approx(two_tone_intercept(g1, g3), rel=2e-3)
-
-
-def test_resistive_degeneration_gives_the_classic_gain():
-    g1, g2, g3, ohms = 0.02, 0.07, -0.05, 20.0
-    loop = 1 + g1 * ohms
-    feedback = -ohms / loop
-    epsilon = third_order_term(g2, g3, feedback, feedback)
-    emf = intercept_emf(g1, 1 / loop, feedback, epsilon)
-
-    # output third-order term [g3 (1 + g1 R) - 2 g2^2 R] / (1 + g1 R)^5 over g1 / (1 + g1 R)
-    output = abs(g3 * loop - 2 * g2**2 * ohms) / loop**5
-    assert emf**2 == pytest.approx((4 / 3) * (g1 / loop) / output, rel=1e-12)
-    assert epsilon == pytest.approx((g3 * loop - 2 * g2**2 * ohms) / loop)
+def test_ratio_of_a_cubic_is_the_textbook_term():
+    a1, a3, amplitude = 4.0, -2.0, 0.05
+    # over the tone, which is compressed by its own third-order term
+    expected = 0.75 * a3 * amplitude**2 / (a1 + 2.25 * a3 * amplitude**2)
+    for phases in [(0.0, 0.0), (0.4, -1.3), (2.5, 1.1)]:
+        low, high = third_order_ratio(*cubic_tones(a1, a3, amplitude, phases)[0])
+        # the phases of the tones come out, and the sign shows compression
+        assert low == pytest.approx(expected, abs=1e-9)
+        assert high == pytest.approx(expected, abs=1e-9)
+    low, _ = third_order_ratio(*cubic_tones(a1, -a3, amplitude)[0])
+    assert low == pytest.approx(-0.75 * a3 * amplitude**2 / (a1 - 2.25 * a3 * amplitude**2),
+                                abs=1e-9)
 
 
-def test_gate_gain_scales_the_intercept_emf():
-    base = intercept_emf(0.02, 1.0, 0.0, -0.05)
-    assert intercept_emf(0.02, 2.0, 0.0, -0.05) == pytest.approx(base / 2)
+def test_ratio_sides_follow_their_tones():
+    first, second, low, high = cubic_tones(4.0, -2.0, 0.05)[0]
+    # a lower product twice as large reads twice on its own side only
+    ratio_low, ratio_high = third_order_ratio(first, second, 2 * low, high)
+    assert abs(ratio_low) == pytest.approx(2 * abs(ratio_high), rel=1e-9)
+    ratio_low, ratio_high = third_order_ratio(first, second, low, 2 * high)
+    assert abs(ratio_high) == pytest.approx(2 * abs(ratio_low), rel=1e-9)
 
 
-def test_combined_intercept_of_equal_stages_is_3_db_lower():
-    assert available_power_dbm(combined_intercept(1.0, 1.0), 100) == pytest.approx(
-        available_power_dbm(1.0, 100) - 10 * np.log10(2))
+def test_ratio_needs_both_tones():
+    with pytest.raises(MeasurementError, match="a tone is zero"):
+        third_order_ratio(0.0, 1.0, 1e-3, 1e-3)
+
+
+def test_cascade_of_two_cubic_stages():
+    a1, a3, b1, b3, amplitude = 4.0, -2.0, 0.5, -0.3, 0.01
+    tones, x = cubic_tones(a1, a3, amplitude)
+    first_stage = third_order_ratio(*tones)
+
+    # the second stage driven by the first stage's own tones, as the model bench drives the load
+    middle = abs(tones[0])
+    second_stage = third_order_ratio(*cubic_tones(b1, b3, middle)[0])
+    low, high = (cascade_ratio(one, two) for one, two in zip(first_stage, second_stage))
+
+    # the whole chain sampled as one
+    z = a1 * x + a3 * x**3
+    spectrum = np.fft.rfft(b1 * z + b3 * z**3) * 2 / z.size
+    whole = third_order_ratio(spectrum[40], spectrum[44], spectrum[36], spectrum[48])
+    textbook = 0.75 * (a3 / a1 + b3 * a1**2 / b1) * amplitude**2
+    assert low == pytest.approx(textbook, rel=0.01)
+    assert whole[0] == pytest.approx(textbook, rel=0.01)
+    assert high == pytest.approx(whole[1], rel=1e-3)
+
+
+def test_stages_of_opposite_sign_cancel():
+    assert cascade_ratio(-0.01, 0.01) == 0
+    assert abs(cascade_ratio(-0.01, 0.01j)) == pytest.approx(0.01 * np.sqrt(2))
+
+
+def test_intercept_from_ratios_is_the_textbook_figure():
+    # r = (3/4)(a3/a1) A^2 with A the emf per tone across the pins
+    a1, a3 = 4.0, -2.0
+    powers = np.array([-30.0, -25.0])
+    emf = emf_peak(powers)
+    ratio = 0.75 * a3 / a1 * emf**2
+    result = ratio_intercept(powers, ratio, ratio)
+    textbook = available_power_dbm(np.sqrt(4 / 3 * abs(a1 / a3)), 100)
+    assert result.iip3_dbm == pytest.approx(textbook, abs=1e-9)
+    assert result.used == [0, 1]
+    # a tenth of the term is 10 dB higher
+    assert ratio_intercept(powers, ratio / 10, ratio / 10).iip3_dbm == pytest.approx(textbook + 10)
+
+
+def test_intercept_takes_the_lower_side():
+    powers = np.array([-30.0, -25.0])
+    ratio = -1e-3 * np.array([1.0, 10 ** 0.5])
+    lower = ratio_intercept(powers, 2 * ratio, ratio).iip3_dbm
+    assert lower == pytest.approx(ratio_intercept(powers, ratio, 2 * ratio).iip3_dbm)
+    assert lower == pytest.approx(-30 + 30 - 10 * np.log10(2), abs=1e-9)
+
+
+def test_ratio_that_does_not_grow_is_no_intercept():
+    powers = np.array([-30.0, -25.0])
+    with pytest.raises(MeasurementError, match="no step has both IM3 slopes"):
+        ratio_intercept(powers, np.array([1e-3, 1e-3]), np.array([1e-3, 1e-3]))
+
+
+@pytest.mark.parametrize("slope, accepted", [(3.5, True), (2.5, True), (4.1, False), (1.9, False)])
+def test_two_point_blocks_take_a_bend_but_no_floor(slope, accepted):
+    powers = np.array([-30.0, -25.0])
+    # the ratio rises by slope - 1 dB per dB
+    ratio = 1e-3 * np.array([1.0, 10 ** ((slope - 1) * 5 / 20)])
+    if accepted:
+        result = ratio_intercept(powers, ratio, ratio)
+        assert result.low_slopes[0] == pytest.approx(slope)
+        assert result.iip3_dbm == pytest.approx(np.mean(powers - 10 * np.log10(ratio)))
+    else:
+        with pytest.raises(MeasurementError, match="no step has both IM3 slopes"):
+            ratio_intercept(powers, ratio, ratio)
 
 
 def test_cubic_compression_point():
-    g1, g3 = 0.02, -0.05
-    emf = compression_emf(g1, 1.0, 0.0, g3)
-    expected = (4 / 3) * (1 - 10 ** (-1 / 20)) * abs(g1 / g3)
-    assert emf**2 == pytest.approx(expected, rel=1e-9)
+    a1, a3 = 4.0, -2.0
+    powers = np.array([-30.0, -25.0])
+    ratio = 0.75 * a3 / a1 * emf_peak(powers) ** 2
+    # a lone tone of emf E has gain a1 (1 + (3/4)(a3/a1) E^2)
+    emf = np.sqrt((4 / 3) * (1 - 10 ** (-1 / 20)) * abs(a1 / a3))
+    assert compression_dbm(powers, ratio) == pytest.approx(available_power_dbm(emf, 100),
+                                                           abs=1e-9)
     # an expanding term never compresses
-    assert compression_emf(g1, 1.0, 0.0, -g3) == np.inf
+    assert compression_dbm(powers, -ratio) == np.inf
 
 
 # power and emf
@@ -216,3 +284,110 @@ def test_deck_placeholder_without_a_value_fails(tmp_path):
         blocks.compose(template, "header.spice", "cells.spice", {})
     text = blocks.compose(template, "header.spice", "cells.spice", {"LO_HIGH": 1.5})
     assert "vq q 0 dc 1.5" in text and text.startswith("title\n.include header.spice\n")
+    # names with digits, as the two-tone decks use
+    template.write_text("title\nalterparam tone = @TONE_M30@\n.end\n")
+    assert "alterparam tone = 0.01" in blocks.compose(template, "h", "c", {"TONE_M30": 0.01})
+    with pytest.raises(MeasurementError, match="no value for @TONE_M30@"):
+        blocks.compose(template, "h", "c", {"TONE_M25": 0.01})
+
+
+# two-tone blocks
+
+CONVERSION_COLUMNS = ["time", "v(xrf.sp)", "v(xrf.sn)", "i(visp)", "i(visn)"]
+
+
+def write_conversion(folder, a3=-2.0, powers=(-30, -25), gain=1.5, a1=4e-3):
+    """Conversion records of y = a1 x + a3 x^3, x being gain times the emf moved to the IF."""
+    for index, power in enumerate(powers):
+        times = uneven_grid(130e-9, 10e-12, seed=60 + index)
+        columns = cubic_two_tone_columns(times, power, gain, a1, a3 * a1)
+        write_wrdata(folder / f"conversion_two_tone_m{-power}.dat", CONVERSION_COLUMNS,
+                     [times] + columns)
+
+
+def write_load(folder, conversion, ohms=600.0, scale=1.0):
+    """Load records of a plain resistance driven by the conversion's currents, times scale."""
+    for index, (power, current) in enumerate(zip(blocks.TWO_TONE_POWERS_DBM,
+                                                 blocks.tone_currents(conversion))):
+        times = uneven_grid(130e-9, 10e-12, seed=70 + index)
+        drive = scale * current * (np.cos(2 * np.pi * 50e6 * times)
+                                   + np.cos(2 * np.pi * 60e6 * times + 0.7))
+        volts = ohms * drive
+        write_wrdata(folder / f"load_two_tone_m{-power}.dat", ["time", "v(tone)", "v(ifp)", "v(ifn)"],
+                     [times, scale * current * np.cos(2 * np.pi * 50e6 * times),
+                      1.2 + volts / 2, 1.2 - volts / 2])
+
+
+def test_conversion_block_reads_the_quad_current(tmp_path):
+    write_conversion(tmp_path)
+    conversion = blocks.conversion_block(tmp_path)
+    assert list(conversion.powers_dbm) == [-30, -25]
+    # i(visp) - i(visn) of the synthetic cubic: a1 times gain times the differential emf
+    # i(visp) - i(visn) of the synthetic cubic: a1 times gain times the differential emf, each
+    # tone compressed by its own third-order term
+    swing = 1.5 * emf_peak(np.array([-30.0, -25.0]))
+    tone = 4e-3 * swing * (1 - 2.25 * 2.0 * swing**2)
+    np.testing.assert_allclose(np.abs(conversion.first), tone, rtol=2e-3)
+    np.testing.assert_allclose(blocks.tone_currents(conversion), tone / 2, rtol=2e-3)
+    low, high = conversion.ratios()
+    expected = 0.75 * -2.0 * swing**2 / (1 - 2.25 * 2.0 * swing**2)
+    np.testing.assert_allclose(low.real, expected, rtol=5e-3)
+    np.testing.assert_allclose(high.real, expected, rtol=5e-3)
+
+
+def test_conversion_block_checks_the_source(tmp_path):
+    write_conversion(tmp_path, powers=(-30, -27))
+    (tmp_path / "conversion_two_tone_m27.dat").rename(tmp_path / "conversion_two_tone_m25.dat")
+    with pytest.raises(MeasurementError, match="is -27.00 dBm available, not -25 dBm"):
+        blocks.conversion_block(tmp_path)
+
+
+def test_conversion_block_needs_its_currents(tmp_path):
+    write_conversion(tmp_path)
+    path = tmp_path / "conversion_two_tone_m30.dat"
+    path.write_text(path.read_text().replace("i(visn)", "i(vifn)", 1))
+    with pytest.raises(MeasurementError, match=r"missing column i\(visn\)"):
+        blocks.conversion_block(tmp_path)
+    write_conversion(tmp_path)
+    (tmp_path / "conversion_two_tone_m25.dat").unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        blocks.conversion_block(tmp_path)
+
+
+def test_load_block_must_be_driven_by_the_conversion(tmp_path):
+    write_conversion(tmp_path)
+    conversion = blocks.conversion_block(tmp_path)
+    write_load(tmp_path, conversion)
+    load = blocks.load_block(tmp_path, conversion)
+    np.testing.assert_allclose(np.abs(load.first), 600 * blocks.tone_currents(conversion),
+                               rtol=1e-3)
+    write_load(tmp_path, conversion, scale=1.01)
+    with pytest.raises(MeasurementError, match="but the conversion delivers"):
+        blocks.load_block(tmp_path, conversion)
+
+
+def test_common_step_of_known_terms():
+    # 20 mV per side and tone from -30 dBm (28.28 mV of emf across the pins)
+    gain = 0.02 / emf_peak(-30)
+    assert blocks.common_step(0.07, gain, 0.98, -30) == pytest.approx(2 * 0.07 * 0.02**2 * 0.98)
+    # the step grows as the power
+    assert blocks.common_step(0.07, gain, 0.98, -25) == pytest.approx(
+        10**0.5 * blocks.common_step(0.07, gain, 0.98, -30))
+
+
+def test_model_refuses_load_tones_at_other_powers():
+    two_tone = model.TwoTone(np.array([-30.0, -25.0]), *np.ones((4, 2)))
+    other = model.TwoTone(np.array([-30.0, -20.0]), *np.ones((4, 2)))
+    volts = np.linspace(-1, 1, 201)
+    b = model.Blocks(100.0, np.array([1.8]), np.array([2.0]), np.array([0.01]), 1.0, 0.02,
+                     volts, np.tanh(5 * volts), 0.5, 600.0, 440.0, 0.8, two_tone, other,
+                     np.ones(2), np.ones(2), 1e-16, 0.1, 300.0)
+    with pytest.raises(MeasurementError, match="stand for"):
+        model.Model(b)
+
+
+def test_block_that_fails_its_slope_is_named():
+    flat = model.TwoTone(np.array([-30.0, -25.0]), np.array([1.0, 1.78]), np.array([1.0, 1.78]),
+                         np.array([1e-3, 1e-3]), np.array([1e-3, 1e-3]))
+    with pytest.raises(MeasurementError, match="load block: no step has both IM3 slopes"):
+        flat.intercept("load")

@@ -1,5 +1,6 @@
 """The model bench: block simulations at one corner, then the model: python3 -m virbel.blocks."""
 
+import dataclasses
 import json
 import os
 import re
@@ -10,14 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasurementError
-from .model import COMPRESSION_DB, SOURCE_OHMS, Blocks, Model, input_match_db, polynomial
-from .post import (IF_HZ, RF_HZ, RIPPLE_HZ, format_figure, mixer_trace, one_line,
-                   steady_gain_db)
+from .model import (COMPRESSION_DB, SOURCE_OHMS, Blocks, Model, TwoTone, emf_peak,
+                    input_match_db, polynomial)
+from .post import (IF_HZ, RF_HZ, RIPPLE_HZ, format_figure, mixer_trace, one_line, power_label,
+                   if_products, steady_gain_db, two_tone_point)
 from .waveform import read_wrdata
 
 LO_HZ = 2.39e9
 IMAGE_HZ = 2 * LO_HZ - RF_HZ
-SPACING_HZ = 10e6
 
 # bench LO: 0.3169 V peak emf per side, as in benches/fixtures.spice
 LO_EMF_PEAK_V = 2 * 0.3169
@@ -31,7 +32,9 @@ DIFFERENTIAL_DEGREE = 7
 SINGLE_DEGREE = 5
 SWING_DROP = 0.9
 LOAD_SWEEP_STEPS = 50
-LOAD_DEGREE = 7
+
+# two-tone blocks, dBm available per tone, as in benches/model/*_two_tone.sp
+TWO_TONE_POWERS_DBM = (-30, -25)
 
 # load imbalance for the model's supply rejection
 IMBALANCE = 0.01
@@ -41,7 +44,7 @@ GAIN_DECK = Path("benches/gain.sp")
 LIBRARY = ("spice/inductors.spice", "spice/wire_loads.spice", "spice/virbel.spice",
            "benches/fixtures.spice")
 INCLUDE = re.compile(r"^\s*\.include\b", re.IGNORECASE)
-PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
+PLACEHOLDER = re.compile(r"@([A-Z][A-Z0-9_]*)@")
 
 
 def environment(name):
@@ -159,11 +162,7 @@ def load_records(directory, quad_swing):
                            "onoise_spectrum", "inoise_spectrum")
     currents, (swing_p, swing_n) = sweep(directory / "load_swing.dat", "v-sweep",
                                          "v(ifp)", "v(ifn)")
-    # the sinks pull the differential-mode current out of ifp, so the IF falls as it rises
-    terms = polynomial(currents, -(swing_p - swing_n), LOAD_DEGREE)
     return {
-        "load_r1": terms[1],
-        "load_r3": terms[3],
         "load_ohms": if_p - if_n,
         "balanced_ohms": balanced_p - balanced_n,
         "supply_common_gain": (supply_p + supply_n) / 2,
@@ -198,11 +197,6 @@ def frontend_ac_records(directory, supply):
         emf_gate_gain = drive / 2          # the balun gives 1 V of differential emf
         pins = rf_p - rf_n
 
-    def feedback(name, frequency):
-        gate_p, gate_n, source_p, source_n = complex_at(
-            directory / name, frequency, "v(gate_p)", "v(gate_n)", "v(sp)", "v(sn)")
-        return gate_p - source_p
-
     output, referred = complex_at(directory / "frontend_noise.dat", RF_HZ,
                                   "onoise_spectrum", "inoise_spectrum")
     image_output, image_referred = complex_at(directory / "frontend_noise.dat", IMAGE_HZ,
@@ -217,9 +211,6 @@ def frontend_ac_records(directory, supply):
         "input_gain": np.array(input_gain),
         "core_gain": np.array(core_gain),
         "emf_gate_gain": emf_gate_gain,
-        "feedback_rf": feedback("frontend_feedback_rf.dat", RF_HZ),
-        "feedback_sum": feedback("frontend_feedback_double.dat", 2 * RF_HZ),
-        "feedback_difference": feedback("frontend_feedback_spacing.dat", SPACING_HZ),
         # outp - outn is twice the differential-mode current
         "band_noise": (outputs / 2) ** 2,
         "band_source_gain": outputs / referreds / 2,
@@ -232,9 +223,8 @@ def frontend_dc_records(directory, levels):
         path, "v-sweep", "v(gate_p)", "v(gate_n)", "v(sp)", "v(sn)", "i(vsrcp)", "i(vsrcn)")
     drive = gate_source(gate_p, gate_n, source_p, source_n)
     coefficients = polynomial(drive, (drain_p - drain_n) / 2, DIFFERENTIAL_DEGREE)
-    # differential-mode current (ip - in)/2 = g1 v/2 + g3 (v/2)^3 for v across both gates
+    # differential-mode current (ip - in)/2 = g1 v/2 for v across both gates
     g1 = 2 * coefficients[1]
-    g3 = 8 * coefficients[3]
 
     path = directory / "frontend_dc_single.dat"
     _, (gate, source, drain) = sweep(path, "v-sweep", "v(gate_p)", "v(sp)", "i(vsrcp)")
@@ -258,8 +248,53 @@ def frontend_dc_records(directory, levels):
         raise MeasurementError(f"{path}: the IF current never falls to {SWING_DROP} of its level")
     knee = if_volts[below[-1]]
     # the two sides swing in opposite directions, so the differential limit is twice one side's
-    return {"g1": g1, "g2": g2, "g3": g3, "lo_volts": lo_volts, "steering": steering,
+    return {"g1": g1, "g2": g2, "lo_volts": lo_volts, "steering": steering,
             "quad_swing": 2 * (levels["if_level"] - knee), "quad_current": drawn[-1]}
+
+
+# two-tone blocks
+
+TONE_TOLERANCE = 1e-3
+
+
+def common_step(g2, emf_gate_gain, share, power_dbm):
+    """DC current that two tones of power_dbm each add to the quad, both IF pins together.
+
+    Each M1 side takes g2 v^2 more, v being its gate-source amplitude per tone, and the steering
+    pair keeps share of it.
+    """
+    gate = abs(emf_gate_gain) * emf_peak(power_dbm)
+    return float(2 * g2 * gate**2 * share)
+
+
+def conversion_block(directory):
+    points = [two_tone_point(directory / f"conversion_two_tone_{power_label(power)}.dat", power,
+                             outputs=("i(visp)", "i(visn)"))
+              for power in TWO_TONE_POWERS_DBM]
+    return TwoTone(np.array(TWO_TONE_POWERS_DBM, dtype=float), *np.array(points).T)
+
+
+def tone_currents(conversion):
+    """Differential-mode current per tone that the quad delivers at each input power."""
+    return (np.abs(conversion.first) + np.abs(conversion.second)) / 4
+
+
+def load_block(directory, conversion):
+    """The load's tones, after checking that each run drove the current of its input power."""
+    points = []
+    for power, current in zip(TWO_TONE_POWERS_DBM, tone_currents(conversion)):
+        path = directory / f"load_two_tone_{power_label(power)}.dat"
+        wave = read_wrdata(path)
+        if wave.scale_name != "time":
+            raise MeasurementError(f"{path}: scale is {wave.scale_name!r}, expected 'time'")
+        drive, if_p, if_n = wave.require("v(tone)", "v(ifp)", "v(ifn)")
+        driven = abs(if_products(wave.scale, drive, np.zeros_like(drive))[0])
+        if abs(driven - current) > TONE_TOLERANCE * current:
+            raise MeasurementError(
+                f"{path}: tones of {driven:.4g} A, but the conversion delivers {current:.4g} A"
+                f" at {power} dBm")
+        points.append(if_products(wave.scale, if_p, if_n))
+    return TwoTone(np.array(TWO_TONE_POWERS_DBM, dtype=float), *np.array(points).T)
 
 
 def transistor_gain_db(directory):
@@ -294,6 +329,21 @@ def simulate_blocks(directory, header, netlist, supply):
     deck("frontend_ac", DECKS / "frontend_ac.sp", SUPPLY=supply,
          LO_HIGH=levels["lo_level"] + swing / 2, LO_LOW=levels["lo_level"] - swing / 2,
          IF_LEVEL=levels["if_level"])
+
+    # the conversion's tones, then the same currents into the load alone
+    transfer = frontend_dc_records(directory, levels)
+    front = frontend_ac_records(directory, supply)
+    share = abs(front["core_gain"][-1]) / (transfer["g1"] / 2)
+    values = {}
+    for power in TWO_TONE_POWERS_DBM:
+        label = power_label(power).upper()
+        values[f"TONE_{label}"] = float(emf_peak(power)) / 2
+        values[f"STEP_{label}"] = common_step(transfer["g2"], front["emf_gate_gain"], share, power)
+    deck("conversion_two_tone", DECKS / "conversion_two_tone.sp", **values)
+    currents = tone_currents(conversion_block(directory))
+    deck("load_two_tone", DECKS / "load_two_tone.sp", QUAD_CURRENT=quad_current,
+         **{f"CURRENT_{power_label(power).upper()}": current
+            for power, current in zip(TWO_TONE_POWERS_DBM, currents)})
     deck("gain", GAIN_DECK)
 
 
@@ -301,11 +351,13 @@ def read_blocks(directory, supply, temperature_c):
     """The model's parameters from the block records in directory."""
     levels = operating_point(directory, supply)
     transfer = frontend_dc_records(directory, levels)
-    transfer.pop("quad_current")
+    for name in ("quad_current", "g2"):
+        transfer.pop(name)
     quad_swing = transfer.pop("quad_swing")
+    conversion = conversion_block(directory)
     blocks = Blocks(**load_records(directory, quad_swing), **frontend_ac_records(directory, supply),
-                    **transfer, lo_amplitude=lo_amplitude(directory),
-                    temperature_k=temperature_c + 273.15)
+                    **transfer, conversion=conversion, load_tones=load_block(directory, conversion),
+                    lo_amplitude=lo_amplitude(directory), temperature_k=temperature_c + 273.15)
     return Model(blocks), levels
 
 
@@ -319,8 +371,10 @@ def figures(model, transistor_db):
         "model_gain_max_db": gains[-1],
         "model_gain_min_db": gains.min(),
         "model_range_db": model.range_db(),
-        "model_iip3_frontend_dbm": model.iip3_frontend_dbm(),
+        "model_iip3_conversion_dbm": model.iip3_conversion_dbm(),
         "model_iip3_load_dbm": model.iip3_load_dbm(),
+        **{f"model_iip3_{power_label(int(power))}_dbm": point
+           for power, point in zip(model.intercept().powers_dbm, model.intercept().point_dbm)},
         "model_p1db_dbm": model.p1db_dbm(),
         "model_swing_limit_dbm": model.swing_limited_dbm(),
         "model_nf_dsb_db": model.nf_dsb_db(),
@@ -342,6 +396,8 @@ def write_records(directory, model, levels):
             stream.write(f"{control:.3f},{value:.4f}\n")
 
     def plain(value):
+        if dataclasses.is_dataclass(value):
+            return {name: plain(item) for name, item in vars(value).items()}
         if isinstance(value, np.ndarray):
             return [plain(item) for item in value]
         if isinstance(value, (complex, np.complexfloating)):

@@ -32,7 +32,8 @@ TWO_TONE_POWERS_DBM = (-40, -35, -30, -25, -20)
 POWER_TOLERANCE_DB = 0.05
 
 MIXER_COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)")
-TWO_TONE_COLUMNS = ("v(xrf.sp)", "v(xrf.sn)", "v(ifp)", "v(ifn)")
+TWO_TONE_SOURCE = ("v(xrf.sp)", "v(xrf.sn)")
+TWO_TONE_OUTPUTS = ("v(ifp)", "v(ifn)")
 
 
 def signoff_dir():
@@ -257,12 +258,23 @@ def wall_seconds(path):
     return stamps[1] - stamps[0]
 
 
-def two_tone_point(path, power_dbm):
-    """Output phasors at f1, f2, 2 f1 - f2 and 2 f2 - f1 after checking the source's power."""
+def if_products(times, positive, negative):
+    """Phasors of positive - negative at the IF tones f1 and f2 and at 2 f1 - f2 and 2 f2 - f1."""
+    window = last_window(times, WINDOW_S)
+    first = RF_HZ - LO_HZ
+    second = SECOND_RF_HZ - LO_HZ
+    low, high = intermodulation_frequencies(first, second)
+    return [differential(times, positive, negative, frequency, *window)
+            for frequency in (first, second, low, high)]
+
+
+def two_tone_point(path, power_dbm, outputs=TWO_TONE_OUTPUTS):
+    """IF products of outputs[0] - outputs[1] after checking the source's power."""
     wave = read_wrdata(path)
     if wave.scale_name != "time":
         raise MeasurementError(f"{path}: scale is {wave.scale_name!r}, expected 'time'")
-    source_positive, source_negative, if_positive, if_negative = wave.require(*TWO_TONE_COLUMNS)
+    source_positive, source_negative, if_positive, if_negative = wave.require(*TWO_TONE_SOURCE,
+                                                                              *outputs)
     times = wave.scale
     window = last_window(times, WINDOW_S)
 
@@ -275,12 +287,7 @@ def two_tone_point(path, power_dbm):
                 f"{path}: tone at {frequency / 1e9:g} GHz is {available:.2f} dBm available,"
                 f" not {power_dbm} dBm"
             )
-
-    first = RF_HZ - LO_HZ
-    second = SECOND_RF_HZ - LO_HZ
-    low, high = intermodulation_frequencies(first, second)
-    return [differential(times, if_positive, if_negative, frequency, *window)
-            for frequency in (first, second, low, high)]
+    return if_products(times, if_positive, if_negative)
 
 
 def two_tone(directory):

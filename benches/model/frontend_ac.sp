@@ -43,10 +43,6 @@ rifbw_n ifbw_n 0 1g
 rbw1 bw1 0 1g
 rbw0 bw0 0 1g
 
-* test currents into the M1 sources, as channel current would enter them
-iinjp 0 sp dc 0 ac 0
-iinjn 0 sn dc 0 ac 0
-
 * IF currents as voltages for .noise
 hifp outp 0 vifp 1
 hifn outn 0 vifn 1
@@ -64,21 +60,6 @@ foreach code 0000 0100 0200 0300 0400 0500 0600 0700 0800 0900 1000 1100 1200 13
     wrdata frontend_ac_{$code}.dat v(rfp) v(rfn) v(gate_p) v(gate_n) v(sp) v(sn) i(vifp) i(vifn)
   end
 end
-
-* source feedback at the last control step: differential at RF, common at 2RF and the tone spacing
-alter @vin[acmag] = 0
-alter @iinjp[acmag] = 1
-alter @iinjn[acmag] = 1
-alter @iinjn[acphase] = 180
-ac lin 3 2.34g 2.44g
-wrdata frontend_feedback_rf.dat v(gate_p) v(gate_n) v(sp) v(sn)
-alter @iinjn[acphase] = 0
-ac lin 3 4.78g 4.88g
-wrdata frontend_feedback_double.dat v(gate_p) v(gate_n) v(sp) v(sn)
-ac lin 3 1meg 10meg
-wrdata frontend_feedback_spacing.dat v(gate_p) v(gate_n) v(sp) v(sn)
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
 
 * noise of the RF stage into the held IF pins, image and RF
 alter @vin[acmag] = 1
