@@ -120,7 +120,7 @@ Budgets
      - 30 dB and monotonic
    * - IIP3
      - about -10 dBm, set by 0.15 V of swing per side at 1.7 V (the model and the two-tone
-       record both put it higher, see Model)
+       record both put it between -6 and -2 dBm, see Model)
      - -18 dBm, model
    * - DSB noise figure
      - 10 dB, estimate
@@ -430,16 +430,23 @@ flat, so the front end is characterised on the extracted core itself with its ot
        with the quad balanced
    * - frontend_dc.sp
      - extracted core with the RF gates, the LO gates and the IF pins held, maximum control
-     - M1 drain current against the gate-source voltage (differential fit to seventh order, one
-       side alone for the second-order term), quad DC transfer, IF swing on the quad side
+     - M1 transconductance from a differential fit to seventh order, one side alone for the
+       second-order term, quad DC transfer, IF swing on the quad side
    * - load.sp
      - load and CMFB with ideal sinks for the quad's DC current, the core left out
-     - IF impedance, supply to IF common mode at 10 MHz, DC swing at 1 dB compression, the
-       load's third-order term
+     - IF impedance, supply to IF common mode at 10 MHz, DC swing at 1 dB compression
    * - frontend_ac.sp
      - extracted core and input network, LO held at its peak, IF pins held at their DC level
      - RF pin to gate-source voltage and gate-source voltage to IF current at every 0.1 V of
-       vctrl, source feedback at RF, twice RF and the tone spacing, RF-stage noise
+       vctrl, RF-stage noise
+   * - conversion_two_tone.sp
+     - extracted core, input network and LO network with the LO running, the IF pins joined
+       through two 0 V sources to the load, CMFB, bank and next stage
+     - IF current at -30 and -25 dBm per tone with the IF difference held at zero and the IF
+       common mode free
+   * - load_two_tone.sp
+     - load and CMFB with ideal sinks, as load.sp, and two tones of differential current
+     - IF voltage for the currents that the conversion delivers at -30 and -25 dBm
    * - benches/gain.sp
      - whole circuit at maximum control with RF and LO running
      - the transistor gain that the model is compared with
@@ -452,13 +459,32 @@ in proportion to the share of the LO period in which both devices of a pair cond
 1 - s^2 over the period, where s is the DC transfer scaled to 1 at the LO peak). Without that term
 the model was 1.5 dB high at ff_hot (doc/notes/model-quad-output-admittance.md).
 
-The third-order intercept treats M1 as a memoryless device inside linear source feedback. Its
-drain current terms g1, g2 and g3 come from the DC sweeps and the feedback from the AC runs, and
-the second-order products at twice RF and at the 10 MHz tone spacing are fed back into the third
-order. The load's own third-order term is added in phase. The model is optimistic by about 4.7 dB
-against the two-tone transient at tt (doc/two_tone.md, doc/notes/model-iip3-memoryless.md).
-The 1 dB compression point is the lower of the third-order estimate and the input that drives the
-IF to its swing limit, which sets it at every corner.
+The third-order terms come from the two two-tone blocks. Each block's products are divided by
+the tones next to them with the tones' phases taken out, which gives a third-order ratio r at each
+input power. For a cubic y = a1 x + a3 x^3 with tones of amplitude A at its input, r is
+(3/4)(a3/a1)A^2 on either side, negative when the cubic compresses. The load is driven by the currents that the conversion delivers,
+so its ratio is already referred to the same input power, and a product made in the conversion is
+carried through the load like the tones. The mixer's ratio is therefore the sum of the two as
+phasors, and the IIP3 at each power is P - 10 log10 abs(r). The model's figure is the mean over
+the two powers, as in the two-tone record, and each block's own figure beside it is found the same
+way. The products must rise by 3 dB per dB within 1 between the two powers, not the record's 0.3,
+because with two points the bend that the IF common mode gives at ss_hot and ff_hot (about 3.5)
+would otherwise fail the bench. A floor or a null still fails it.
+
+The conversion block keeps what a DC fit drops: the gate and junction capacitances, the steering
+pair, the commutation of the quad, and the IF common mode that the tones' second-order current
+drives through the load above the CMFB's crossover, which modulates the gain. It holds the IF
+difference at zero, so it misses the way the IF swing shifts the RF current between the two
+devices of a quad pair while both conduct. The model is within 0.3 dB of the two-tone record at
+tt, ss_cold and ss_hot and 2.3 dB optimistic at ff_hot, where the overlap is widest
+(doc/notes/model-iip3-if-interaction.md). The tones' second-order current also raises the quad's
+DC current, and the CMFB takes about 300 ns to follow. The block therefore takes an estimate of
+that rise (g2 v^2 per side from the DC fit, times the kept share) off the IF common node before
+t = 0 and lets go at t = 0, so that its 30 ns of settling are enough.
+
+The 1 dB compression point is the lower of the input at which the mixer's third-order ratio
+compresses a lone tone by 1 dB (abs(1 + r) falls to -1 dB, r growing with the power) and the
+input that drives the IF to its swing limit. The third-order term sets it at every corner.
 
 The noise figure follows the noise bench's sum, with the RF-stage noise taken with the LO held at
 its peak, so the quad's noise is counted only at the IF, with the quad balanced. The supply figure

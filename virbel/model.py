@@ -13,7 +13,7 @@ COMPRESSION_DB = 1.0
 
 # The two-tone blocks run at two powers only, so the products need only rise by 3 dB per dB
 # within 1, not the record's 0.3: at ss_hot and ff_hot the conversion's products bend to about
-# 3.5 between -30 and -25 dBm. A floor (2 or less) or a null is still refused.
+# 3.5 between -30 and -25 dBm. A floor, which rises by 1 dB per dB, or a null is still refused.
 SLOPE_TOLERANCE = 1.0
 
 

@@ -94,8 +94,12 @@ The noise figure is an estimate from `.noise` with the quad at its balanced oper
 ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The model rows come from
 the model bench, which simulates the blocks at each corner (the front end on the extracted core
 with its other inputs held) and then runs the whole circuit once at maximum control for the gain
-it is compared with. A transistor IIP3 from a two-tone run at tt, outside CI, is -3.65 dBm
-(doc/two_tone.md), 4.7 dB below the model's figure. Both planted circuit faults were caught in the
+it is compared with. The IIP3 row above is the model as it stood in that run, with its
+third-order terms from DC sweeps. The model now takes them from two-tone runs of its blocks and
+gives -3.62, -6.07, -3.63 and -1.93 dBm at tt, ss_cold, ss_hot and ff_hot (`signoff sim
+signoff/virbel.toml model --corner CORNER` on commit 03fb5ce), against -3.84, -5.78, -3.84 and
+-4.23 dBm from the two-tone transient on the transistors (doc/two_tone.md). It is 2.3 dB optimistic
+at ff_hot (doc/notes/model-iip3-if-interaction.md). Both planted circuit faults were caught in the
 same run: the CMFB amplifier's inputs exchanged by cmfb_stability (-112 degrees at tt), and the
 vb_gm replica drawn ten times wide by model_gain_max (-4.9 dB at ss_cold). What is not met is
 listed in signoff/pending.
@@ -137,8 +141,8 @@ signoff sim signoff/virbel.toml conv --corner tt
 
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
 process ranges, outside CI, and writes doc/crossings.md. `make two-tone` runs the two-tone
-bench on the transistors at tt, also outside CI, and writes the IIP3 it measures to
-doc/two_tone.md. `make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which
+bench on the transistors at tt, ss_cold, ss_hot and ff_hot, two corners at a time and outside CI
+(about 11 minutes), and writes the IIP3 it measures at each corner to doc/two_tone.md. `make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which
 must have the klayout module.
 
 `make plots COMMIT=28c085a` draws the datasheet's plots into doc/ from the records that

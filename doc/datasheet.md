@@ -115,24 +115,25 @@ which is why its figure is lower.
 ## Linearity
 
 The IIP3 row of the specification is judged on the model. The two-tone transient on the
-transistors (`make two-tone`, doc/two_tone.md) is too long for CI and was run once, at tt and
-maximum control.
+transistors (`make two-tone`, doc/two_tone.md) is too long for CI and is run outside it. The figures
+in this section are not from the run named above: both come from a later circuit, with the IF
+bandwidth bank and the gate resistance estimates in place. The transistor figures are from
+`make two-tone` (its record names the commit), and the model's from
+`signoff sim signoff/virbel.toml model --corner CORNER` on commit 03fb5ce.
 
-| figure | tt | source |
-|---|---|---|
-| IIP3, two tones at 2.44 and 2.45 GHz | -3.65 dBm | transistors, extracted (`make two-tone` on commit 044970d, same circuit as 28c085a) |
-| IIP3 | +1.1 dBm | model |
-| IIP3 of the front end alone | +3.4 dBm | model |
-| IIP3 of the load alone | +4.8 dBm | model |
-| input 1 dB compression | -10.0 dBm | model, set by the IF swing |
+| figure | tt | ss_cold | ss_hot | ff_hot | source |
+|---|---|---|---|---|---|
+| IIP3, two tones at 2.44 and 2.45 GHz | -3.84 dBm | -5.78 dBm | -3.84 dBm | -4.23 dBm | transistors, extracted |
+| IIP3 | -3.62 dBm | -6.07 dBm | -3.63 dBm | -1.93 dBm | model |
+| IIP3 of the conversion alone | -3.47 dBm | -6.03 dBm | -3.35 dBm | -1.73 dBm | model |
+| IIP3 of the load alone | +10.6 dBm | +13.6 dBm | +8.3 dBm | +10.7 dBm | model |
+| input 1 dB compression | -13.0 dBm | -15.1 dBm | -13.1 dBm | -11.4 dBm | model, set by the third-order term |
 
-At ss_hot the load's own third-order term sets the model's IIP3 (-2.6 dBm for the load alone),
-because the PMOS sources have the least headroom there.
-
-The model is optimistic by about 4.7 dB at tt because its transconductor is memoryless
-(doc/notes/model-iip3-memoryless.md). Both figures clear the -18 dBm limit by more than 14 dB.
-The model's 1 dB compression point is set by the IF swing at every corner, not by the
-transconductor.
+The conversion (front end, steering pair and quad, with the IF common mode on the load) sets the
+IIP3 at every corner. The model agrees with the transistors within 0.3 dB at tt, ss_cold and
+ss_hot and is 2.3 dB optimistic at ff_hot, where the IF swing acting on the quad, which the model
+leaves out, matters most (doc/notes/model-iip3-if-interaction.md). Both clear the -18 dBm limit by
+more than 12 dB.
 
 ## Curves
 
