@@ -18,4 +18,4 @@ a false null in the products at -35 dBm.
 Fix: each point now settles for 330 ns, about four time constants at ss_hot, and is read over the
 last 100 ns of a 430 ns transient (benches/two_tone.sp). Every corner then measures, with slopes
 from 2.82 to 3.15 in its fit (doc/two_tone.md). A point takes about 65 s instead of 19 s, and
-`make two-tone` about 11 minutes on two cores.
+`make two-tone` about 12 minutes on two cores.
