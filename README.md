@@ -142,8 +142,9 @@ signoff sim signoff/virbel.toml conv --corner tt
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
 process ranges, outside CI, and writes doc/crossings.md. `make two-tone` runs the two-tone
 bench on the transistors at tt, ss_cold, ss_hot and ff_hot, two corners at a time and outside CI
-(about 12 minutes), and writes the IIP3 it measures at each corner to doc/two_tone.md. `make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which
-must have the klayout module.
+(about 12 minutes), and writes the IIP3 it measures at each corner to doc/two_tone.md.
+`make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which must have the
+klayout module.
 
 `make plots COMMIT=28c085a` draws the datasheet's plots into doc/ from the records that
 `signoff run signoff/virbel.toml` leaves in build/signoff/virbel/spec (another folder can be given
