@@ -445,9 +445,14 @@ comparing the model with the transistors.
      - The model's IIP3 came from DC sweeps and was 4.7 dB above the two-tone transient at tt
        and up to about 7 dB above it at two other corners, so the locked iip3 row was judged on
        an optimistic figure.
-     - The third-order terms come from block simulations that keep the device capacitances and
-       the quad, and the two-tone record runs at all four corners.
-     - model bench at every corner (row iip3); make two-tone (doc/two_tone.md)
+     - The two-tone record runs at all four corners, each point settled for 330 ns (the IF
+       common mode moved under the tones and the 30 ns record was up to 0.6 dB optimistic). The
+       model's third-order terms come from two-tone block runs: the conversion with the LO
+       running and the IF common mode on the load, then the load alone. It agrees within 0.3 dB
+       at tt, ss_cold and ss_hot and is 2.3 dB optimistic at ff_hot after three attempts, where
+       the IF swing acts on the quad while both devices of a pair conduct.
+     - model bench at every corner (row iip3); make two-tone (doc/two_tone.md);
+       doc/notes/model-iip3-if-interaction.md
    * - M2
      - moderate
      - The model's noise figure was 3.4 to 3.8 dB below the noise bench's estimate at every
