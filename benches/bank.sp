@@ -21,6 +21,8 @@ set supply = "$&supply"
 * Capacitance across the outputs from a differential drive at 50 MHz, and the capacitance
 * that each output sees with the other held, for the balance
 set imbalance_ff = 0
+set ordered = 1
+set previous = 0
 foreach code 00 01 10 11
   let high = $supply * floor($code / 10)
   let low = $supply * ($code - 10 * floor($code / 10))
@@ -33,6 +35,11 @@ foreach code 00 01 10 11
   ac lin 1 50meg 50meg
   let cdiff_{$code}_pf = -imag(i(vifp)) / (2 * pi * 50e6) * 1e12
   print cdiff_{$code}_pf
+  let across = cdiff_{$code}_pf
+  if across <= $previous
+    set ordered = 0
+  end
+  set previous = "$&across"
 
   alter @vifn[acmag] = 0
   alter @vifn[acphase] = 0
@@ -52,6 +59,10 @@ foreach code 00 01 10 11
 end
 let imbalance_ff = $imbalance_ff
 print imbalance_ff
+
+* 1 when the capacitance across the IF rises at every step of the code
+let ordered = $ordered
+print ordered
 
 * Each unit alone at 1 GHz: the zero of its switch resistance against its series capacitance,
 * the lower of the two

@@ -592,9 +592,16 @@ simulated from their schematics with the wire loads above. The mismatch rows run
 at tt on the conversion sweep (gain at maximum control, range, monotonic), the CMFB loop and the
 start-up, beside the locked 16 seeds on supply rejection. Its model bench adds the locked
 model rows (model_agreement and iip3) and the project's row model_gain_max, which asks the
-model's own gain at maximum control to meet 8 dB. Two planted circuit faults run on it: the CMFB
-amplifier's inputs exchanged, caught by cmfb_stability, and the vb_gm replica drawn ten times
-wide, which starves M1 and M2 and is caught by model_gain_max.
+model's own gain at maximum control to meet 8 dB. Three planted circuit faults run on it: the CMFB
+amplifier's inputs exchanged, caught by cmfb_stability; the vb_gm replica drawn ten times
+wide, which starves M1 and M2 and is caught by model_gain_max; and the bank's code pins placed on
+each other's buffer, caught by bank_order. A circuit as starved as the second leaves the model's
+two-tone blocks with products under the simulator's floor, so the model bench then prints its
+other figures without the intercept ones, and the iip3 row fails for want of a value.
+
+The transient benches solve with KLU, which runs the extracted core about a fifth faster than
+ngspice's default solver (25.1 s against 20.0 s for one conversion point at tt). The .noise runs
+keep the default solver.
 
 signoff/virbel_core.toml holds the core alone at tt, ss_cold and ff_hot. It runs DRC (the kit's
 KLayout deck and Magic's full rules), LVS against the schematic that make builds from the SPICE

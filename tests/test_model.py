@@ -678,3 +678,28 @@ def test_missing_bank_record_fails(tmp_path):
                   **{"v(ifp)": [1, 1, 1], "v(ifn)": [-1, -1, -1]})
     with pytest.raises(MeasurementError, match="load_bank_11.dat"):
         blocks.bank_records(tmp_path)
+
+
+def test_bench_without_intercept_still_gives_its_gain(tmp_path, monkeypatch, capsys):
+    class Broken:
+        """A model whose two-tone blocks show no products."""
+        blocks = type("B", (), {"controls": np.array([1.8])})()
+
+        def intercept(self):
+            raise MeasurementError("load block: no step has both IM3 slopes within 3 +- 1")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n")
+    monkeypatch.setattr(blocks, "simulate_blocks", lambda *arguments: None)
+    monkeypatch.setattr(blocks, "read_blocks", lambda *arguments: (Broken(), {}))
+    monkeypatch.setattr(blocks, "transistor_gain_db", lambda directory: 3.0)
+    monkeypatch.setattr(blocks, "figures", lambda model, gain: {"model_gain_max_db": -4.9})
+    monkeypatch.setattr(blocks, "write_records", lambda *arguments: None)
+    assert blocks.main() == 0
+    printed = capsys.readouterr()
+    assert "model_gain_max_db = -4.9" in printed.out
+    assert "iip3_dbm" not in printed.out
+    assert "no intercept figures" in printed.err

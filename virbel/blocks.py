@@ -407,16 +407,10 @@ def figures(model, transistor_db):
     return {
         "gain_error_db": abs(gains[-1] - transistor_db),
         "s11_db": input_match_db(model.blocks.input_ohms),
-        "iip3_dbm": model.iip3_dbm(),
         "transistor_gain_db": transistor_db,
         "model_gain_max_db": gains[-1],
         "model_gain_min_db": gains.min(),
         "model_range_db": model.range_db(),
-        "model_iip3_conversion_dbm": model.iip3_conversion_dbm(),
-        "model_iip3_load_dbm": model.iip3_load_dbm(),
-        **{f"model_iip3_{power_label(int(power))}_dbm": point
-           for power, point in zip(model.intercept().powers_dbm, model.intercept().point_dbm)},
-        "model_p1db_dbm": model.p1db_dbm(),
         "model_swing_limit_dbm": model.swing_limited_dbm(),
         "model_nf_dsb_db": model.nf_dsb_db(),
         "model_nf_rf_stage_db": model.nf_rf_stage_db(),
@@ -429,6 +423,18 @@ def figures(model, transistor_db):
         "model_share_max": model.share[-1],
         "model_share_min": model.share.min(),
         **{f"model_bw_{code}_mhz": pole / 1e6 for code, pole in model.bandwidths_hz().items()},
+    }
+
+
+def intercept_figures(model):
+    intercept = model.intercept()
+    return {
+        "iip3_dbm": intercept.iip3_dbm,
+        "model_iip3_conversion_dbm": model.iip3_conversion_dbm(),
+        "model_iip3_load_dbm": model.iip3_load_dbm(),
+        **{f"model_iip3_{power_label(int(power))}_dbm": point
+           for power, point in zip(intercept.powers_dbm, intercept.point_dbm)},
+        "model_p1db_dbm": model.p1db_dbm(),
     }
 
 
@@ -466,6 +472,14 @@ def main():
         model, levels = read_blocks(directory, supply, temperature)
         transistor_db = transistor_gain_db(directory)
         values = figures(model, transistor_db)
+
+        # A circuit too broken for the two-tone blocks to show their products leaves the
+        # intercept rows without a value, so they fail, while the gain rows still get theirs.
+        try:
+            values.update(intercept_figures(model))
+        except MeasurementError as error:
+            print(f"virbel.blocks: no intercept figures: {one_line(error)}", file=sys.stderr)
+
         bad = [name for name, value in values.items() if not np.isfinite(value)]
         if bad:
             raise MeasurementError(f"{bad[0]} is {values[bad[0]]}")

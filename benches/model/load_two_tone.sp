@@ -47,6 +47,9 @@ rqgn qgn 0 1g
 rqcp qcp 0 1g
 rqcn qcn 0 1g
 
+* KLU solves the extracted core about a fifth faster than the default solver
+.options klu
+
 .save v(tone) v(ifp) v(ifn)
 
 .control
