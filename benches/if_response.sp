@@ -21,7 +21,7 @@ xlo lop lon lo_source frequency={lo_hz}
 xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd bw1 bw0 virbel
 xnext ifp ifn if_load
 
-* KLU solves the extracted core about a fifth faster than the default solver
+* KLU, about a fifth faster on one conversion point run alone
 .options klu
 
 .save v(vdd) v(bw1) v(bw0) v(rfp) v(rfn) v(ifp) v(ifn) v(xrf.sp) v(xrf.sn) v(xlo.sp) v(xlo.sn)

@@ -20,7 +20,7 @@ xlo lop lon lo_source
 xdut vdd vss rfp rfn lop lon ifp ifn vctrl pd bw1 bw0 virbel
 xnext ifp ifn if_load
 
-* KLU solves the extracted core about a fifth faster than the default solver
+* KLU, about a fifth faster on one conversion point run alone
 .options klu
 
 .save v(vdd) v(rfp) v(rfn) v(ifp) v(ifn)

@@ -599,9 +599,9 @@ each other's buffer, caught by bank_order. A circuit as starved as the second le
 two-tone blocks with products under the simulator's floor, so the model bench then prints its
 other figures without the intercept ones, and the iip3 row fails for want of a value.
 
-The transient benches solve with KLU, which runs the extracted core about a fifth faster than
-ngspice's default solver (25.1 s against 20.0 s for one conversion point at tt). The .noise runs
-keep the default solver.
+The transient benches solve with KLU. One conversion point alone runs about a fifth faster with
+it, but the whole run, with eight simulations at once, gained nothing (doc/notes/signoff-time.md).
+The .noise runs keep the default solver, which KLU would break.
 
 signoff/virbel_core.toml holds the core alone at tt, ss_cold and ff_hot. It runs DRC (the kit's
 KLayout deck and Magic's full rules), LVS against the schematic that make builds from the SPICE

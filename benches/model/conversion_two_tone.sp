@@ -46,7 +46,7 @@ xnext ifc ifc if_load
 * t = 0, so the common mode starts where the CMFB would leave it.
 istep ifc 0 dc 0 pwl(0 {common_step} 1n 0)
 
-* KLU solves the extracted core about a fifth faster than the default solver
+* KLU, about a fifth faster on one conversion point run alone
 .options klu
 
 .save v(xrf.sp) v(xrf.sn) i(visp) i(visn)

@@ -47,7 +47,7 @@ rqgn qgn 0 1g
 rqcp qcp 0 1g
 rqcn qcn 0 1g
 
-* KLU solves the extracted core about a fifth faster than the default solver
+* KLU, about a fifth faster on one conversion point run alone
 .options klu
 
 .save v(tone) v(ifp) v(ifn)

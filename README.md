@@ -46,71 +46,87 @@ every code.
 
 ## Results
 
-The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit 28c085a,
-which ended in SIGNOFF PASS on all three configurations. The datasheet (doc/datasheet.md) holds
-the same run's figures with the model's beside them.
+The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit 6e54655
+(empty HOME, 8 cores). signoff/virbel_core.toml and signoff/virbel_passives.toml ended in SIGNOFF
+PASS. signoff/virbel.toml ended in SIGNOFF OPEN: every row of the specification is met, and the
+bandwidth rows of codes 01, 10 and 11 are missed at one corner each and stand in signoff/pending.
+The datasheet (doc/datasheet.md) holds the same run's figures with the model's beside them.
 Every one comes from transistors in ngspice, with the drawn core (transconductor, steering pair
-and quad) taken from its capacitance-only extraction and the six undrawn cells simulated from
-their schematics with estimated wire loads. signoff calls such a figure "met on the schematic"
-because some cells are schematics. The range is the extracted core's.
+and quad) taken from its capacitance-only extraction and the seven undrawn cells simulated from
+their schematics with estimated wire loads and gate resistance. signoff calls such a figure "met
+on the schematic" because some cells are schematics. The range is the extracted core's.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.97 dB | 15.38 dB | 15.32 dB | 11.57 dB | conv |
-| gain-control range | at least 30 dB (40 dB stretch) | 71.8 dB | 68.8 dB | 47.7 dB | 67.7 dB | conv |
+| conversion gain at maximum control | at least 8 dB | 14.86 dB | 15.28 dB | 15.22 dB | 11.44 dB | conv |
+| gain-control range | at least 30 dB (40 dB stretch) | 71.8 dB | 68.8 dB | 47.7 dB | 67.6 dB | conv |
 | monotonic (largest fall) | no fall over 0.05 dB | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | conv |
-| gain at vctrl = 1.1 V | | -4.1 dB | -1.5 dB | 4.7 dB | -7.8 dB | conv |
-| IF offset at maximum control | | 0.06 mV | 0.10 mV | 0.07 mV | 0.03 mV | conv |
+| gain at vctrl = 1.1 V | | -4.2 dB | -1.6 dB | 4.6 dB | -7.9 dB | conv |
 | power at maximum control | at most 12 mW at tt | 7.57 mW | 4.58 mW | 7.25 mW | 11.55 mW | conv |
-| wake-up to within 1 dB | at most 500 ns | 203 ns | 201 ns | 221 ns | 183 ns | wake |
-| gain after wake-up | at least 8 dB | 14.97 dB | 15.38 dB | 15.31 dB | 11.59 dB | wake |
-| supply rejection, worst of 16 seeds | at least 35 dB at tt | 60.1 dB | | | | psrr |
-| power-down current | at most 2 uA at ff_hot | | | | 0.083 uA | pd |
-| CMFB phase margin, worst end | at least 45 degrees | 57.6 | 58.7 | 62.7 | 58.1 | cmfb |
-| CMFB crossover, lowest end | (design target 3 MHz) | 4.1 MHz | 4.0 MHz | 2.7 MHz | 3.7 MHz | cmfb |
+| wake-up to within 1 dB | at most 500 ns | 201 ns | 192 ns | 225 ns | 180 ns | wake |
+| gain after wake-up | at least 8 dB | 14.85 dB | 15.27 dB | 15.21 dB | 11.47 dB | wake |
+| supply rejection, worst of 16 seeds | at least 35 dB at tt | 57.0 dB | | | | psrr |
+| power-down current | at most 2 uA at ff_hot | | | | 0.147 uA | pd |
+| CMFB phase margin, worst end | at least 45 degrees | 61.9 | 63.5 | 67.3 | 62.2 | cmfb |
+| CMFB crossover, lowest end | (design target 3 MHz) | 3.9 MHz | 3.8 MHz | 2.6 MHz | 3.6 MHz | cmfb |
 | bias start-up, lowest and highest ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
-| DSB noise figure, estimate | at most 12 dB (stretch) | 13.5 dB | 13.4 dB | 14.7 dB | 15.0 dB | noise |
-| IIP3 at maximum control, model | at least -18 dBm | +1.1 dBm | +2.1 dBm | -3.6 dBm | +4.4 dBm | model |
+| DSB noise figure, estimate | at most 12 dB (stretch) | 13.6 dB | 13.4 dB | 14.7 dB | 15.0 dB | noise |
+| IIP3 at maximum control, model | at least -18 dBm | -3.6 dBm | -6.1 dBm | -3.6 dBm | -1.9 dBm | model |
 | model gain error at maximum control | at most 1 dB | 0.01 dB | 0.20 dB | 0.12 dB | 0.10 dB | model |
-| model gain at maximum control | at least 8 dB | 14.98 dB | 15.58 dB | 15.44 dB | 11.46 dB | model |
+| model gain at maximum control | at least 8 dB | 14.86 dB | 15.48 dB | 15.34 dB | 11.34 dB | model |
+| IF bandwidth, code 00 | at least 200 MHz | 446 MHz | 381 MHz | 382 MHz | 582 MHz | ifbw |
+| IF bandwidth, code 01 | 135 to 225 MHz | 173 MHz | 140 MHz | 140 MHz | **231 MHz** | ifbw |
+| IF bandwidth, code 10 | 97.5 to 162.5 MHz | 129 MHz | 105 MHz | 105 MHz | **174 MHz** | ifbw |
+| IF bandwidth, code 11 | 75 to 125 MHz | 86 MHz | **70 MHz** | **71 MHz** | 117 MHz | ifbw |
+| bandwidth narrows at every code step | 1 | 1 | 1 | 1 | 1 | ifbw |
+| gain at 50 MHz, code 11 | at least 8 dB | 13.48 dB | 13.19 dB | 13.16 dB | 10.73 dB | ifbw |
+| CMFB phase margin at code 11 | at least 45 degrees | 61.7 | 63.3 | 67.1 | 61.9 | cmfb |
+| bank capacitance imbalance, worst code | at most 20 fF | 1.6 fF | 0.1 fF | 2.5 fF | 4.3 fF | bank |
+| bank unit zero, lower unit | at least 1 GHz | 2.28 GHz | 2.13 GHz | 1.59 GHz | 2.16 GHz | bank |
+
+The bandwidth rows in bold are missed. Each code's bandwidth moves by a factor of about 1.65 over
+the corners, where plus and minus 25 % allows 1.67, and two switched units cannot centre three
+codes. Three sizings were run and the bank keeps the one with the smallest misses
+(doc/notes/ifbw-corner-spread.md).
 
 Over 16 mismatch seeds at tt (same run):
 
 | figure | limit | lowest | highest | sigma |
 |---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.39 dB | 15.10 dB | 0.20 dB |
-| gain-control range | at least 30 dB | 56.2 dB | 79.4 dB | 6.4 dB |
+| conversion gain at maximum control | at least 8 dB | 14.56 dB | 14.95 dB | 0.10 dB |
+| gain-control range | at least 30 dB | 65.1 dB | 78.1 dB | 3.5 dB |
 | monotonic | 1 | 1 | 1 | |
-| gain at vctrl = 1.1 V | | -6.7 dB | -1.7 dB | 1.3 dB |
-| IF offset at maximum control | | -5.2 mV | 7.5 mV | 3.2 mV |
-| CMFB phase margin | at least 45 degrees | 53.0 | 59.8 | 1.9 |
-| supply rejection | at least 35 dB | 60.1 dB | 75.7 dB | 4.1 dB |
+| gain at vctrl = 1.1 V | | -6.3 dB | -2.6 dB | 1.0 dB |
+| IF offset at maximum control | | -5.0 mV | 7.0 mV | 3.3 mV |
+| CMFB phase margin | at least 45 degrees | 59.9 | 63.5 | 0.8 |
+| supply rejection, code 00 | at least 35 dB | 57.0 dB | 83.7 dB | 6.5 dB |
+| supply rejection, code 11 | at least 35 dB | 60.0 dB | 76.7 dB | |
 | bias start-up ratio | 0.9 to 1.1 | 1.000 | 1.000 | |
 
 The drawn core passes DRC (zero errors in the kit's KLayout deck and in Magic's full rules) and
 LVS, and its planted layout fault is caught by LVS (signoff/virbel_core.toml). It measures
 31.05 um by 44.55 um, with 4.52 fF of extracted coupling from X to Y on each side. Its gain at
-maximum control, with the other cells as schematics, is 14.97 dB at tt, 15.38 dB at ss_cold and
-11.57 dB at ff_hot. At the two passives crossings kept as rows (signoff/virbel_passives.toml) the
-gain is 14.01 and 13.84 dB and the CMFB margin 53.4 and 62.3 degrees. The other crossings are in
-doc/crossings.md.
+maximum control, with the other cells as schematics, is 14.86 dB at tt. At the two passives
+crossings kept as rows (signoff/virbel_passives.toml) the gain is 13.88 and 13.74 dB and the CMFB
+margin 58.0 and 67.1 degrees. The other crossings are in doc/crossings.md.
 
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
-ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The model rows come from
-the model bench, which simulates the blocks at each corner (the front end on the extracted core
-with its other inputs held) and then runs the whole circuit once at maximum control for the gain
-it is compared with. The IIP3 row above is the model as it stood in that run, with its
-third-order terms from DC sweeps. The model now takes them from two-tone runs of its blocks and
-gives -3.62, -6.07, -3.63 and -1.93 dBm at tt, ss_cold, ss_hot and ff_hot (`signoff sim
-signoff/virbel.toml model --corner CORNER` on commit 03fb5ce), against -3.84, -5.78, -3.84 and
--4.23 dBm from the two-tone transient on the transistors (doc/two_tone.md). It is 2.3 dB optimistic
-at ff_hot (doc/notes/model-iip3-if-interaction.md). Both planted circuit faults were caught in the
-same run: the CMFB amplifier's inputs exchanged by cmfb_stability (-112 degrees at tt), and the
-vb_gm replica drawn ten times wide by model_gain_max (-4.9 dB at ss_cold). What is not met is
-listed in signoff/pending.
+ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The model, which
+averages the quad's own noise over the LO period, reads 7.4, 6.9, 8.7 and 9.3 dB. The gap is in
+the bench's approximations (doc/notes/model-noise-against-bench.md). The model rows come from the
+model bench, which simulates the blocks at each corner and then runs the whole circuit once at
+maximum control for the gain it is compared with. Its IIP3 comes from two-tone runs of its blocks
+and lies within 0.3 dB of the two-tone transient on the transistors (doc/two_tone.md) at tt,
+ss_cold and ss_hot, and 2.3 dB above it at ff_hot (doc/notes/model-iip3-if-interaction.md).
+The three planted circuit faults were caught in the same run: the CMFB amplifier's inputs
+exchanged by cmfb_stability (-107 degrees at tt), the vb_gm replica drawn ten times wide by
+model_gain_max (-5.1 dB at ss_cold), and the bank's code pins placed on each other's buffer by
+bank_order (0 at every corner). What is not met is listed in signoff/pending.
 
-The run took 1211 s for signoff/virbel.toml and 23 s for each of the other two configurations,
-and all of `.ci/run` took 1295 s (21.6 minutes) on 8 cores.
+The run took 1838 s for signoff/virbel.toml (spec 1626 s, faults 211 s), 34 s for
+signoff/virbel_core.toml and 40 s for signoff/virbel_passives.toml, 1912 s in all against the 28
+minutes (1680 s) that the project allows itself, and all of `.ci/run` took 2000 s (33.3 minutes)
+on 8 cores (doc/notes/signoff-time.md).
 
 ## Running it
 
@@ -133,7 +149,7 @@ signoff/, printing the wall time of each run. `.ci/run` does both, then prints t
 
 | configuration | what it signs off |
 |---|---|
-| signoff/virbel.toml | every row of the specification at tt, ss_cold, ss_hot and ff_hot, with the drawn core extracted and the other cells as schematics, and 16 mismatch seeds at tt |
+| signoff/virbel.toml | every row of the specification at tt, ss_cold, ss_hot and ff_hot, with the drawn core extracted and the other cells as schematics, and 16 mismatch seeds at tt; the bandwidth bank's rows |
 | signoff/virbel_core.toml | DRC, LVS and extraction of the drawn core, its conversion gain, and the planted layout fault |
 | signoff/virbel_passives.toml | gain and CMFB margin at the two passives crossings that needed a mend |
 
@@ -154,7 +170,7 @@ frequency at each code at tt), writes doc/records.md and draws doc/virbel_if_res
 `make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which must have the
 klayout module.
 
-`make plots COMMIT=28c085a` draws the datasheet's plots into doc/ from the records that
+`make plots COMMIT=6e54655` draws the datasheet's plots into doc/ from the records that
 `signoff run signoff/virbel.toml` leaves in build/signoff/virbel/spec (another folder can be given
 as `RECORDS`). They show the gain against control and the wake-up envelope at each corner, measured
 by the same functions as the post scripts, and the model's gain over the transistors'. COMMIT must

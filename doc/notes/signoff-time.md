@@ -1,0 +1,28 @@
+# Sign-off runs over their time budget
+
+The signoff runs must take at most 28 minutes in all on 8 cores. With the bandwidth bank, its
+benches and the new model they took 1941 + 38 + 35 s (.ci/run on commit f740c76), and after the
+fixes below 1838 + 34 + 40 = 1912 s, 32 minutes (.ci/run on commit 6e54655). All of .ci/run took
+2000 s.
+
+Cause: signoff/virbel.toml is bound by CPU. Its benches took 12,845 CPU-seconds in the second run
+(read from each run folder's file times), and 8 cores give about 1,600 s of wall time for that.
+The conversion sweeps alone take 8,693 (20 sweeps of 20 points at about 22 s a point), wake 1,544,
+psrr 1,096 (16 seeds at code 00 and 16 at code 11), ifbw 745 and the model bench 328. This
+session added ifbw, the 16 psrr seeds at code 11 and about 55 s a corner of two-tone blocks to
+the model bench, and every simulation carries the bank's devices. The faults grew from 31 to
+357 s, because the bank's fault reran ifbw at four corners and the vb_gm fault reran the longer
+model bench.
+
+Tried:
+- The bank's fault moved from ifbw to the bank bench's order row (ifbw still catches it too).
+  Faults went from 357 to 211 s.
+- KLU in the transient benches. One conversion point alone ran in 20.0 s against 25.1 s with
+  the default solver (two runs side by side), but in the full run the conversion sweeps took
+  8,693 CPU-seconds against 8,646 without it, so with eight simulations at once it gains
+  nothing. It is left in, since its figures agree with the default solver's.
+
+Not fixed. The sweeps' points cannot be shortened without changing the benches' rules (30 ns of
+settling, a 100 ns window on the 10 MHz grid, a 10 ps step), and no row's samples may be cut.
+What would help is a flatter extraction of the core (132 one-finger devices where the schematic
+has ten), which is the next thing to try once every leaf is drawn.
