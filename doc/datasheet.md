@@ -4,7 +4,8 @@ Virbel is a double-balanced active down-conversion mixer for the 2.4 GHz ISM ban
 as a hard macro for a duty-cycled IoT receiver that shares its die and supply with a baseband
 processor. It converts RF at 2.44 GHz to a 50 MHz IF with the LO at 2.39 GHz. One analog pin,
 vctrl, sets the conversion gain over about 70 dB by steering part of the RF current away from the
-quad, and a power-down pin switches every bias path off between bursts.
+quad, and a power-down pin switches every bias path off between bursts. Two static pins, bw1 and
+bw0, narrow the IF bandwidth from about 450 MHz to about 90 MHz at tt.
 
 ```
              vdd ──────────┬──────────────────┬─────────────────┐
@@ -22,7 +23,8 @@ quad, and a power-down pin switches every bias path off between bursts.
 
 The transconductor, the steering pair and the quad are drawn as one layout, virbel_core
 (31.05 um by 44.55 um). The inductors Lg and Ls are lumped models with Q = 10 at 2.44 GHz and sit
-outside the core. The other cells are schematics with estimated wire loads.
+outside the core. The other cells are schematics with estimated wire loads, and the gate
+resistance of M1, M2 and the quad is an estimate in series with the core's gates.
 
 ![Core layout](virbel_core.png)
 
@@ -36,6 +38,7 @@ outside the core. The other cells are schematics with estimated wire loads.
 | ifp, ifn | output | IF, differential, common mode at 0.69 vdd, pulled to vss in power-down |
 | vctrl | input | gain control, 0 V (minimum gain) to vdd (maximum gain), gate load only |
 | pd | input | power-down, active high, CMOS levels |
+| bw1, bw0 | input | IF bandwidth code, static CMOS levels, 00 the widest; must be driven, never left open |
 
 ## Operating conditions
 
@@ -54,49 +57,50 @@ are the available power of the 100 ohm source. Every figure is untrimmed.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/virbel.toml` in `.ci/run` on a clean clone of commit 28c085a (empty HOME, 8 cores), except the two-tone IIP3, which is named where it stands. That run ended in SIGNOFF PASS, as did signoff/virbel_core.toml (DRC, LVS and extraction of the core) and signoff/virbel_passives.toml.
+Every figure below was printed by `signoff run signoff/virbel.toml` in `.ci/run` on a clean clone of commit 6e54655 (empty HOME, 8 cores), except where a section names another run. That run ended in SIGNOFF OPEN, with only the three bandwidth rows of codes 01, 10 and 11 missed (see IF bandwidth), and signoff/virbel_core.toml (DRC, LVS and extraction of the core) and signoff/virbel_passives.toml ended in SIGNOFF PASS.
 
 In the source column, "extracted" means a transistor simulation with virbel_core taken from its
-capacitance-only extraction and the six undrawn cells from their schematics with wire loads.
+capacitance-only extraction and the seven undrawn cells from their schematics with wire loads.
 "Model" means the Python model with its parameters from block simulations of the same netlists at
-the same corner.
+the same corner. Every figure is at bandwidth code 00 unless it says otherwise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.97 dB | 15.38 dB | 15.32 dB | 11.57 dB | extracted (conv) |
-| gain-control range | at least 30 dB (40 dB stretch) | 71.8 dB | 68.8 dB | 47.7 dB | 67.7 dB | extracted (conv) |
+| conversion gain at maximum control | at least 8 dB | 14.86 dB | 15.28 dB | 15.22 dB | 11.44 dB | extracted (conv) |
+| gain-control range | at least 30 dB (40 dB stretch) | 71.8 dB | 68.8 dB | 47.7 dB | 67.6 dB | extracted (conv) |
 | monotonic, largest fall | no fall over 0.05 dB | 0 dB | 0 dB | 0 dB | 0 dB | extracted (conv) |
-| gain at vctrl = 1.1 V | | -4.1 dB | -1.5 dB | 4.7 dB | -7.8 dB | extracted (conv) |
-| input match at 2.44 GHz, maximum control | | -31.6 dB | -18.2 dB | -21.5 dB | -17.3 dB | extracted, AC (model bench) |
+| gain at vctrl = 1.1 V | | -4.2 dB | -1.6 dB | 4.6 dB | -7.9 dB | extracted (conv) |
+| input match at 2.44 GHz, maximum control | | -30.6 dB | -18.6 dB | -22.0 dB | -17.1 dB | extracted, AC (model bench) |
 | power at maximum control | at most 12 mW at tt | 7.57 mW | 4.58 mW | 7.25 mW | 11.55 mW | extracted (conv) |
-| wake-up to within 1 dB | at most 500 ns | 203 ns | 201 ns | 221 ns | 183 ns | extracted (wake) |
-| gain after wake-up | at least 8 dB | 14.97 dB | 15.38 dB | 15.31 dB | 11.59 dB | extracted (wake) |
-| power-down current | at most 2 uA at ff_hot | | | | 0.083 uA | extracted (pd) |
-| CMFB phase margin, worst end | at least 45 degrees | 57.6 | 58.7 | 62.7 | 58.1 | extracted (cmfb) |
-| CMFB crossover, lowest end | | 4.1 MHz | 4.0 MHz | 2.7 MHz | 3.7 MHz | extracted (cmfb) |
+| wake-up to within 1 dB | at most 500 ns | 201 ns | 192 ns | 225 ns | 180 ns | extracted (wake) |
+| gain after wake-up | at least 8 dB | 14.85 dB | 15.27 dB | 15.21 dB | 11.47 dB | extracted (wake) |
+| power-down current | at most 2 uA at ff_hot | | | | 0.147 uA | extracted (pd) |
+| CMFB phase margin, worst end | at least 45 degrees | 61.9 | 63.5 | 67.3 | 62.2 | extracted (cmfb) |
+| CMFB crossover, lowest end | | 3.9 MHz | 3.8 MHz | 2.6 MHz | 3.6 MHz | extracted (cmfb) |
 | bias start-up, worst ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | extracted (startup) |
-| DSB noise figure, estimate | at most 12 dB (stretch) | 13.5 dB | 13.4 dB | 14.7 dB | 15.0 dB | extracted (noise) |
-| model gain at maximum control | at least 8 dB | 14.98 dB | 15.58 dB | 15.44 dB | 11.46 dB | model |
+| DSB noise figure, estimate | at most 12 dB (stretch) | 13.6 dB | 13.4 dB | 14.7 dB | 15.0 dB | extracted (noise) |
+| model gain at maximum control | at least 8 dB | 14.86 dB | 15.48 dB | 15.34 dB | 11.34 dB | model |
 | model gain error | at most 1 dB | 0.01 dB | 0.20 dB | 0.12 dB | 0.10 dB | model against extracted |
 | model range | | 71.6 dB | 67.9 dB | 50.7 dB | 70.6 dB | model |
-| IIP3 at maximum control | at least -18 dBm | +1.1 dBm | +2.1 dBm | -3.6 dBm | +4.4 dBm | model |
-| input 1 dB compression | | -10.0 dBm | -12.1 dBm | -8.4 dBm | -7.6 dBm | model (IF swing) |
-| DSB noise figure | | 10.1 dB | 10.0 dB | 11.0 dB | 11.1 dB | model |
-| supply to IF common mode at 10 MHz | | +9.6 dB | +13.0 dB | +14.6 dB | +7.8 dB | model (load) |
-| supply rejection with a 1% load imbalance | | 30.4 dB | 27.0 dB | 25.4 dB | 32.2 dB | model (load) |
+| IIP3 at maximum control | at least -18 dBm | -3.6 dBm | -6.1 dBm | -3.6 dBm | -1.9 dBm | model |
+| input 1 dB compression | | -13.0 dBm | -15.1 dBm | -13.1 dBm | -11.4 dBm | model (third-order term) |
+| DSB noise figure | | 7.4 dB | 6.9 dB | 8.7 dB | 9.3 dB | model |
+| supply to IF common mode at 10 MHz | | +9.1 dB | +12.4 dB | +14.1 dB | +7.5 dB | model (load) |
+| supply rejection with a 1% load imbalance | | 30.9 dB | 27.7 dB | 25.9 dB | 32.5 dB | model (load) |
 
 Over 16 mismatch seeds at tt (same run, extracted):
 
 | figure | limit | lowest | highest | sigma |
 |---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.39 dB | 15.10 dB | 0.20 dB |
-| gain-control range | at least 30 dB | 56.2 dB | 79.4 dB | 6.4 dB |
+| conversion gain at maximum control | at least 8 dB | 14.56 dB | 14.95 dB | 0.10 dB |
+| gain-control range | at least 30 dB | 65.1 dB | 78.1 dB | 3.5 dB |
 | monotonic | 1 | 1 | 1 | |
-| gain at vctrl = 1.1 V | | -6.7 dB | -1.7 dB | 1.3 dB |
-| IF DC offset at maximum control | | -5.2 mV | +7.5 mV | 3.2 mV |
-| power at maximum control | | 6.05 mW | 8.78 mW | 0.82 mW |
-| supply rejection, 10 MHz ripple | at least 35 dB | 60.1 dB | 75.7 dB | 4.1 dB |
-| CMFB phase margin | at least 45 degrees | 53.0 | 59.8 | 1.9 |
+| gain at vctrl = 1.1 V | | -6.3 dB | -2.6 dB | 1.0 dB |
+| IF DC offset at maximum control | | -5.0 mV | +7.0 mV | 3.3 mV |
+| power at maximum control | | 6.79 mW | 8.46 mW | 0.53 mW |
+| supply rejection, 10 MHz ripple, code 00 | at least 35 dB | 57.0 dB | 83.7 dB | 6.5 dB |
+| supply rejection, 10 MHz ripple, code 11 | at least 35 dB | 60.0 dB | 76.7 dB | |
+| CMFB phase margin | at least 45 degrees | 59.9 | 63.5 | 0.8 |
 | bias start-up ratio | 0.9 to 1.1 | 1.000 | 1.000 | |
 
 Without mismatch the IF offset is under 0.1 mV at every corner, so the spread above is set by
@@ -109,9 +113,77 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 the RF stage's noise at the RF and image frequencies into the quad sources, translates it by the
 conversion gain of a transient with the LO running, and adds the quad, load and CMFB noise at the
 IF with the quad at its balanced operating point. It misses the 12 dB stretch row at every corner,
-and that row stays unmet in signoff/pending. The model reads lower because the bench divides its
-IF-side noise by a source path 3.4 to 4.0 dB below the conversion gain and counts the quad's noise
-at RF as well as at the IF (doc/notes/model-noise-against-bench.md).
+and that row stays unmet in signoff/pending. The model reads about 6 dB lower. It averages the
+quad's own noise over the LO period, where the bench counts the balanced quad all the time, and
+the bench divides its IF-side noise by a source path 3.6 dB below the conversion gain
+(doc/notes/model-noise-against-bench.md). Both include the estimated gate resistance.
+
+## IF bandwidth
+
+The bank's codes at maximum control, from the ifbw bench of the same run. The bandwidth is the
+first-order pole that turns each code's fall from a 50 to a 150 MHz IF (RF held at 2.44 GHz, LO
+moved) into a -3 dB frequency, after dividing by code 00's fall; code 00 is read from its own.
+The model's figure comes from the load and bank's IF impedance with the quad's weighted
+admittance (model bench, same run).
+
+| code | figure | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| 00 | bandwidth | at least 200 MHz | 446 MHz | 381 MHz | 382 MHz | 582 MHz |
+| 00 | bandwidth, model | | 467 MHz | 398 MHz | 399 MHz | 603 MHz |
+| 00 | gain at 50 MHz | | 14.86 dB | 15.28 dB | 15.22 dB | 11.44 dB |
+| 01 | bandwidth | 135 to 225 MHz | 173 MHz | 140 MHz | 140 MHz | **231 MHz** |
+| 01 | bandwidth, model | | 175 MHz | 141 MHz | 141 MHz | 236 MHz |
+| 01 | gain at 50 MHz | | 14.50 dB | 14.70 dB | 14.65 dB | 11.28 dB |
+| 10 | bandwidth | 97.5 to 162.5 MHz | 129 MHz | 105 MHz | 105 MHz | **174 MHz** |
+| 10 | bandwidth, model | | 130 MHz | 105 MHz | 105 MHz | 177 MHz |
+| 10 | gain at 50 MHz | | 14.20 dB | 14.25 dB | 14.20 dB | 11.12 dB |
+| 11 | bandwidth | 75 to 125 MHz | 86 MHz | **70 MHz** | **71 MHz** | 117 MHz |
+| 11 | bandwidth, model | | 87 MHz | 70 MHz | 71 MHz | 119 MHz |
+| 11 | gain at 50 MHz | at least 8 dB | 13.48 dB | 13.19 dB | 13.16 dB | 10.73 dB |
+
+Figures in bold miss their row. Each code's bandwidth moves by a factor of about 1.65 between the
+slow corners and ff_hot, because the IF resistance (329 to 223 Ohm per side, the quad's output
+conductance included) and the MIM (plus 12.5 and minus 11.8 %) both move, and two units cannot
+centre three codes in windows of plus and minus 25 %. The order of the codes holds at every
+corner and at every crossing (doc/crossings.md). The bank's capacitance across the IF is 1.19,
+1.78 and 2.95 pF at tt for codes 01, 10 and 11, ifp and ifn see capacitances within 4.3 fF of each
+other at every code and corner, and each unit's zero stays above 1.59 GHz (bank bench). At code
+11 the CMFB margin is 61.7 to 67.1 degrees and the supply rejection 60.0 dB at its worst seed, so
+the bank leaves the common mode as it was. The power-down current at ff_hot rose from 0.083 to
+0.147 uA with the bank's buffers.
+
+![Gain against IF](virbel_if_response.png)
+
+The gain against IF frequency at tt comes from `make records` on commit 5d91567, whose circuit is
+that of the run above (doc/records.md):
+
+| IF | code 00 | code 01 | code 10 | code 11 |
+|---|---|---|---|---|
+| 20 MHz | 14.90 dB | 14.87 dB | 14.82 dB | 14.69 dB |
+| 50 MHz | 14.86 dB | 14.50 dB | 14.20 dB | 13.48 dB |
+| 100 MHz | 14.70 dB | 13.38 dB | 12.53 dB | 10.77 dB |
+| 150 MHz | 14.44 dB | 11.99 dB | 10.68 dB | 8.29 dB |
+| 200 MHz | 14.11 dB | 10.59 dB | 8.97 dB | 6.24 dB |
+| 300 MHz | 13.29 dB | 8.10 dB | 6.14 dB | 3.10 dB |
+
+The same record gives the wake-up at code 11 (191, 241, 219 and 180 ns at tt, ss_cold, ss_hot and
+ff_hot, each within the 500 ns of the wakeup row) and the gain after it (13.96, 13.88, 13.82 and
+11.03 dB).
+
+## Across the band
+
+Gain at maximum control and input match at three RF frequencies with the LO 50 MHz below, code
+00, from `make records` on commit 5d91567 (doc/records.md). S11 is taken from an AC run of the
+differential input impedance against 100 ohm with the quad balanced.
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| gain at 2.40 GHz | 14.94 dB | 15.55 dB | 15.46 dB | 11.40 dB |
+| gain at 2.44 GHz | 14.86 dB | 15.28 dB | 15.22 dB | 11.44 dB |
+| gain at 2.48 GHz | 14.72 dB | 14.95 dB | 14.94 dB | 11.44 dB |
+| S11 at 2.40 GHz | -23.9 dB | -20.3 dB | -25.4 dB | -15.1 dB |
+| S11 at 2.44 GHz | -32.1 dB | -18.2 dB | -21.4 dB | -17.1 dB |
+| S11 at 2.48 GHz | -37.5 dB | -16.1 dB | -18.4 dB | -19.6 dB |
 
 ## Linearity
 
@@ -144,12 +216,12 @@ more than 12 dB.
 
 ![Model gain over the transistors' gain](virbel_model.png)
 
-The three plots were made by `python3 -m virbel.plots --commit 28c085a` (the command behind
+The three plots were made by `python3 -m virbel.plots --commit 6e54655` (the command behind
 `make plots`) from the records of the run named above. The wake-up
 figure is the worst of vctrl = 1.0 V, 1.2 V and vdd, which is why the plot shows each of them.
 
 ## Power-down
 
 With pd high, RF and LO idle and vctrl at 0 or vdd, the supply current at ff_hot (1.9 V, 85 C)
-is 0.083 uA (pd bench, extracted). Every static path is switched off, and the start-up circuit
+is 0.147 uA (pd bench, extracted, code 00). Every static path is switched off, and the start-up circuit
 draws nothing in power-down. The IF outputs are pulled to vss.
