@@ -167,8 +167,8 @@ that of the run above (doc/records.md):
 | 300 MHz | 13.29 dB | 8.10 dB | 6.14 dB | 3.10 dB |
 
 The same record gives the wake-up at code 11 (191, 241, 219 and 180 ns at tt, ss_cold, ss_hot and
-ff_hot, each within the 500 ns of the wakeup row) and the gain after it (13.96, 13.88, 13.82 and
-11.03 dB).
+ff_hot, each within the 500 ns of the wakeup row) and the gain after it (13.47, 13.17, 13.12 and
+10.75 dB).
 
 ## Across the band
 
