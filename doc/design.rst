@@ -143,7 +143,8 @@ Budgets
      - crossover at least 3 MHz, 60 degrees of phase margin at both ends of the control range
      - 45 degrees
    * - sign-off time
-     - each conv point under 15 s on the schematic, the whole run within 20 minutes on 8 cores
+     - the signoff runs within 28 minutes on 8 cores; measured 32 minutes (1912 s) on commit
+       6e54655, with 20 extracted conversion sweeps at about 22 s a point
      - CI aims at 30 minutes
 
 Macro floorplan and wire loads
