@@ -188,18 +188,15 @@ differential input impedance against 100 ohm with the quad balanced.
 ## Linearity
 
 The IIP3 row of the specification is judged on the model. The two-tone transient on the
-transistors (`make two-tone`, doc/two_tone.md) is too long for CI and is run outside it. The figures
-in this section are not from the run named above: both come from a later circuit, with the IF
-bandwidth bank and the gate resistance estimates in place. The transistor figures are from
-`make two-tone` (its record names the commit), and the model's from
-`signoff sim signoff/virbel.toml model --corner CORNER` on commit 03fb5ce.
+transistors (`make two-tone` on commit 6e54655, doc/two_tone.md) is too long for CI and is run
+outside it, on the same circuit as the model's figures from the CI run.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|
 | IIP3, two tones at 2.44 and 2.45 GHz | -3.84 dBm | -5.78 dBm | -3.84 dBm | -4.23 dBm | transistors, extracted |
-| IIP3 | -3.62 dBm | -6.07 dBm | -3.63 dBm | -1.93 dBm | model |
-| IIP3 of the conversion alone | -3.47 dBm | -6.03 dBm | -3.35 dBm | -1.73 dBm | model |
-| IIP3 of the load alone | +10.6 dBm | +13.6 dBm | +8.3 dBm | +10.7 dBm | model |
+| IIP3 | -3.63 dBm | -6.07 dBm | -3.63 dBm | -1.93 dBm | model |
+| IIP3 of the conversion alone | -3.47 dBm | -6.02 dBm | -3.35 dBm | -1.73 dBm | model |
+| IIP3 of the load alone | +10.6 dBm | +13.5 dBm | +8.3 dBm | +10.7 dBm | model |
 | input 1 dB compression | -13.0 dBm | -15.1 dBm | -13.1 dBm | -11.4 dBm | model, set by the third-order term |
 
 The conversion (front end, steering pair and quad, with the IF common mode on the load) sets the
