@@ -150,7 +150,8 @@ corner and at every crossing (doc/crossings.md). The bank's capacitance across t
 other at every code and corner, and each unit's zero stays above 1.59 GHz (bank bench). At code
 11 the CMFB margin is 61.7 to 67.1 degrees and the supply rejection 60.0 dB at its worst seed, so
 the bank leaves the common mode as it was. The power-down current at ff_hot rose from 0.083 to
-0.147 uA with the bank's buffers.
+0.147 uA when the bank was added. Its buffers and switches are the only new devices on the
+supply, but their share was not measured apart.
 
 ![Gain against IF](virbel_if_response.png)
 
