@@ -25,9 +25,9 @@ records_band := band --corner $(RECORDS_CORNERS)
 records_wake := wake --corner $(RECORDS_CORNERS) --at bw1=1 --at bw0=1
 records_if_response := if_response --corner tt --at bw1=0,1 --at bw0=0,1
 
-.PHONY: all netlists core layout plot plots test signoff crossings two-tone records records-run clean
+.PHONY: all netlists core layout pex plot plots test signoff crossings two-tone records records-run clean
 
-all: netlists core layout
+all: netlists core layout pex
 
 netlists: $(NETLISTS)
 
@@ -56,6 +56,20 @@ build/layout/virbel_core.gds: layout/virbel_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/virbel_core.log
 	@grep 'DRC errors' build/layout/virbel_core.log
 
+# Each drawn cell's own extraction for simulation: Magic writes every finger, then
+# virbel.extraction merges the parallel ones and takes the port order from the schematic
+pex: build/pex/virbel_core.spice
+
+build/pex/%.raw.spice: build/layout/%.gds layout/extract.tcl
+	@mkdir -p $(dir $@) && rm -f $@
+	cd $(dir $@) && CELL=$* GDS=$(abspath $<) magic -dnull -noconsole -rcfile $(MAGICRC) \
+		$(abspath layout/extract.tcl) > $*.extract.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+build/pex/virbel_core.spice: build/pex/virbel_core.raw.spice build/core/virbel_core.spice virbel/extraction.py
+	python3 -m virbel.extraction $< $@ --cell virbel_core --schematic build/core/virbel_core.spice \
+		--source build/layout/virbel_core.gds
+
 plot: doc/virbel_core.png
 
 doc/virbel_core.png: layout/plot.py build/layout/virbel_core.gds
@@ -73,7 +87,7 @@ test: netlists
 	python3 -m pytest -q tests
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR; every configuration runs
-signoff: netlists core layout
+signoff: netlists core layout pex
 	@status=0; for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		signoff run $$config; code=$$?; \
@@ -84,7 +98,7 @@ signoff: netlists core layout
 # Each bench at each crossing corner, outside CI, then the record in doc/crossings.md.
 # Runs of one bench share a folder under build/signoff, so a bench takes its corners in turn
 # and three benches run at once.
-crossings: netlists core layout
+crossings: netlists core layout pex
 	@rm -rf $(CROSSING_LOGS) && mkdir -p $(CROSSING_LOGS)
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory -j3 $(CROSSING_BENCHES:%=crossing-%); \
@@ -107,7 +121,7 @@ crossing-%:
 # corners run at once, one ngspice each. signoff shortens the line of figures it prints, so the
 # post's own output is kept beside the printout. The record is written whatever the runs give,
 # and a failed corner fails the target after that.
-two-tone: netlists core layout
+two-tone: netlists core layout pex
 	@rm -rf $(TWO_TONE_LOGS) && mkdir -p $(TWO_TONE_LOGS)
 	@start=$$(date +%s); \
 	$(MAKE) --no-print-directory -j2 $(TWO_TONE_CORNERS:%=two-tone-%); \
@@ -131,7 +145,7 @@ two-tone-%:
 # every corner, the IF response of each code at tt, then doc/records.md and the IF response plot.
 # Each signoff sim runs two simulations at once. The record is written whatever the runs give,
 # and a failed run fails the target after that.
-records: netlists core layout
+records: netlists core layout pex
 	@rm -rf $(RECORDS_LOGS) && mkdir -p $(RECORDS_LOGS)
 	@$(foreach run,$(RECORDS_RUNS),$(MAKE) --no-print-directory records-run NAME=$(run) \
 		COMMAND="signoff sim $(RECORDS_CONFIG) $(records_$(run)) -j 2 --out $(RECORDS_LOGS)/$(run)";)

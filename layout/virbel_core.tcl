@@ -84,6 +84,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Name an inner net on a strap already drawn, for the extraction's net names
+proc net {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
 # Generated units
 # The steering units keep their drain and source metal to opposite halves of the finger,
 # which holds the X-to-Y coupling under its 5 fF budget.
@@ -155,6 +161,8 @@ foreach y [list $gm_row1 $gm_row0] {
     via rect via2 11.0 [expr {$y - 0.6}]
 }
 via mirror via2 -11.0 [expr {$steer_row - 1.5}]
+net xp metal3 -11.0 $gm_centre
+net xn metal3 11.0 $gm_centre
 
 # Steering rows, K B B K repeated on one X diffusion
 set y $steer_row
@@ -206,6 +214,8 @@ rect metal3 -0.9 [expr {$y_minus - 0.25}] -0.3 [expr {$quad_row1 + 1.75}]
 via rect via2 0.6 $y_plus
 via rect via2 -0.6 $y_minus
 via mirror via2 -0.6 [expr {$quad_row1 + 1.5}]
+net yp metal2 -3.0 $y_plus
+net yn metal2 3.0 $y_minus
 
 # Quad, left half Q1 Q2 over Q4 Q3
 foreach {x if_level0 if_level1} {-5.8 0 0 -2.8 1.5 -1.5} {
