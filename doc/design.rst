@@ -426,6 +426,35 @@ leave at the top and the mirror keeps ifp as ifp. The IF-to-Y couplings therefor
 to 0.55 fF. That imbalance can let a little of the ripple at twice the LO frequency on Y reach
 the IF as a differential signal. It has not been measured on its own.
 
+Extraction for simulation
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes every finger of the core as its own device, 140 lines where the schematic has 12
+devices, and the simulator pays for each one. One conversion point at tt with that netlist took
+18.3 CPU-s against 7.2 CPU-s with the core's schematic (each run alone, commit 6fb7a37). So we
+simulate our own extraction instead, which the configurations name with the core's ``extracted``
+key. ``make pex`` runs layout/extract.tcl, which flattens the GDS and writes Magic's netlist
+finger by finger with every coupling capacitance, and ``python3 -m virbel.extraction`` then
+merges the fingers that sit in parallel. signoff matches the result against the schematic and
+compares its capacitance with Magic's own extraction.
+
+Fingers merge when they share the model, gate, bulk, the pair of drain and source nets, the
+length and the finger width. Each merged device is written the way the schematic writes it: w is
+the sum over the fingers, nf counts them, and ad, as, pd and ps are summed, with a finger that
+was drawn the other way round giving its areas crosswise. There is no m and no mult. Magic's own
+merge writes one finger's w with M=N, and we must not simulate that form, because the kit draws
+mismatch per device from 1/sqrt(l w mult): all the fingers would share one draw of a single
+finger's size (the quad's threshold sigma 2.8 times too large, M1's 4.9 times). Sixteen seeds
+cannot show that, since they resolve a ratio of sigmas only above about 1.5, so the merge is
+guarded by its tests on the netlist's text (tests/test_extraction.py). The twelve one-finger
+dummies merge into one device with every terminal on vss.
+
+The merged core has 11 MOS devices and the same 239.3 fF of wiring as Magic's. The layout
+labels X and Y on their straps, so the inner nets keep the schematic's names, which the noise
+bench probes. One conversion point at tt takes 7.3 CPU-s, and its gain moved from 14.856 dB to
+14.839 dB (``signoff sim signoff/virbel_core.toml gain --corner tt``, each run alone on commit
+291b7ab against 6fb7a37).
+
 Model
 -----
 
@@ -588,7 +617,7 @@ Sign-off configurations
 
 signoff/virbel.toml holds every row of the specification at the four corners (tt, ss_cold,
 ss_hot, ff_hot), with the project's own rows for the start-up leg and for mismatch. Its cells are
-the drawn core, simulated from its capacitance-only extraction, and the six undrawn cells,
+the drawn core, simulated from its merged capacitance-only extraction, and the six undrawn cells,
 simulated from their schematics with the wire loads above. The mismatch rows run 16 fixed seeds
 at tt on the conversion sweep (gain at maximum control, range, monotonic), the CMFB loop and the
 start-up, beside the locked 16 seeds on supply rejection. Its model bench adds the locked
@@ -616,4 +645,7 @@ is kept out of signoff/, so CI does not run it. ``make crossings`` writes the re
 doc/crossings.md. Two of those crossings, slow devices with low passives at 1.7 V and -40 C and
 fast devices with high passives at 1.9 V and 85 C, lost the common-mode loop before the CMFB trim
 was widened. They are kept as rows, the conversion gain and the CMFB phase margin, in
-signoff/virbel_passives.toml, which CI runs.
+signoff/virbel_passives.toml, which CI runs. The first of them lost its loop again when the core
+was first simulated from its merged extraction, because the kit's corner threshold shift is
+smaller for a wide device written as one than for its fingers, and the trim's source resistor was
+shortened for it (doc/notes/cmfb-trim-floor-merged-core.md).

@@ -462,3 +462,34 @@ comparing the model with the transistors.
        bench, whose estimate divides the IF noise by a source path taken with the quad balanced
        (2.3 times too small in power) and counts the quad twice.
      - model bench at every corner (model_nf_dsb_db); doc/notes/model-noise-against-bench.md
+
+Review of the bandwidth and extraction plan
+-------------------------------------------
+
+The bank's first sizing and the sign-off time were read by one reviewer, with no simulation,
+against the design document and the project's records. The bandwidth figure, the thermometer
+bank of MOS capacitors and the bank's place in the macro (BR1 to BR4 and BR6) are not built yet,
+and BW1 above stays open until they are. The merged extraction (BR5) is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - BR5
+     - moderate
+     - Magic's own merge writes a merged device as one finger's w with M=N. The kit draws
+       mismatch from 1/sqrt(l w mult), so every finger would share one draw of a single finger's
+       size (the quad's threshold sigma 2.8 times too large, M1's 4.9 times), and an m on a kit
+       subcircuit may be dropped. LVS and the capacitance check pass it, and 16 seeds resolve a
+       ratio of sigmas only above about 1.5.
+     - virbel.extraction merges Magic's unmerged fingers itself and writes each device as the
+       schematic does: w summed with nf = N, ad, as, pd and ps summed (crosswise for a finger
+       drawn the other way round), no m and no mult. A line it cannot read fails the build.
+     - tests/test_extraction.py (an eight-finger case whose merged l times w is the sum over
+       its fingers, unlike parallel devices left apart in both orders, unreadable lines);
+       signoff's match of build/pex/virbel_core.spice in every configuration

@@ -153,10 +153,15 @@ signoff/, printing the wall time of each run. `.ci/run` does both, then prints t
 | signoff/virbel_core.toml | DRC, LVS and extraction of the drawn core, its conversion gain, and the planted layout fault |
 | signoff/virbel_passives.toml | gain and CMFB margin at the two passives crossings that needed a mend |
 
+Every configuration simulates the drawn core from the project's own extraction, which `make pex`
+writes to build/pex: Magic's netlist with the parallel fingers merged by `virbel.extraction` into
+one device each, written as the schematic writes it (w summed, nf fingers, no m). signoff matches
+it against the schematic and holds it to Magic's capacitance.
+
 While designing, one bench at one corner is enough:
 
 ```
-make netlists core layout
+make
 signoff sim signoff/virbel.toml conv --corner tt
 ```
 
@@ -184,7 +189,7 @@ any plot, and `PLOTS="gain wake"` leaves the model plot out.
 |---|---|
 | xschem/ | leaf schematics, netlisted into build/xschem by `make` |
 | spice/ | the hand-written levels (virbel, virbel_core), inductor models and wire-load estimates |
-| layout/ | the Magic script that draws the core, and the script that plots it |
+| layout/ | the Magic script that draws the core, the one that extracts a drawn cell for simulation, and the script that plots it |
 | benches/ | one ngspice deck per bench, and the bench sources and loads |
 | virbel/ | spectrum, envelope, sweep, intercept, loop-gain and noise measurements, the model, the post scripts and the datasheet plots |
 | tests/ | pytest on signals of known answer; tests/cases holds inputs written here, tests/faults the planted faults |
