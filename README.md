@@ -46,41 +46,42 @@ every code.
 
 ## Results
 
-The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit 6e54655
+The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit c372eb6
 (empty HOME, 8 cores). signoff/virbel_core.toml and signoff/virbel_passives.toml ended in SIGNOFF
 PASS. signoff/virbel.toml ended in SIGNOFF OPEN: every row of the specification is met, and the
-bandwidth rows of codes 01, 10 and 11 are missed at one corner each and stand in signoff/pending.
-The datasheet (doc/datasheet.md) holds the same run's figures with the model's beside them.
-Every one comes from transistors in ngspice, with the drawn core (transconductor, steering pair
-and quad) taken from its capacitance-only extraction and the seven undrawn cells simulated from
-their schematics with estimated wire loads and gate resistance. signoff calls such a figure "met
-on the schematic" because some cells are schematics. The range is the extracted core's.
+bandwidth rows of codes 01, 10 and 11 are missed at one or two corners each and stand in
+signoff/pending. The datasheet (doc/datasheet.md) holds the same run's figures with the model's
+beside them. Every one comes from transistors in ngspice, with the drawn core (transconductor,
+steering pair and quad) taken from the project's merged capacitance-only extraction and the seven
+undrawn cells simulated from their schematics with estimated wire loads and gate resistance.
+signoff calls such a figure "met on the schematic" because some cells are schematics. The range
+is the extracted core's.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.86 dB | 15.28 dB | 15.22 dB | 11.44 dB | conv |
-| gain-control range | at least 30 dB (40 dB stretch) | 71.8 dB | 68.8 dB | 47.7 dB | 67.6 dB | conv |
+| conversion gain at maximum control | at least 8 dB | 14.84 dB | 15.34 dB | 15.20 dB | 11.50 dB | conv |
+| gain-control range | at least 30 dB (40 dB stretch) | 71.9 dB | 67.7 dB | 46.9 dB | 68.7 dB | conv |
 | monotonic (largest fall) | no fall over 0.05 dB | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | conv |
-| gain at vctrl = 1.1 V | | -4.2 dB | -1.6 dB | 4.6 dB | -7.9 dB | conv |
-| power at maximum control | at most 12 mW at tt | 7.57 mW | 4.58 mW | 7.25 mW | 11.55 mW | conv |
-| wake-up to within 1 dB | at most 500 ns | 201 ns | 192 ns | 225 ns | 180 ns | wake |
-| gain after wake-up | at least 8 dB | 14.85 dB | 15.27 dB | 15.21 dB | 11.47 dB | wake |
-| supply rejection, worst of 16 seeds | at least 35 dB at tt | 57.0 dB | | | | psrr |
+| gain at vctrl = 1.1 V | | -4.3 dB | -1.2 dB | 4.8 dB | -8.2 dB | conv |
+| power at maximum control | at most 12 mW at tt | 7.57 mW | 4.71 mW | 7.40 mW | 11.37 mW | conv |
+| wake-up to within 1 dB | at most 500 ns | 198 ns | 227 ns | 238 ns | 179 ns | wake |
+| gain after wake-up | at least 8 dB | 14.83 dB | 15.34 dB | 15.19 dB | 11.52 dB | wake |
+| supply rejection, worst of 16 seeds | at least 35 dB at tt | 60.0 dB | | | | psrr |
 | power-down current | at most 2 uA at ff_hot | | | | 0.147 uA | pd |
-| CMFB phase margin, worst end | at least 45 degrees | 61.9 | 63.5 | 67.3 | 62.2 | cmfb |
-| CMFB crossover, lowest end | (design target 3 MHz) | 3.9 MHz | 3.8 MHz | 2.6 MHz | 3.6 MHz | cmfb |
+| CMFB phase margin, worst end | at least 45 degrees | 58.6 | 60.3 | 64.2 | 58.9 | cmfb |
+| CMFB crossover, lowest end | (design target 3 MHz) | 4.3 MHz | 4.1 MHz | 3.0 MHz | 4.0 MHz | cmfb |
 | bias start-up, lowest and highest ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
-| DSB noise figure, estimate | at most 12 dB (stretch) | 13.6 dB | 13.4 dB | 14.7 dB | 15.0 dB | noise |
-| IIP3 at maximum control, model | at least -18 dBm | -3.6 dBm | -6.1 dBm | -3.6 dBm | -1.9 dBm | model |
-| model gain error at maximum control | at most 1 dB | 0.01 dB | 0.20 dB | 0.12 dB | 0.10 dB | model |
-| model gain at maximum control | at least 8 dB | 14.86 dB | 15.48 dB | 15.34 dB | 11.34 dB | model |
-| IF bandwidth, code 00 | at least 200 MHz | 446 MHz | 381 MHz | 382 MHz | 582 MHz | ifbw |
-| IF bandwidth, code 01 | 135 to 225 MHz | 173 MHz | 140 MHz | 140 MHz | **231 MHz** | ifbw |
-| IF bandwidth, code 10 | 97.5 to 162.5 MHz | 129 MHz | 105 MHz | 105 MHz | **174 MHz** | ifbw |
-| IF bandwidth, code 11 | 75 to 125 MHz | 86 MHz | **70 MHz** | **71 MHz** | 117 MHz | ifbw |
+| DSB noise figure, estimate | at most 12 dB (stretch) | 13.6 dB | 13.5 dB | 14.8 dB | 15.0 dB | noise |
+| IIP3 at maximum control, model | at least -18 dBm | -3.6 dBm | -6.0 dBm | -3.5 dBm | -2.1 dBm | model |
+| model gain error at maximum control | at most 1 dB | 0.01 dB | 0.18 dB | 0.11 dB | 0.10 dB | model |
+| model gain at maximum control | at least 8 dB | 14.85 dB | 15.53 dB | 15.32 dB | 11.40 dB | model |
+| IF bandwidth, code 00 | at least 200 MHz | 446 MHz | 382 MHz | 383 MHz | 578 MHz | ifbw |
+| IF bandwidth, code 01 | 135 to 225 MHz | 173 MHz | 141 MHz | 141 MHz | **230 MHz** | ifbw |
+| IF bandwidth, code 10 | 97.5 to 162.5 MHz | 129 MHz | 105 MHz | 105 MHz | **173 MHz** | ifbw |
+| IF bandwidth, code 11 | 75 to 125 MHz | 86 MHz | **71 MHz** | **71 MHz** | 116 MHz | ifbw |
 | bandwidth narrows at every code step | 1 | 1 | 1 | 1 | 1 | ifbw |
-| gain at 50 MHz, code 11 | at least 8 dB | 13.48 dB | 13.19 dB | 13.16 dB | 10.73 dB | ifbw |
-| CMFB phase margin at code 11 | at least 45 degrees | 61.7 | 63.3 | 67.1 | 61.9 | cmfb |
+| gain at 50 MHz, code 11 | at least 8 dB | 13.47 dB | 13.27 dB | 13.15 dB | 10.78 dB | ifbw |
+| CMFB phase margin at code 11 | at least 45 degrees | 58.4 | 60.1 | 64.0 | 58.7 | cmfb |
 | bank capacitance imbalance, worst code | at most 20 fF | 1.6 fF | 0.1 fF | 2.5 fF | 4.3 fF | bank |
 | bank unit zero, lower unit | at least 1 GHz | 2.28 GHz | 2.13 GHz | 1.59 GHz | 2.16 GHz | bank |
 
@@ -93,22 +94,28 @@ Over 16 mismatch seeds at tt (same run):
 
 | figure | limit | lowest | highest | sigma |
 |---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.56 dB | 14.95 dB | 0.10 dB |
-| gain-control range | at least 30 dB | 65.1 dB | 78.1 dB | 3.5 dB |
+| conversion gain at maximum control | at least 8 dB | 14.07 dB | 14.97 dB | 0.23 dB |
+| gain-control range | at least 30 dB | 56.5 dB | 78.1 dB | 6.4 dB |
 | monotonic | 1 | 1 | 1 | |
-| gain at vctrl = 1.1 V | | -6.3 dB | -2.6 dB | 1.0 dB |
-| IF offset at maximum control | | -5.0 mV | 7.0 mV | 3.3 mV |
-| CMFB phase margin | at least 45 degrees | 59.9 | 63.5 | 0.8 |
-| supply rejection, code 00 | at least 35 dB | 57.0 dB | 83.7 dB | 6.5 dB |
-| supply rejection, code 11 | at least 35 dB | 60.0 dB | 76.7 dB | |
+| gain at vctrl = 1.1 V | | -7.1 dB | -1.0 dB | 1.7 dB |
+| IF offset at maximum control | | -4.1 mV | 6.7 mV | 2.7 mV |
+| CMFB phase margin | at least 45 degrees | 55.8 | 60.7 | 1.5 |
+| supply rejection, code 00 | at least 35 dB | 60.0 dB | 86.6 dB | 7.6 dB |
+| supply rejection, code 11 | at least 35 dB | 63.8 dB | 86.7 dB | 7.8 dB |
 | bias start-up ratio | 0.9 to 1.1 | 1.000 | 1.000 | |
+
+The seeds draw other numbers than on the finger-by-finger core, because the kit draws mismatch
+once per device and the core now makes 11 draws where it made 140, so every device after it in
+the netlist gets another draw. The wider spreads above are that sample, not the merge: over 48
+seeds the bias nodes spread alike on both netlists (vb_lo 53.7 against 47.3 mV sigma, vb_gm
+9.0 against 9.2 mV), and one seed with vb_lo 90 mV low sets the lowest gain and range here.
 
 The drawn core passes DRC (zero errors in the kit's KLayout deck and in Magic's full rules) and
 LVS, and its planted layout fault is caught by LVS (signoff/virbel_core.toml). It measures
 31.05 um by 44.55 um, with 4.52 fF of extracted coupling from X to Y on each side. Its gain at
-maximum control, with the other cells as schematics, is 14.86 dB at tt. At the two passives
-crossings kept as rows (signoff/virbel_passives.toml) the gain is 13.88 and 13.74 dB and the CMFB
-margin 58.0 and 67.1 degrees. The other crossings are in doc/crossings.md.
+maximum control, with the other cells as schematics, is 14.84 dB at tt. At the two passives
+crossings kept as rows (signoff/virbel_passives.toml) the gain is 13.86 and 13.72 dB and the CMFB
+margin 54.5 and 64.7 degrees. The other crossings are in doc/crossings.md.
 
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
 ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The model, which
@@ -116,17 +123,20 @@ averages the quad's own noise over the LO period, reads 7.4, 6.9, 8.7 and 9.3 dB
 the bench's approximations (doc/notes/model-noise-against-bench.md). The model rows come from the
 model bench, which simulates the blocks at each corner and then runs the whole circuit once at
 maximum control for the gain it is compared with. Its IIP3 comes from two-tone runs of its blocks
-and lies within 0.3 dB of the two-tone transient on the transistors (doc/two_tone.md) at tt,
-ss_cold and ss_hot, and 2.3 dB above it at ff_hot (doc/notes/model-iip3-if-interaction.md).
-The three planted circuit faults were caught in the same run: the CMFB amplifier's inputs
-exchanged by cmfb_stability (-107 degrees at tt), the vb_gm replica drawn ten times wide by
-model_gain_max (-5.1 dB at ss_cold), and the bank's code pins placed on each other's buffer by
-bank_order (0 at every corner). What is not met is listed in signoff/pending.
+lies 0.23, 0.18 and 0.31 dB above the two-tone transient on the transistors at tt, ss_cold and
+ss_hot, and 2.2 dB above it at ff_hot (doc/notes/model-iip3-if-interaction.md). The two-tone
+record (doc/two_tone.md) was made on 6e54655 with the finger-by-finger core and was not run
+again. The three planted circuit faults were caught in the
+same run: the CMFB amplifier's inputs exchanged by cmfb_stability (-109 degrees at tt), the vb_gm
+replica drawn ten times wide by model_gain_max (-4.2 dB at ss_cold), and the bank's code pins
+placed on each other's buffer by bank_order (0 at every corner). What is not met is listed in
+signoff/pending.
 
-The run took 1838 s for signoff/virbel.toml (spec 1626 s, faults 211 s), 34 s for
-signoff/virbel_core.toml and 40 s for signoff/virbel_passives.toml, 1912 s in all against the 28
-minutes (1680 s) that the project allows itself, and all of `.ci/run` took 2000 s (33.3 minutes)
-on 8 cores (doc/notes/signoff-time.md).
+The run took 636 s for signoff/virbel.toml (spec 559 s, faults 76 s), 16 s for
+signoff/virbel_core.toml and 12 s for signoff/virbel_passives.toml, 664 s in all against the 28
+minutes (1680 s) that the project allows itself, and all of `.ci/run` took 738 s (12.3 minutes)
+on 8 cores (doc/notes/signoff-time.md). One conversion point at tt costs 7.3 CPU-s on the merged
+core against 18.3 CPU-s finger by finger.
 
 ## Running it
 
