@@ -143,8 +143,8 @@ Budgets
      - crossover at least 3 MHz, 60 degrees of phase margin at both ends of the control range
      - 45 degrees
    * - sign-off time
-     - the signoff runs within 28 minutes on 8 cores; measured 32 minutes (1912 s) on commit
-       6e54655, with 20 extracted conversion sweeps at about 22 s a point
+     - the signoff runs within 28 minutes on 8 cores; measured 11 minutes (664 s) on commit
+       c372eb6, with the core merged (7.3 CPU-s a conversion point at tt, run alone)
      - CI aims at 30 minutes
 
 Macro floorplan and wire loads
@@ -449,11 +449,21 @@ cannot show that, since they resolve a ratio of sigmas only above about 1.5, so 
 guarded by its tests on the netlist's text (tests/test_extraction.py). The twelve one-finger
 dummies merge into one device with every terminal on vss.
 
-The merged core has 11 MOS devices and the same 239.3 fF of wiring as Magic's. The layout
-labels X and Y on their straps, so the inner nets keep the schematic's names, which the noise
-bench probes. One conversion point at tt takes 7.3 CPU-s, and its gain moved from 14.856 dB to
-14.839 dB (``signoff sim signoff/virbel_core.toml gain --corner tt``, each run alone on commit
-291b7ab against 6fb7a37).
+The merged core has 11 MOS devices and the same 239.3 fF of wiring as Magic's, and the whole
+circuit 88 MOS devices where it had 217. The layout labels X and Y on their straps, so the inner
+nets keep the schematic's names, which the noise bench probes. One conversion point at tt takes
+7.3 CPU-s, and its gain moved from 14.856 dB to 14.839 dB (``signoff sim
+signoff/virbel_core.toml gain --corner tt``, each run alone on commit 291b7ab against 6fb7a37).
+
+A merged device carries the current of its fingers: signoff runs ngspice with ngbehavior=hsa,
+which picks a many-finger device's model bin by its finger width. Two things do change. The kit
+scales its corner threshold shift by the instance's w, so at ss and ff the merged device moves a
+little less than its fingers (about 2.5 mV less for M1 at ss), as the schematic does too. That
+was enough to take the CMFB trim past its range at ss with low passives, and the trim was
+strengthened (doc/notes/cmfb-trim-floor-merged-core.md). And every device draws its mismatch
+once, so the core now makes 11 draws where it made 140, and every device after it in the netlist
+draws another number at the same seed. The 16-seed figures therefore moved, although over 48
+seeds the bias nodes spread alike on both netlists.
 
 Model
 -----

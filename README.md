@@ -123,10 +123,9 @@ averages the quad's own noise over the LO period, reads 7.4, 6.9, 8.7 and 9.3 dB
 the bench's approximations (doc/notes/model-noise-against-bench.md). The model rows come from the
 model bench, which simulates the blocks at each corner and then runs the whole circuit once at
 maximum control for the gain it is compared with. Its IIP3 comes from two-tone runs of its blocks
-lies 0.23, 0.18 and 0.31 dB above the two-tone transient on the transistors at tt, ss_cold and
-ss_hot, and 2.2 dB above it at ff_hot (doc/notes/model-iip3-if-interaction.md). The two-tone
-record (doc/two_tone.md) was made on 6e54655 with the finger-by-finger core and was not run
-again. The three planted circuit faults were caught in the
+and lies within 0.25 dB of the two-tone transient on the transistors (doc/two_tone.md, `make
+two-tone` on the circuit of c372eb6) at tt, ss_cold and ss_hot, and 2.2 dB above it at ff_hot
+(doc/notes/model-iip3-if-interaction.md). The three planted circuit faults were caught in the
 same run: the CMFB amplifier's inputs exchanged by cmfb_stability (-109 degrees at tt), the vb_gm
 replica drawn ten times wide by model_gain_max (-4.2 dB at ss_cold), and the bank's code pins
 placed on each other's buffer by bank_order (0 at every corner). What is not met is listed in
@@ -178,14 +177,14 @@ signoff sim signoff/virbel.toml conv --corner tt
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
 process ranges, outside CI, and writes doc/crossings.md. `make two-tone` runs the two-tone
 bench on the transistors at tt, ss_cold, ss_hot and ff_hot, two corners at a time and outside CI
-(about 12 minutes), and writes the IIP3 it measures at each corner to doc/two_tone.md.
+(about 5 minutes), and writes the IIP3 it measures at each corner to doc/two_tone.md.
 `make records` runs the datasheet's records that CI leaves out (gain and input match at 2.40,
 2.44 and 2.48 GHz and the wake-up at bandwidth code 11 at every corner, and the gain against IF
 frequency at each code at tt), writes doc/records.md and draws doc/virbel_if_response.png.
 `make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which must have the
 klayout module.
 
-`make plots COMMIT=6e54655` draws the datasheet's plots into doc/ from the records that
+`make plots COMMIT=c372eb6` draws the datasheet's plots into doc/ from the records that
 `signoff run signoff/virbel.toml` leaves in build/signoff/virbel/spec (another folder can be given
 as `RECORDS`). They show the gain against control and the wake-up envelope at each corner, measured
 by the same functions as the post scripts, and the model's gain over the transistors'. COMMIT must

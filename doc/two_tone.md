@@ -6,103 +6,103 @@ The whole mixer runs at maximum control (vctrl = vdd) with the drawn core taken 
 
 IIP3 is given in dBm of available power per tone. At each point it is the input power plus half the distance in dB from a tone down to the product next to it (50 MHz to 40 MHz, 60 MHz to 70 MHz), on the side that gives the lower figure. The corner's IIP3 is the mean of those figures over the longest run of steps in which both products rise by 3 dB per dB within 0.3, which is where a line of slope 1 through the tones and a line of slope 3 through the products meet.
 
-The runs were made by `make two-tone` on commit 6e54655 with a clean tree, finished 2026-12-23 21:31 UTC. Each corner is one `signoff sim two_tone/virbel.toml two_tone --corner CORNER` with its own output folder, two corners at a time, and the runs took 777 s of wall time in all. Every figure is copied from the output of the bench's post script, which is kept in build/two_tone with the printouts.
+The runs were made by `make two-tone` on commit 8d4ae5a with uncommitted changes in the tree, finished 2026-12-24 00:46 UTC. Each corner is one `signoff sim two_tone/virbel.toml two_tone --corner CORNER` with its own output folder, two corners at a time, and the runs took 262 s of wall time in all. Every figure is copied from the output of the bench's post script, which is kept in build/two_tone with the printouts.
 
 | corner | conditions | IIP3 (dBm) | points in the mean (dBm) | slopes in the mean | wall time (s) | result |
 |---|---|---|---|---|---|---|
-| tt | tt devices, 1.8 V, 27 C | -3.84 | -35, -30, -25, -20 | 2.96 to 3.14 | 353 | measured |
-| ss_cold | ss devices, 1.7 V, -40 C, res and cap high | -5.78 | -35, -30, -25 | 2.94 to 2.99 | 365 | measured |
-| ss_hot | ss devices, 1.7 V, 85 C, res and cap high | -3.84 | -35, -30, -25 | 2.96 to 3.15 | 424 | measured |
-| ff_hot | ff devices, 1.9 V, 85 C, res and cap low | -4.23 | -40, -35, -30, -25, -20 | 2.82 to 2.99 | 396 | measured |
+| tt | tt devices, 1.8 V, 27 C | -3.79 | -35, -30, -25, -20 | 2.97 to 3.13 | 135 | measured |
+| ss_cold | ss devices, 1.7 V, -40 C, res and cap high | -5.89 | -35, -30, -25, -20 | 2.96 to 3.27 | 130 | measured |
+| ss_hot | ss devices, 1.7 V, 85 C, res and cap high | -3.77 | -35, -30, -25 | 2.96 to 3.12 | 131 | measured |
+| ff_hot | ff devices, 1.9 V, 85 C, res and cap low | -4.28 | -40, -35, -30, -25, -20 | 2.84 to 2.99 | 127 | measured |
 
 ## tt
 
-`signoff sim two_tone/virbel.toml two_tone --corner tt --out build/two_tone/tt`, 353 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner tt --out build/two_tone/tt`, 135 s of wall time.
 
-IIP3 is -3.84 dBm, the mean of the figures of the 4 points at -35, -30, -25, -20 dBm.
+IIP3 is -3.79 dBm, the mean of the figures of the 4 points at -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -32.11 | -32.17 | -102.77 | -102.53 | -4.82 | no | 64.3 |
-| -35 | -27.12 | -27.18 | -90.20 | -89.81 | -3.68 | yes | 64.1 |
-| -30 | -22.16 | -22.22 | -75.38 | -75.01 | -3.61 | yes | 71.6 |
-| -25 | -17.29 | -17.35 | -60.27 | -59.85 | -3.75 | yes | 70.3 |
-| -20 | -12.74 | -12.81 | -44.68 | -44.14 | -4.34 | yes | 78.5 |
+| -40 | -32.14 | -32.19 | -103.23 | -102.92 | -4.64 | no | 25.5 |
+| -35 | -27.15 | -27.20 | -90.25 | -89.97 | -3.62 | yes | 24.4 |
+| -30 | -22.19 | -22.24 | -75.38 | -75.13 | -3.56 | yes | 26.4 |
+| -25 | -17.31 | -17.37 | -60.30 | -59.97 | -3.70 | yes | 28.3 |
+| -20 | -12.77 | -12.84 | -44.82 | -44.31 | -4.26 | yes | 27.8 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.51 | 2.54 | no |
-| -35 to -30 | 2.97 | 2.96 | yes |
+| -40 to -35 | 2.60 | 2.59 | no |
+| -35 to -30 | 2.97 | 2.97 | yes |
 | -30 to -25 | 3.02 | 3.03 | yes |
-| -25 to -20 | 3.12 | 3.14 | yes |
+| -25 to -20 | 3.09 | 3.13 | yes |
 
 ## ss_cold
 
-`signoff sim two_tone/virbel.toml two_tone --corner ss_cold --out build/two_tone/ss_cold`, 365 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner ss_cold --out build/two_tone/ss_cold`, 130 s of wall time.
 
-IIP3 is -5.78 dBm, the mean of the figures of the 3 points at -35, -30, -25 dBm.
+IIP3 is -5.89 dBm, the mean of the figures of the 4 points at -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -32.26 | -32.34 | -100.41 | -99.03 | -6.65 | no | 71.3 |
-| -35 | -27.27 | -27.35 | -87.36 | -85.74 | -5.81 | yes | 69.3 |
-| -30 | -22.32 | -22.41 | -72.61 | -70.95 | -5.73 | yes | 66.3 |
-| -25 | -17.49 | -17.59 | -57.89 | -55.99 | -5.80 | yes | 68.0 |
-| -20 | -13.21 | -13.39 | -39.87 | -38.43 | -7.48 | no | 85.0 |
+| -40 | -32.15 | -32.23 | -100.42 | -99.14 | -6.54 | no | 24.8 |
+| -35 | -27.17 | -27.24 | -87.33 | -85.92 | -5.66 | yes | 24.2 |
+| -30 | -22.22 | -22.30 | -72.55 | -71.10 | -5.60 | yes | 25.6 |
+| -25 | -17.38 | -17.48 | -57.76 | -56.11 | -5.69 | yes | 26.0 |
+| -20 | -13.02 | -13.19 | -41.41 | -39.93 | -6.63 | yes | 26.8 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.61 | 2.66 | no |
-| -35 to -30 | 2.95 | 2.96 | yes |
-| -30 to -25 | 2.94 | 2.99 | yes |
-| -25 to -20 | 3.60 | 3.51 | no |
+| -40 to -35 | 2.62 | 2.65 | no |
+| -35 to -30 | 2.96 | 2.96 | yes |
+| -30 to -25 | 2.96 | 3.00 | yes |
+| -25 to -20 | 3.27 | 3.24 | yes |
 
 ## ss_hot
 
-`signoff sim two_tone/virbel.toml two_tone --corner ss_hot --out build/two_tone/ss_hot`, 424 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner ss_hot --out build/two_tone/ss_hot`, 131 s of wall time.
 
-IIP3 is -3.84 dBm, the mean of the figures of the 3 points at -35, -30, -25 dBm.
+IIP3 is -3.77 dBm, the mean of the figures of the 3 points at -35, -30, -25 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -32.01 | -32.08 | -102.20 | -102.02 | -5.03 | no | 90.4 |
-| -35 | -27.02 | -27.10 | -90.27 | -89.61 | -3.74 | yes | 84.4 |
-| -30 | -22.06 | -22.14 | -75.39 | -74.81 | -3.67 | yes | 83.0 |
-| -25 | -17.21 | -17.29 | -59.64 | -59.07 | -4.11 | yes | 78.9 |
-| -20 | -12.89 | -12.99 | -40.38 | -40.15 | -6.42 | no | 81.6 |
+| -40 | -32.00 | -32.08 | -102.70 | -102.33 | -4.87 | no | 26.9 |
+| -35 | -27.02 | -27.09 | -90.20 | -89.69 | -3.70 | yes | 26.3 |
+| -30 | -22.06 | -22.13 | -75.28 | -74.87 | -3.63 | yes | 25.7 |
+| -25 | -17.20 | -17.28 | -59.71 | -59.31 | -3.99 | yes | 24.7 |
+| -20 | -12.80 | -12.89 | -42.00 | -41.72 | -5.58 | no | 24.0 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.39 | 2.48 | no |
+| -40 to -35 | 2.50 | 2.53 | no |
 | -35 to -30 | 2.98 | 2.96 | yes |
-| -30 to -25 | 3.15 | 3.15 | yes |
-| -25 to -20 | 3.85 | 3.78 | no |
+| -30 to -25 | 3.12 | 3.11 | yes |
+| -25 to -20 | 3.54 | 3.52 | no |
 
 ## ff_hot
 
-`signoff sim two_tone/virbel.toml two_tone --corner ff_hot --out build/two_tone/ff_hot`, 396 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner ff_hot --out build/two_tone/ff_hot`, 127 s of wall time.
 
-IIP3 is -4.23 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
+IIP3 is -4.28 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -34.99 | -35.03 | -105.90 | -105.84 | -4.60 | yes | 69.8 |
-| -35 | -30.01 | -30.04 | -91.78 | -91.68 | -4.18 | yes | 77.7 |
-| -30 | -25.05 | -25.08 | -76.82 | -76.78 | -4.15 | yes | 83.6 |
-| -25 | -20.18 | -20.21 | -61.98 | -61.94 | -4.14 | yes | 81.0 |
-| -20 | -15.58 | -15.62 | -47.48 | -47.43 | -4.09 | yes | 79.0 |
+| -40 | -34.97 | -35.01 | -105.83 | -105.82 | -4.59 | yes | 26.3 |
+| -35 | -29.99 | -30.02 | -91.61 | -91.54 | -4.24 | yes | 24.1 |
+| -30 | -25.03 | -25.06 | -76.68 | -76.65 | -4.21 | yes | 24.3 |
+| -25 | -20.16 | -20.19 | -61.84 | -61.81 | -4.19 | yes | 25.6 |
+| -20 | -15.56 | -15.60 | -47.35 | -47.30 | -4.15 | yes | 23.4 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.82 | 2.83 | yes |
+| -40 to -35 | 2.84 | 2.86 | yes |
 | -35 to -30 | 2.99 | 2.98 | yes |
 | -30 to -25 | 2.97 | 2.97 | yes |
 | -25 to -20 | 2.90 | 2.90 | yes |

@@ -26,3 +26,10 @@ Not fixed. The sweeps' points cannot be shortened without changing the benches' 
 settling, a 100 ns window on the 10 MHz grid, a 10 ps step), and no row's samples may be cut.
 What would help is a flatter extraction of the core (132 one-finger devices where the schematic
 has ten), which is the next thing to try once every leaf is drawn.
+
+Fixed by the merged extraction. Each finger of the core had been its own device, 140 of the
+whole circuit's 217 MOS devices. With the fingers merged (the design document, Extraction for
+simulation) one conversion point at tt takes 7.3 CPU-s against 18.3 CPU-s, each run alone, and
+the whole circuit has 88 MOS devices. The signoff runs took 636 + 16 + 12 = 664 s (virbel.toml
+spec 559 s and faults 76 s), 11 minutes, and all of .ci/run 738 s (.ci/run on a clean clone of
+commit c372eb6, 8 cores). KLU stays in the transient benches.
