@@ -187,7 +187,7 @@ model=res_high_po
 spiceprefix=X
 mult=1
 }
-T {8.2 kohm, trim reaches about 85 uA, room at ss with low res} -60 -10 0 0 0.2 0.2 {}
+T {8.2 kohm, 16 % of trim to spare at ss with low res} -60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -640 100 0 0 {name=MTR
 L=1
 W=16
