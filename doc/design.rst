@@ -627,7 +627,7 @@ Sign-off configurations
 
 signoff/virbel.toml holds every row of the specification at the four corners (tt, ss_cold,
 ss_hot, ff_hot), with the project's own rows for the start-up leg and for mismatch. Its cells are
-the drawn core, simulated from its merged capacitance-only extraction, and the six undrawn cells,
+the drawn core, simulated from its merged capacitance-only extraction, and the seven undrawn cells,
 simulated from their schematics with the wire loads above. The mismatch rows run 16 fixed seeds
 at tt on the conversion sweep (gain at maximum control, range, monotonic), the CMFB loop and the
 start-up, beside the locked 16 seeds on supply rejection. Its model bench adds the locked
