@@ -29,8 +29,10 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* IF of 50 and 150 MHz, each code with 30 ns of settling and one 100 ns window
-foreach intermediate 050 150
+* IF of 50, 100, 200 and 300 MHz, each code with 30 ns of settling and one 100 ns window.
+* The LO then runs at 2.39, 2.34, 2.24 and 2.14 GHz, and RF, LO and IF all hold whole cycles
+* in the window.
+foreach intermediate 050 100 200 300
   let lo = 2.44e9 - $intermediate * 1e6
   alterparam lo_frequency = $&lo
   reset

@@ -1,104 +1,230 @@
+import itertools
+
 import numpy as np
 import pytest
 
 from virbel import MeasurementError
-from virbel.bandwidth import code_bandwidths, first_order_pole, narrowing
+from virbel import bandwidth
+from virbel.bandwidth import BANK_CODES, BANK_IF_HZ, fit_bank, narrowing, pole_fall_db
 
-LOW_HZ = 50e6
-HIGH_HZ = 150e6
-
-
-def pole_db(frequency, pole):
-    return -10 * np.log10(1 + (frequency / pole) ** 2)
-
-
-def bank_gains(poles, reference_pole=460e6, droop_db=-0.3, level_db=15.0):
-    """Gains of a reference code with its own pole and a droop, and of codes that each add a pole."""
-    reference = {frequency: level_db + pole_db(frequency, reference_pole) for frequency in
-                 (LOW_HZ, HIGH_HZ)}
-    reference[HIGH_HZ] += droop_db
-    gains = {"00": reference}
-    for code, pole in poles.items():
-        gains[code] = {frequency: reference[frequency] + pole_db(frequency, pole)
-                       for frequency in (LOW_HZ, HIGH_HZ)}
-    return gains
+POLES = {"00": 400e6, "01": 150e6, "10": 115e6, "11": 78e6}
+LO_PATH_DB = (0.0, -0.15, -0.5, -0.9)
+LEVELS_DB = {"00": 15.0, "01": 14.6, "10": 14.2, "11": 13.7}
+NARROW = ("01", "10", "11")
 
 
-def test_known_pole_is_recovered():
-    ratio = 10 ** ((pole_db(HIGH_HZ, 120e6) - pole_db(LOW_HZ, 120e6)) / 20)
-    assert first_order_pole(ratio, LOW_HZ, HIGH_HZ) == pytest.approx(120e6, rel=1e-9)
+def bank_gains(poles=POLES, lo_path=LO_PATH_DB, levels=LEVELS_DB):
+    return {code: {frequency: float(shift + levels[code] + pole_fall_db(frequency, pole))
+                   for frequency, shift in zip(BANK_IF_HZ, lo_path)}
+            for code, pole in poles.items()}
 
 
-def test_power_ratio_taken_as_voltage_is_caught():
-    # the same fall read as a power ratio would put the pole far off
-    ratio = 10 ** ((pole_db(HIGH_HZ, 120e6) - pole_db(LOW_HZ, 120e6)) / 10)
-    assert first_order_pole(ratio, LOW_HZ, HIGH_HZ) < 0.8 * 120e6
+def parallel_rc_db(ohms, farads, frequency):
+    return 20 * np.log10(abs(1 / (1 / ohms + 2j * np.pi * frequency * farads)))
 
 
-def test_exchanged_frequencies_fail():
-    ratio = 10 ** ((pole_db(HIGH_HZ, 120e6) - pole_db(LOW_HZ, 120e6)) / 20)
-    with pytest.raises(MeasurementError, match="not rising"):
-        first_order_pole(ratio, HIGH_HZ, LOW_HZ)
+def ratio_pole(code_db, reference_db, low_hz, high_hz):
+    """The pole that turns code 00's fall from low_hz to high_hz into the code's fall."""
+    ratio = 10 ** (((code_db[high_hz] - code_db[low_hz])
+                    - (reference_db[high_hz] - reference_db[low_hz])) / 20)
+    return np.sqrt((ratio**2 * high_hz**2 - low_hz**2) / (1 - ratio**2))
 
 
-def test_exchanged_records_fail():
-    gains = bank_gains({"11": 100e6})
-    gains["11"] = {LOW_HZ: gains["11"][HIGH_HZ], HIGH_HZ: gains["11"][LOW_HZ]}
-    with pytest.raises(MeasurementError, match="code 11"):
-        code_bandwidths(gains, LOW_HZ, HIGH_HZ)
+def relative_shift(fit, reference, code):
+    return fit.poles[code] / reference.poles[code] - 1
 
 
-def test_rising_gain_fails():
-    with pytest.raises(MeasurementError, match="does not fall"):
-        first_order_pole(1.02, LOW_HZ, HIGH_HZ)
+# known poles
+
+def test_known_poles_and_lo_path_are_recovered():
+    fit = fit_bank(bank_gains())
+    for code, pole in POLES.items():
+        assert fit.poles[code] == pytest.approx(pole, rel=1e-6)
+        assert fit.levels_db[code] == pytest.approx(LEVELS_DB[code], abs=1e-6)
+    for frequency, shift in zip(BANK_IF_HZ, LO_PATH_DB):
+        assert fit.lo_path_db[frequency] == pytest.approx(shift, abs=1e-6)
+    assert fit.residual_db < 1e-6
 
 
-def test_fall_steeper_than_one_pole_fails():
-    with pytest.raises(MeasurementError, match="faster than one pole"):
-        first_order_pole(0.3, LOW_HZ, HIGH_HZ)
+def test_rising_lo_path_is_taken_out_too():
+    fit = fit_bank(bank_gains(lo_path=(0.0, 0.4, 0.9, 1.1)))
+    for code, pole in POLES.items():
+        assert fit.poles[code] == pytest.approx(pole, rel=1e-6)
 
 
-@pytest.mark.parametrize("order", [("01", "10", "11"), ("11", "10", "01")])
-def test_each_code_gets_its_own_pole_in_either_order(order):
-    poles = {"01": 180e6, "10": 130e6, "11": 100e6}
-    gains = bank_gains({code: poles[code] for code in order})
-    found = code_bandwidths(gains, LOW_HZ, HIGH_HZ)
-    for code, pole in poles.items():
-        assert found[code] == pytest.approx(pole, rel=1e-9)
+def test_added_capacitance_gives_the_whole_pole():
+    # 600 ohm across the IF with 0.66 pF of its own, and the bank adding to it
+    ohms, own = 600.0, 0.66e-12
+    added = {"00": 0.0, "01": 1.1e-12, "10": 1.6e-12, "11": 2.7e-12}
+    gains = {code: {frequency: parallel_rc_db(ohms, own + extra, frequency)
+                    for frequency in BANK_IF_HZ}
+             for code, extra in added.items()}
+    fit = fit_bank(gains)
+
+    for code, extra in added.items():
+        whole = 1 / (2 * np.pi * ohms * (own + extra))
+        assert fit.poles[code] == pytest.approx(whole, rel=1e-6)
+
+    # the code's fall over code 00's fall reads a higher pole, the one that the bank adds
+    for code in NARROW:
+        added_pole = ratio_pole(gains[code], gains["00"], 50e6, 200e6)
+        assert added_pole > 1.1 * fit.poles[code]
 
 
-def test_reference_reads_its_own_fall():
-    gains = bank_gains({}, reference_pole=460e6, droop_db=0.0)
-    assert code_bandwidths(gains, LOW_HZ, HIGH_HZ)["00"] == pytest.approx(460e6, rel=1e-9)
+# resolution
+
+@pytest.mark.parametrize("code", BANK_CODES)
+def test_half_percent_pole_move_is_read(code):
+    moved = dict(POLES, **{code: POLES[code] * 1.005})
+    reference, fit = fit_bank(bank_gains()), fit_bank(bank_gains(moved))
+    assert relative_shift(fit, reference, code) == pytest.approx(0.005, abs=0.0005)
+    for other in set(BANK_CODES) - {code}:
+        assert relative_shift(fit, reference, other) == pytest.approx(0, abs=1e-6)
 
 
-def test_code_that_falls_less_than_the_reference_fails():
-    gains = bank_gains({"01": 180e6})
-    gains["01"][HIGH_HZ] = gains["00"][HIGH_HZ] + 0.2
-    with pytest.raises(MeasurementError, match="code 01"):
-        code_bandwidths(gains, LOW_HZ, HIGH_HZ)
+def test_small_gain_error_barely_moves_narrow_codes():
+    # each gain in turn off by 0.005 dB, either way
+    reference = fit_bank(bank_gains())
+    worst = 0.0
+    for code, frequency, error in itertools.product(BANK_CODES, BANK_IF_HZ, (-0.005, 0.005)):
+        gains = bank_gains()
+        gains[code][frequency] += error
+        fit = fit_bank(gains)
+        worst = max(worst, *(abs(relative_shift(fit, reference, other)) for other in NARROW))
+    assert worst < 0.005
 
 
-def test_missing_reference_fails():
-    gains = bank_gains({"11": 100e6})
-    del gains["00"]
-    with pytest.raises(MeasurementError, match="reference"):
-        code_bandwidths(gains, LOW_HZ, HIGH_HZ)
+def test_codes_that_fall_alike_are_not_resolved():
+    gains = bank_gains(poles={code: 150e6 for code in BANK_CODES})
+    with pytest.raises(MeasurementError, match="do not resolve"):
+        fit_bank(gains)
 
 
-def test_missing_frequency_fails():
-    gains = bank_gains({"10": 130e6})
-    del gains["10"][HIGH_HZ]
-    with pytest.raises(MeasurementError, match="code 10 has no gain at 150 MHz"):
-        code_bandwidths(gains, LOW_HZ, HIGH_HZ)
+def test_pole_far_above_the_ifs_is_not_resolved():
+    with pytest.raises(MeasurementError, match="code 00"):
+        fit_bank(bank_gains(poles=dict(POLES, **{"00": 2.5e9})))
 
 
-def test_not_a_number_fails():
-    gains = bank_gains({"10": 130e6})
-    gains["10"][LOW_HZ] = float("nan")
+# model departures
+
+def test_second_pole_in_one_code_fails():
+    gains = bank_gains()
+    for frequency in BANK_IF_HZ:
+        gains["11"][frequency] += float(pole_fall_db(frequency, 200e6))
+    with pytest.raises(MeasurementError, match="depart from one pole"):
+        fit_bank(gains)
+
+
+def test_fit_that_stops_early_fails(monkeypatch):
+    solver = bandwidth.least_squares
+    monkeypatch.setattr(bandwidth, "least_squares",
+                        lambda *args, **options: solver(*args, **dict(options, max_nfev=1)))
+    with pytest.raises(MeasurementError, match="did not converge"):
+        fit_bank(bank_gains())
+
+
+# IF frequencies
+
+def test_frequency_order_does_not_matter():
+    gains = bank_gains()
+    shuffled = {code: {frequency: gains[code][frequency]
+                       for frequency in (200e6, 50e6, 300e6, 100e6)}
+                for code in gains}
+    assert fit_bank(shuffled).poles == fit_bank(gains).poles
+
+
+@pytest.mark.parametrize("code", BANK_CODES)
+@pytest.mark.parametrize("low, high", list(itertools.combinations(BANK_IF_HZ, 2)))
+def test_exchanged_frequency_labels_fail(code, low, high):
+    # the exchange makes the code's gain rise from low to high
+    gains = bank_gains()
+    gains[code][low], gains[code][high] = gains[code][high], gains[code][low]
+    assert gains[code][high] > gains[code][low]
     with pytest.raises(MeasurementError):
-        code_bandwidths(gains, LOW_HZ, HIGH_HZ)
+        fit_bank(gains)
 
+
+def test_nearly_equal_frequencies_fail():
+    gains = bank_gains()
+    for code in gains:
+        gains[code][50e6 * (1 + 1e-9)] = gains[code][50e6]
+    with pytest.raises(MeasurementError, match="not distinct"):
+        fit_bank(gains)
+
+
+def test_two_frequencies_are_too_few():
+    gains = {code: {frequency: gains[frequency] for frequency in BANK_IF_HZ[:2]}
+             for code, gains in bank_gains().items()}
+    with pytest.raises(MeasurementError, match="at least 3"):
+        fit_bank(gains)
+
+
+# bank codes
+
+@pytest.mark.parametrize("order", [("00", "01", "10", "11"), ("11", "10", "01", "00"),
+                                   ("10", "00", "11", "01")])
+def test_code_order_does_not_matter(order):
+    gains = bank_gains()
+    fit = fit_bank({code: gains[code] for code in order})
+    for code, pole in POLES.items():
+        assert fit.poles[code] == pytest.approx(pole, rel=1e-6)
+
+
+@pytest.mark.parametrize("code", BANK_CODES)
+def test_missing_code_fails(code):
+    gains = bank_gains()
+    del gains[code]
+    with pytest.raises(MeasurementError, match=f"no gains at bank code {code}"):
+        fit_bank(gains)
+
+
+def test_unknown_code_fails():
+    gains = bank_gains()
+    gains["12"] = gains["11"]
+    with pytest.raises(MeasurementError, match="unknown bank code 12"):
+        fit_bank(gains)
+
+
+def test_code_missing_a_frequency_fails():
+    gains = bank_gains()
+    del gains["10"][200e6]
+    with pytest.raises(MeasurementError, match="code 10 has no gain at 200 MHz"):
+        fit_bank(gains)
+
+
+def test_code_with_an_extra_frequency_fails():
+    gains = bank_gains()
+    gains["01"][150e6] = gains["01"][100e6] - 1
+    with pytest.raises(MeasurementError, match="has no gain at 150 MHz"):
+        fit_bank(gains)
+
+
+# garbled gains
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "13.2 dB"])
+def test_garbled_gain_fails(value):
+    gains = bank_gains()
+    gains["11"][100e6] = value
+    with pytest.raises(MeasurementError, match="code 11"):
+        fit_bank(gains)
+
+
+@pytest.mark.parametrize("gains", [None, [], {"00": [15.0, 14.0]}])
+def test_gains_that_are_not_a_table_fail(gains):
+    with pytest.raises(MeasurementError):
+        fit_bank(gains)
+
+
+@pytest.mark.parametrize("frequency", [0.0, -50e6, float("nan")])
+def test_bad_frequency_fails(frequency):
+    gains = bank_gains()
+    for code in gains:
+        gains[code][frequency] = 15.0
+    with pytest.raises(MeasurementError, match="not all positive"):
+        fit_bank(gains)
+
+
+# narrowing
 
 def test_falling_bandwidths_narrow():
     assert narrowing({"00": 450e6, "01": 180e6, "10": 130e6, "11": 100e6}) == 1

@@ -635,7 +635,7 @@ def parallel_rc(ohms, farads, frequencies):
 
 
 def test_bank_gains_follow_the_switched_resistance():
-    from virbel.bandwidth import BANK_IF_HZ, code_bandwidths
+    from virbel.bandwidth import BANK_IF_HZ, fit_bank
     from virbel.model import bank_gains_db
 
     # load alone 600 Ohm, quad 2 kOhm when balanced, weighted by a quarter
@@ -644,21 +644,16 @@ def test_bank_gains_follow_the_switched_resistance():
     loads = {code: parallel_rc(load_ohms, intrinsic + extra, BANK_IF_HZ)
              for code, extra in bank.items()}
     balanced = 1 / (1 / loads["00"] + 1 / quad_ohms)
-    poles = code_bandwidths(bank_gains_db(loads, balanced, weight), *BANK_IF_HZ)
+    fit = fit_bank(bank_gains_db(loads, balanced, weight))
 
+    # every code is the switched resistance across its whole capacitance, and nothing else moves
     switched = 1 / (1 / load_ohms + weight / quad_ohms)
-    reference = 1 / (2 * np.pi * switched * intrinsic)
-    assert poles["00"] == pytest.approx(reference, rel=1e-9)
-
-    # each code's response over code 00's is (1 + j f / reference) / (1 + j f / whole)
-    low, high = BANK_IF_HZ
-    for code in ("01", "10", "11"):
-        whole = 1 / (2 * np.pi * switched * (intrinsic + bank[code]))
-        fall = [abs((1 + 1j * f / reference) / (1 + 1j * f / whole)) for f in (low, high)]
-        ratio = fall[1] / fall[0]
-        expected = np.sqrt((ratio**2 * high**2 - low**2) / (1 - ratio**2))
-        assert poles[code] == pytest.approx(expected, rel=1e-9)
-    assert poles["01"] > poles["10"] > poles["11"]
+    for code, extra in bank.items():
+        whole = 1 / (2 * np.pi * switched * (intrinsic + extra))
+        assert fit.poles[code] == pytest.approx(whole, rel=1e-6)
+    for value in fit.lo_path_db.values():
+        assert value == pytest.approx(0, abs=1e-6)
+    assert fit.poles["00"] > fit.poles["01"] > fit.poles["10"] > fit.poles["11"]
 
 
 def test_bank_gains_need_code_00():
@@ -670,13 +665,44 @@ def test_bank_gains_need_code_00():
         bank_gains_db(loads, loads["11"], 0.25)
 
 
+def test_bank_impedance_at_the_old_ifs_fails():
+    from virbel.model import bank_gains_db
+
+    old = (50e6, 150e6)
+    loads = {code: parallel_rc(600.0, 1.5e-12 + extra, old)
+             for code, extra in {"00": 0.0, "01": 1e-12, "10": 2e-12, "11": 3e-12}.items()}
+    with pytest.raises(MeasurementError, match="4 IFs"):
+        bank_gains_db(loads, loads["00"], 0.25)
+
+
+def write_bank_records(folder, frequencies, codes=("00", "01", "10", "11")):
+    ones = np.ones(len(frequencies))
+    for code in codes:
+        write_complex(folder / f"load_bank_{code}.dat", np.array(frequencies),
+                      **{"v(ifp)": ones, "v(ifn)": -ones})
+    write_complex(folder / "operating_bank.dat", np.array(frequencies),
+                  **{"v(ifp)": ones, "v(ifn)": -ones})
+
+
+def test_bank_records_are_read_at_the_bank_ifs(tmp_path):
+    from virbel.bandwidth import BANK_IF_HZ
+
+    write_bank_records(tmp_path, np.arange(1, 7) * 50e6)
+    records = blocks.bank_records(tmp_path)
+    for code in ("00", "01", "10", "11"):
+        assert records["bank_ohms"][code].shape == (len(BANK_IF_HZ),)
+    assert records["bank_balanced_ohms"] == pytest.approx(np.full(len(BANK_IF_HZ), 2.0))
+
+
 def test_missing_bank_record_fails(tmp_path):
-    for code in ("00", "01", "10"):
-        write_complex(tmp_path / f"load_bank_{code}.dat", np.array([50e6, 100e6, 150e6]),
-                      **{"v(ifp)": [1, 1, 1], "v(ifn)": [-1, -1, -1]})
-    write_complex(tmp_path / "operating_bank.dat", np.array([50e6, 100e6, 150e6]),
-                  **{"v(ifp)": [1, 1, 1], "v(ifn)": [-1, -1, -1]})
+    write_bank_records(tmp_path, np.arange(1, 7) * 50e6, codes=("00", "01", "10"))
     with pytest.raises(MeasurementError, match="load_bank_11.dat"):
+        blocks.bank_records(tmp_path)
+
+
+def test_bank_record_on_the_old_grid_fails(tmp_path):
+    write_bank_records(tmp_path, [50e6, 100e6, 150e6])
+    with pytest.raises(MeasurementError, match="no row at 2e\\+08 Hz"):
         blocks.bank_records(tmp_path)
 
 

@@ -10,6 +10,7 @@ from synthetic import (IF_HZ, cosine, figures, stepped_grid, uneven_grid, write_
                        write_wrdata)
 from virbel import MeasurementError
 from virbel import post
+from virbel.bandwidth import BANK_IF_HZ
 
 ROOT = Path(__file__).resolve().parent.parent
 RF_AMPLITUDE = 0.01
@@ -181,25 +182,20 @@ def test_gain_missing_file_fails(tmp_path):
 
 # ifbw
 
-def write_bank(folder, poles, reference_pole=460e6, level_db=15.0, seed=70):
-    """ifbw_CC_FFF.dat for a reference code with its own pole and codes that each add a pole."""
-    def fall_db(frequency, pole):
-        return -10 * np.log10(1 + (frequency / pole) ** 2)
-
+def write_bank(folder, poles, lo_path=(0.0, 0.02, 0.06, 0.1), level_db=15.0, seed=70):
+    """ifbw_CC_FFF.dat for codes that each have one pole, behind a common LO-path factor."""
     gains = {}
-    for index, code in enumerate(["00"] + list(poles)):
-        for step, frequency in enumerate((50e6, 150e6)):
-            gain = level_db + fall_db(frequency, reference_pole)
-            if code != "00":
-                gain += fall_db(frequency, poles[code])
+    for index, (code, pole) in enumerate(poles.items()):
+        for step, (frequency, shift) in enumerate(zip(BANK_IF_HZ, lo_path)):
+            gain = level_db + shift - 10 * np.log10(1 + (frequency / pole) ** 2)
             gains[code, frequency] = gain
-            times = uneven_grid(150e-9, 10e-12, seed=seed + 2 * index + step)
+            times = uneven_grid(150e-9, 10e-12, seed=seed + 4 * index + step)
             write_mixer(folder / f"ifbw_{code}_{int(frequency / 1e6):03d}.dat", times,
                         RF_AMPLITUDE, if_amplitude(gain), if_hz=frequency)
     return gains
 
 
-BANK_POLES = {"01": 180e6, "10": 130e6, "11": 100e6}
+BANK_POLES = {"00": 430e6, "01": 150e6, "10": 115e6, "11": 78e6}
 
 
 def test_ifbw_end_to_end(tmp_path):
@@ -207,47 +203,74 @@ def test_ifbw_end_to_end(tmp_path):
     result = run_post("ifbw", tmp_path)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
+    assert list(values) == ["narrowing", "bw_00_mhz", "bw_01_mhz", "bw_10_mhz", "bw_11_mhz",
+                            "fit_residual_db", "gain_00_db", "gain_01_db", "gain_10_db",
+                            "gain_11_db"]
     assert values["narrowing"] == 1
-    assert values["bw_00_mhz"] == pytest.approx(460, rel=0.02)
+    assert values["fit_residual_db"] < 0.001
     for code, pole in BANK_POLES.items():
-        assert values[f"bw_{code}_mhz"] == pytest.approx(pole / 1e6, rel=0.01)
+        assert values[f"bw_{code}_mhz"] == pytest.approx(pole / 1e6, rel=0.005)
         assert values[f"gain_{code}_db"] == pytest.approx(gains[code, 50e6], abs=0.01)
-        assert values[f"gain_{code}_150_db"] == pytest.approx(gains[code, 150e6], abs=0.01)
 
 
 def test_ifbw_exchanged_codes_read_as_written(tmp_path):
     # the 01 and 10 records exchanged give each other's bandwidth
-    write_bank(tmp_path, {"01": 130e6, "10": 180e6, "11": 100e6})
+    write_bank(tmp_path, {"00": 430e6, "01": 115e6, "10": 150e6, "11": 78e6})
     values = post.ifbw(tmp_path)
     assert values["narrowing"] == 0
-    assert values["bw_01_mhz"] == pytest.approx(130, rel=0.01)
-    assert values["bw_10_mhz"] == pytest.approx(180, rel=0.01)
+    assert values["bw_01_mhz"] == pytest.approx(115, rel=0.005)
+    assert values["bw_10_mhz"] == pytest.approx(150, rel=0.005)
 
 
 def test_ifbw_missing_record_fails(tmp_path):
     write_bank(tmp_path, BANK_POLES)
-    (tmp_path / "ifbw_10_150.dat").unlink()
+    (tmp_path / "ifbw_10_200.dat").unlink()
     result = run_post("ifbw", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert "('10', 150000000.0)" in result.stderr
+    assert "('10', 200000000.0)" in result.stderr
+
+
+def test_ifbw_record_at_an_old_frequency_fails(tmp_path):
+    write_bank(tmp_path, BANK_POLES)
+    (tmp_path / "ifbw_10_300.dat").rename(tmp_path / "ifbw_10_150.dat")
+    result = run_post("ifbw", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "unexpected [('10', 150000000.0)]" in result.stderr
 
 
 def test_ifbw_garbled_record_fails(tmp_path):
     write_bank(tmp_path, BANK_POLES)
-    (tmp_path / "ifbw_11_050.dat").write_text((ROOT / "tests/cases/garbled.dat").read_text())
+    (tmp_path / "ifbw_11_300.dat").write_text((ROOT / "tests/cases/garbled.dat").read_text())
     result = run_post("ifbw", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+    assert "ifbw_11_300.dat" in result.stderr
 
 
 def test_ifbw_record_at_the_wrong_frequency_fails(tmp_path):
-    # a 150 MHz record whose tone sits at 50 MHz reads no fall, so the pole can't be found
+    # a 300 MHz record whose tone sits at 50 MHz reads almost no IF there
     write_bank(tmp_path, BANK_POLES)
     times = uneven_grid(150e-9, 10e-12, seed=90)
-    write_mixer(tmp_path / "ifbw_00_150.dat", times, RF_AMPLITUDE, if_amplitude(15.0))
+    write_mixer(tmp_path / "ifbw_00_300.dat", times, RF_AMPLITUDE, if_amplitude(15.0))
     result = run_post("ifbw", tmp_path)
     assert result.returncode != 0
+    assert result.stdout == ""
+    assert "one pole" in result.stderr
+
+
+def test_ifbw_exchanged_frequency_records_fail(tmp_path):
+    # the 100 and 200 MHz records of code 11 exchanged: each holds the other's tone
+    write_bank(tmp_path, BANK_POLES)
+    low, high = tmp_path / "ifbw_11_100.dat", tmp_path / "ifbw_11_200.dat"
+    low.rename(tmp_path / "swap.dat")
+    high.rename(low)
+    (tmp_path / "swap.dat").rename(high)
+    result = run_post("ifbw", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "one pole" in result.stderr
 
 
 # wake

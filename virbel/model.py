@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .bandwidth import BANK_IF_HZ, code_bandwidths
+from .bandwidth import BANK_IF_HZ, fit_bank
 from .errors import MeasurementError
 from .intercept import available_power_dbm, intercept
 from .noise import dsb_noise_factor, noise_figure_db
@@ -162,8 +162,15 @@ def bank_gains_db(bank_ohms, balanced_ohms, weight):
     """
     if "00" not in bank_ohms:
         raise MeasurementError("no load impedance at bank code 00")
+    shape = (len(BANK_IF_HZ),)
+    if np.shape(balanced_ohms) != shape:
+        raise MeasurementError(f"balanced IF impedance has shape {np.shape(balanced_ohms)},"
+                               f" not one value at each of {len(BANK_IF_HZ)} IFs")
     gains = {}
     for code, load in bank_ohms.items():
+        if np.shape(load) != shape:
+            raise MeasurementError(f"code {code}: load impedance has shape {np.shape(load)},"
+                                   f" not one value at each of {len(BANK_IF_HZ)} IFs")
         switched = switched_load(np.asarray(load), np.asarray(balanced_ohms), weight,
                                  open_ohms=np.asarray(bank_ohms["00"]))
         gains[code] = dict(zip(BANK_IF_HZ, gain_db(switched)))
@@ -392,8 +399,7 @@ class Model:
 
     def bandwidths_hz(self):
         b = self.blocks
-        gains = bank_gains_db(b.bank_ohms, b.bank_balanced_ohms, self.overlap)
-        return code_bandwidths(gains, *BANK_IF_HZ)
+        return fit_bank(bank_gains_db(b.bank_ohms, b.bank_balanced_ohms, self.overlap)).poles
 
     def supply_rejection_db(self, imbalance):
         """Supply ripple over the differential IF it causes when the two load halves differ

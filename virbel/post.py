@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .bandwidth import BANK_CODES, BANK_IF_HZ, code_bandwidths, narrowing
+from .bandwidth import BANK_CODES, BANK_IF_HZ, fit_bank, narrowing
 from .envelope import envelope, settle_time
 from .errors import MeasurementError
 from .intercept import available_power_dbm, intercept, intermodulation_frequencies
@@ -140,16 +140,19 @@ def ifbw(directory):
 
     gains = {code: {} for code in BANK_CODES}
     for (code, frequency), path in sorted(found.items()):
-        gains[code][frequency] = steady_gain_db(*mixer_trace(path), if_hz=frequency)
-    low, high = BANK_IF_HZ
-    poles = code_bandwidths(gains, low, high)
+        times, columns = mixer_trace(path)
+        try:
+            gains[code][frequency] = steady_gain_db(times, columns, if_hz=frequency)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+    fit = fit_bank(gains)
 
-    figures = {"narrowing": narrowing(poles)}
+    figures = {"narrowing": narrowing(fit.poles)}
     for code in BANK_CODES:
-        figures[f"bw_{code}_mhz"] = poles[code] / 1e6
+        figures[f"bw_{code}_mhz"] = fit.poles[code] / 1e6
+    figures["fit_residual_db"] = fit.residual_db
     for code in BANK_CODES:
-        figures[f"gain_{code}_db"] = gains[code][low]
-        figures[f"gain_{code}_150_db"] = gains[code][high]
+        figures[f"gain_{code}_db"] = gains[code][BANK_IF_HZ[0]]
     return figures
 
 

@@ -62,13 +62,13 @@ noise v(ifp, ifn) iifp lin 2 40meg 50meg
 setplot previous
 wrdata load_noise.dat onoise_spectrum inoise_spectrum
 
-* IF impedance at each bank code, at a 50 and a 150 MHz IF
+* IF impedance at each bank code, 50 to 300 MHz in 50 MHz steps for the bank IFs
 foreach code 00 01 10 11
   let high = @SUPPLY@ * floor($code / 10)
   let low = @SUPPLY@ * ($code - 10 * floor($code / 10))
   alter vbw1 dc = $&high
   alter vbw0 dc = $&low
-  ac lin 3 50meg 150meg
+  ac lin 6 50meg 300meg
   wrdata load_bank_{$code}.dat v(ifp) v(ifn)
 end
 alter vbw1 dc = 0

@@ -42,7 +42,7 @@ alter @iifp[acmag] = 1
 alter @iifn[acmag] = 1
 ac lin 3 30meg 50meg
 wrdata operating_if.dat v(ifp) v(ifn)
-ac lin 3 50meg 150meg
+ac lin 6 50meg 300meg
 wrdata operating_bank.dat v(ifp) v(ifn)
 alter @iifp[acmag] = 0
 alter @iifn[acmag] = 0
