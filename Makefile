@@ -15,7 +15,11 @@ CROSSING_LOGS := build/crossings
 
 TWO_TONE := two_tone/virbel.toml
 TWO_TONE_CORNERS := tt ss_cold ss_hot ff_hot
+TWO_TONE_CODES := 00 11
 TWO_TONE_LOGS := build/two_tone
+TWO_TONE_RUNS := $(foreach corner,$(TWO_TONE_CORNERS),$(TWO_TONE_CODES:%=$(corner).%))
+two_tone_at_00 :=
+two_tone_at_11 := --at bw1=1 --at bw0=1
 
 RECORDS_CONFIG := records/virbel.toml
 RECORDS_LOGS := build/records
@@ -115,30 +119,34 @@ crossing-%:
 		sed 1d $$log.log; \
 	done
 
-# The two-tone bench at each corner, outside CI, then the record in doc/two_tone.md. Every corner
-# is its own signoff sim with its own output folder, because two runs of one bench would
-# otherwise share build/signoff/virbel_two_tone.sim.two_tone and the later one empties it. Two
-# corners run at once, one ngspice each. signoff shortens the line of figures it prints, so the
-# post's own output is kept beside the printout. The record is written whatever the runs give,
-# and a failed corner fails the target after that.
+# The two-tone bench at each corner and bank code, outside CI, then the record in doc/two_tone.md.
+# Every corner at every code is its own signoff sim with its own output folder, CORNER.CODE under
+# build/two_tone, because two runs of one bench would otherwise share
+# build/signoff/virbel_two_tone.sim.two_tone and the later one empties it. Two runs go at once,
+# one ngspice each. Code 00 is the bench's own, so only code 11 takes --at. signoff shortens the
+# line of figures it prints, so the post's own output is kept beside the printout. The record is
+# written whatever the runs give, and a failed run fails the target after that.
 two-tone: netlists core layout pex
 	@rm -rf $(TWO_TONE_LOGS) && mkdir -p $(TWO_TONE_LOGS)
 	@start=$$(date +%s); \
-	$(MAKE) --no-print-directory -j2 $(TWO_TONE_CORNERS:%=two-tone-%); \
+	$(MAKE) --no-print-directory -j2 $(TWO_TONE_RUNS:%=two-tone-%); \
 	seconds=$$(( $$(date +%s) - start )); \
 	echo "wall time of the two-tone runs: $$seconds s"; \
 	python3 two_tone/record.py --config $(TWO_TONE) --logs $(TWO_TONE_LOGS) \
-		--corners $(TWO_TONE_CORNERS) --wall $$seconds --out doc/two_tone.md
+		--corners $(TWO_TONE_CORNERS) --codes $(TWO_TONE_CODES) --wall $$seconds --out doc/two_tone.md
 
+# One run of make two-tone, named CORNER.CODE. Each run folder holds one bench run, whose folder
+# name carries the --at settings, hence the wildcard.
 two-tone-%:
 	@log=$(TWO_TONE_LOGS)/two_tone.$*; \
-	command="signoff sim $(TWO_TONE) two_tone --corner $* --out $(TWO_TONE_LOGS)/$*"; \
+	command="$(strip signoff sim $(TWO_TONE) two_tone --corner $(basename $*) \
+		$(two_tone_at_$(patsubst .%,%,$(suffix $*))) --out $(TWO_TONE_LOGS)/$*)"; \
 	echo "$$command" > $$log.log; \
 	start=$$(date +%s); \
 	$$command >> $$log.log 2>&1; \
 	echo $$? > $$log.rc; \
 	echo $$(( $$(date +%s) - start )) > $$log.wall; \
-	cp $(TWO_TONE_LOGS)/$*/spec/two_tone/$*/post.log $$log.post.log 2>/dev/null; \
+	cp $(TWO_TONE_LOGS)/$*/spec/two_tone/*/post.log $$log.post.log 2>/dev/null; \
 	sed 1d $$log.log
 
 # Datasheet records outside CI: gain and match across the band and the wake-up at code 11 at

@@ -10,9 +10,10 @@ vss vss 0 0
 vpd pd 0 0
 vctl vctrl 0 {vdd}
 
-* bandwidth code 00, the widest
-vbw1 bw1 0 0
-vbw0 bw0 0 0
+* bandwidth code, 00 (the widest) unless the run sets bw1 and bw0
+.param bw1 = 0 bw0 = 0
+vbw1 bw1 0 {bw1 * vdd}
+vbw0 bw0 0 {bw0 * vdd}
 
 xrf rfp rfn two_tone_source amplitude={tone_amplitude}
 xlo lop lon lo_source

@@ -176,8 +176,9 @@ signoff sim signoff/virbel.toml conv --corner tt
 
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
 process ranges, outside CI, and writes doc/crossings.md. `make two-tone` runs the two-tone
-bench on the transistors at tt, ss_cold, ss_hot and ff_hot, two corners at a time and outside CI
-(about 5 minutes), and writes the IIP3 it measures at each corner to doc/two_tone.md.
+bench on the transistors at tt, ss_cold, ss_hot and ff_hot, each at bandwidth codes 00 and 11,
+two runs at a time and outside CI (about 9 minutes), and writes the IIP3 of every corner and code
+to doc/two_tone.md.
 `make records` runs the datasheet's records that CI leaves out (gain and input match at 2.40,
 2.44 and 2.48 GHz and the wake-up at bandwidth code 11 at every corner, and the gain against IF
 frequency at each code at tt), writes doc/records.md and draws doc/virbel_if_response.png.
