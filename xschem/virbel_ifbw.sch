@@ -4,80 +4,350 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -760 -300 0 1 {name=p1 lab=ifp}
-C {devices/iopin.sym} 760 -300 0 0 {name=p2 lab=ifn}
-C {devices/ipin.sym} -760 -610 0 0 {name=p3 lab=bw1}
-C {devices/ipin.sym} -760 210 0 0 {name=p4 lab=bw0}
-C {devices/iopin.sym} -760 -720 0 1 {name=p5 lab=vdd}
-C {devices/iopin.sym} -760 320 0 1 {name=p6 lab=vss}
-N -760 -300 -600 -300 {lab=ifp}
-N -600 -460 -600 -300 {lab=ifp}
-N -600 -300 -600 -60 {lab=ifp}
-N -600 -460 -530 -460 {lab=ifp}
-N -600 -380 -530 -380 {lab=ifp}
-N -600 -300 -530 -300 {lab=ifp}
-N -600 -140 -530 -140 {lab=ifp}
-N -600 -60 -530 -60 {lab=ifp}
-N -470 -460 -400 -460 {lab=n1p}
-N -470 -380 -400 -380 {lab=n1p}
-N -470 -300 -400 -300 {lab=n1p}
-N -400 -460 -400 -300 {lab=n1p}
-N -400 -300 -300 -300 {lab=n1p}
-N -300 -300 -30 -300 {lab=n1p}
-N -300 -300 -300 -260 {lab=n1p}
-N -470 -140 -400 -140 {lab=n0p}
-N -470 -60 -400 -60 {lab=n0p}
-N -400 -140 -400 -60 {lab=n0p}
-N -400 -60 -300 -60 {lab=n0p}
-N -300 -60 -30 -60 {lab=n0p}
-N -300 -60 -300 -20 {lab=n0p}
-N 760 -300 600 -300 {lab=ifn}
-N 600 -460 600 -300 {lab=ifn}
-N 600 -300 600 -60 {lab=ifn}
-N 600 -460 530 -460 {lab=ifn}
-N 600 -380 530 -380 {lab=ifn}
-N 600 -300 530 -300 {lab=ifn}
-N 600 -140 530 -140 {lab=ifn}
-N 600 -60 530 -60 {lab=ifn}
-N 470 -460 400 -460 {lab=n1n}
-N 470 -380 400 -380 {lab=n1n}
-N 470 -300 400 -300 {lab=n1n}
-N 400 -460 400 -300 {lab=n1n}
-N 400 -300 300 -300 {lab=n1n}
-N 300 -300 30 -300 {lab=n1n}
-N 300 -300 300 -260 {lab=n1n}
-N 470 -140 400 -140 {lab=n0n}
-N 470 -60 400 -60 {lab=n0n}
-N 400 -140 400 -60 {lab=n0n}
-N 400 -60 300 -60 {lab=n0n}
-N 300 -60 30 -60 {lab=n0n}
-N 300 -60 300 -20 {lab=n0n}
-N 0 -300 0 -260 {lab=vss}
-N 0 -60 0 -100 {lab=vss}
-N -760 -610 -240 -610 {lab=bw1}
-N -240 -660 -240 -610 {lab=bw1}
-N -240 -610 -240 -560 {lab=bw1}
-N -200 -630 -200 -610 {lab=b1n}
-N -200 -610 -200 -590 {lab=b1n}
-N -200 -610 -40 -610 {lab=b1n}
-N -40 -660 -40 -610 {lab=b1n}
-N -40 -610 -40 -560 {lab=b1n}
-N 0 -630 0 -610 {lab=g1}
-N 0 -610 0 -590 {lab=g1}
-N 0 -610 60 -610 {lab=g1}
-N -200 -720 0 -720 {lab=vdd}
-N -200 -720 -200 -690 {lab=vdd}
-N 0 -720 0 -690 {lab=vdd}
-N -200 -530 -200 -500 {lab=vss}
-N 0 -530 0 -500 {lab=vss}
-N -200 -500 0 -500 {lab=vss}
-N 60 -610 60 -360 {lab=g1}
-N 60 -360 0 -360 {lab=g1}
-N 0 -360 0 -340 {lab=g1}
-N -760 -720 -200 -720 {lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -220 -660 0 0 {name=MP1A
+C {devices/iopin.sym} -900 -250 0 1 {name=p1 lab=ifp}
+C {devices/iopin.sym} 900 -250 0 0 {name=p2 lab=ifn}
+C {devices/ipin.sym} -900 360 0 0 {name=p3 lab=bw1}
+C {devices/ipin.sym} -900 420 0 0 {name=p4 lab=bw0}
+C {devices/iopin.sym} -900 -700 0 1 {name=p5 lab=vdd}
+C {devices/iopin.sym} -900 760 0 1 {name=p6 lab=vss}
+C {devices/iopin.sym} -300 -580 3 0 {name=p7 lab=w1p}
+C {devices/iopin.sym} 300 -580 3 0 {name=p8 lab=w1n}
+C {devices/iopin.sym} -300 -330 3 0 {name=p9 lab=w2p}
+C {devices/iopin.sym} 300 -330 3 0 {name=p10 lab=w2n}
+C {devices/iopin.sym} -300 -80 3 0 {name=p11 lab=w3p}
+C {devices/iopin.sym} 300 -80 3 0 {name=p12 lab=w3n}
+N -900 -250 -600 -250 {lab=ifp}
+N 900 -250 600 -250 {lab=ifn}
+N -600 -500 -600 -250 {lab=ifp}
+N -600 -250 -600 0 {lab=ifp}
+N 600 -500 600 -250 {lab=ifn}
+N 600 -250 600 0 {lab=ifn}
+C {devices/lab_pin.sym} -900 -700 0 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -900 760 0 0 {name=l2 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -500 0 0 {name=MC1P
+L=1
+W=220
+nf=44
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -600 -500 -420 -500 {lab=ifp}
+N -380 -530 -380 -500 {lab=w1p}
+N -380 -470 -380 -500 {lab=w1p}
+N -380 -500 -300 -500 {lab=w1p}
+N -300 -500 -230 -500 {lab=w1p}
+N -230 -500 -30 -500 {lab=w1p}
+N -300 -580 -300 -500 {lab=w1p}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -430 0 0 {name=MH1P
 L=0.15
-W=0.84
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -230 -500 -230 -460 {lab=w1p}
+N -230 -460 -230 -430 {lab=w1p}
+N -270 -430 -270 -460 {lab=w1p}
+N -270 -460 -230 -460 {lab=w1p}
+C {devices/lab_pin.sym} -230 -400 0 0 {name=l3 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 1 {name=MC1N
+L=1
+W=220
+nf=44
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 600 -500 420 -500 {lab=ifn}
+N 380 -530 380 -500 {lab=w1n}
+N 380 -470 380 -500 {lab=w1n}
+N 380 -500 300 -500 {lab=w1n}
+N 300 -500 230 -500 {lab=w1n}
+N 230 -500 30 -500 {lab=w1n}
+N 300 -580 300 -500 {lab=w1n}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -430 0 1 {name=MH1N
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 230 -500 230 -460 {lab=w1n}
+N 230 -460 230 -430 {lab=w1n}
+N 270 -430 270 -460 {lab=w1n}
+N 270 -460 230 -460 {lab=w1n}
+C {devices/lab_pin.sym} 230 -400 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -520 1 0 {name=MS1A
+L=0.15
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -440 3 0 {name=MS1B
+L=0.15
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -30 -500 0 -500 {lab=w1p}
+N -30 -460 -30 -500 {lab=w1p}
+N 30 -460 30 -500 {lab=w1n}
+N 0 -460 30 -460 {lab=w1n}
+N 0 -540 0 -560 {lab=g1}
+N 0 -420 0 -400 {lab=g1}
+C {devices/lab_pin.sym} 0 -560 0 1 {name=l5 lab=g1}
+C {devices/lab_pin.sym} 0 -400 0 1 {name=l6 lab=g1}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -250 0 0 {name=MC2P
+L=1
+W=180
+nf=36
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -600 -250 -420 -250 {lab=ifp}
+N -380 -280 -380 -250 {lab=w2p}
+N -380 -220 -380 -250 {lab=w2p}
+N -380 -250 -300 -250 {lab=w2p}
+N -300 -250 -230 -250 {lab=w2p}
+N -230 -250 -30 -250 {lab=w2p}
+N -300 -330 -300 -250 {lab=w2p}
+C {sky130_fd_pr/nfet_01v8.sym} -250 -180 0 0 {name=MH2P
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -230 -250 -230 -210 {lab=w2p}
+N -230 -210 -230 -180 {lab=w2p}
+N -270 -180 -270 -210 {lab=w2p}
+N -270 -210 -230 -210 {lab=w2p}
+C {devices/lab_pin.sym} -230 -150 0 0 {name=l7 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 1 {name=MC2N
+L=1
+W=180
+nf=36
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 600 -250 420 -250 {lab=ifn}
+N 380 -280 380 -250 {lab=w2n}
+N 380 -220 380 -250 {lab=w2n}
+N 380 -250 300 -250 {lab=w2n}
+N 300 -250 230 -250 {lab=w2n}
+N 230 -250 30 -250 {lab=w2n}
+N 300 -330 300 -250 {lab=w2n}
+C {sky130_fd_pr/nfet_01v8.sym} 250 -180 0 1 {name=MH2N
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 230 -250 230 -210 {lab=w2n}
+N 230 -210 230 -180 {lab=w2n}
+N 270 -180 270 -210 {lab=w2n}
+N 270 -210 230 -210 {lab=w2n}
+C {devices/lab_pin.sym} 230 -150 0 1 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -270 1 0 {name=MS2A
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -190 3 0 {name=MS2B
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -30 -250 0 -250 {lab=w2p}
+N -30 -210 -30 -250 {lab=w2p}
+N 30 -210 30 -250 {lab=w2n}
+N 0 -210 30 -210 {lab=w2n}
+N 0 -290 0 -310 {lab=g2}
+N 0 -170 0 -150 {lab=g2}
+C {devices/lab_pin.sym} 0 -310 0 1 {name=l9 lab=g2}
+C {devices/lab_pin.sym} 0 -150 0 1 {name=l10 lab=g2}
+C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=MC3P
+L=1
+W=190
+nf=38
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -600 0 -420 0 {lab=ifp}
+N -380 -30 -380 0 {lab=w3p}
+N -380 30 -380 0 {lab=w3p}
+N -380 0 -300 0 {lab=w3p}
+N -300 0 -230 0 {lab=w3p}
+N -230 0 -30 0 {lab=w3p}
+N -300 -80 -300 0 {lab=w3p}
+C {sky130_fd_pr/nfet_01v8.sym} -250 70 0 0 {name=MH3P
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -230 0 -230 40 {lab=w3p}
+N -230 40 -230 70 {lab=w3p}
+N -270 70 -270 40 {lab=w3p}
+N -270 40 -230 40 {lab=w3p}
+C {devices/lab_pin.sym} -230 100 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 1 {name=MC3N
+L=1
+W=190
+nf=38
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 600 0 420 0 {lab=ifn}
+N 380 -30 380 0 {lab=w3n}
+N 380 30 380 0 {lab=w3n}
+N 380 0 300 0 {lab=w3n}
+N 300 0 230 0 {lab=w3n}
+N 230 0 30 0 {lab=w3n}
+N 300 -80 300 0 {lab=w3n}
+C {sky130_fd_pr/nfet_01v8.sym} 250 70 0 1 {name=MH3N
+L=0.15
+W=10
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 230 0 230 40 {lab=w3n}
+N 230 40 230 70 {lab=w3n}
+N 270 70 270 40 {lab=w3n}
+N 270 40 230 40 {lab=w3n}
+C {devices/lab_pin.sym} 230 100 0 1 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -20 1 0 {name=MS3A
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 3 0 {name=MS3B
+L=0.15
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -30 0 0 0 {lab=w3p}
+N -30 40 -30 0 {lab=w3p}
+N 30 40 30 0 {lab=w3n}
+N 0 40 30 40 {lab=w3n}
+N 0 -40 0 -60 {lab=g3}
+N 0 80 0 100 {lab=g3}
+C {devices/lab_pin.sym} 0 -60 0 1 {name=l13 lab=g3}
+C {devices/lab_pin.sym} 0 100 0 1 {name=l14 lab=g3}
+T {ifp side: gate on the IF, source, drain and well on the inner node} -780 -600 0 0 0.2 0.2 {}
+T {mirror of the ifp side} 780 -600 0 1 0.2 0.2 {}
+T {u1: 44 fingers of 5 um by 1 um, about 1.76 pF a side} -560 -450 0 0 0.2 0.2 {}
+T {u2: 36 fingers, about 1.44 pF a side} -560 -200 0 0 0.2 0.2 {}
+T {u3: 38 fingers, about 1.52 pF a side} -560 50 0 0 0.2 0.2 {}
+T {switch halves 5 um each in u1, 4 um in u2 and u3} 40 -580 0 0 0.2 0.2 {}
+T {every unit's zero near 2 GHz with vdd on the gate} 40 -560 0 0 0.2 0.2 {}
+T {hold: diode to vss, off at the operating point} -560 -380 0 0 0.2 0.2 {}
+T {clamps the inner node when the IF rises on wake} -560 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -600 400 0 0 {name=MPR1
+L=0.15
+W=1.68
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -87,7 +357,19 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -220 -560 0 0 {name=MN1A
+C {sky130_fd_pr/pfet_01v8.sym} -600 490 0 0 {name=MPR0
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} -600 600 0 0 {name=MNR1
 L=0.15
 W=0.42
 nf=1
@@ -99,19 +381,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -20 -660 0 0 {name=MP1B
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -560 0 0 {name=MN1B
+C {sky130_fd_pr/nfet_01v8.sym} -500 600 0 0 {name=MNR0
 L=0.15
 W=0.42
 nf=1
@@ -123,34 +393,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -200 -660 0 1 {name=l1 lab=vdd}
-C {devices/lab_pin.sym} -200 -560 0 1 {name=l2 lab=vss}
-C {devices/lab_pin.sym} 0 -660 0 1 {name=l3 lab=vdd}
-C {devices/lab_pin.sym} 0 -560 0 1 {name=l4 lab=vss}
-C {devices/lab_pin.sym} -200 -500 0 1 {name=l5 lab=vss}
-T {static code, minimum inverters} -420 -770 0 0 0.2 0.2 {}
-N -760 210 -240 210 {lab=bw0}
-N -240 160 -240 210 {lab=bw0}
-N -240 210 -240 260 {lab=bw0}
-N -200 190 -200 210 {lab=b0n}
-N -200 210 -200 230 {lab=b0n}
-N -200 210 -40 210 {lab=b0n}
-N -40 160 -40 210 {lab=b0n}
-N -40 210 -40 260 {lab=b0n}
-N 0 190 0 210 {lab=g0}
-N 0 210 0 230 {lab=g0}
-N 0 210 60 210 {lab=g0}
-N -200 100 0 100 {lab=vdd}
-N -200 100 -200 130 {lab=vdd}
-N 0 100 0 130 {lab=vdd}
-N -200 290 -200 320 {lab=vss}
-N 0 290 0 320 {lab=vss}
-N -200 320 0 320 {lab=vss}
-N 60 210 60 0 {lab=g0}
-N 60 0 0 0 {lab=g0}
-N 0 0 0 -20 {lab=g0}
-N -760 320 -200 320 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -220 160 0 0 {name=MP0A
+C {devices/lab_pin.sym} -580 370 0 1 {name=l15 lab=vdd}
+C {devices/lab_pin.sym} -580 400 0 1 {name=l16 lab=vdd}
+C {devices/lab_pin.sym} -580 490 0 1 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} -580 600 0 1 {name=l18 lab=vss}
+C {devices/lab_pin.sym} -480 600 0 1 {name=l19 lab=vss}
+C {devices/lab_pin.sym} -580 630 0 1 {name=l20 lab=vss}
+C {devices/lab_pin.sym} -480 630 0 1 {name=l21 lab=vss}
+N -580 430 -580 460 {lab=nor_m}
+N -580 520 -580 570 {lab=nor_o}
+N -580 570 -480 570 {lab=nor_o}
+N -480 570 -400 570 {lab=nor_o}
+N -400 570 -400 545 {lab=nor_o}
+N -900 360 -640 360 {lab=bw1}
+N -640 360 -640 400 {lab=bw1}
+N -640 400 -620 400 {lab=bw1}
+N -640 400 -640 600 {lab=bw1}
+N -640 600 -620 600 {lab=bw1}
+N -900 420 -660 420 {lab=bw0}
+N -660 420 -660 490 {lab=bw0}
+N -660 490 -620 490 {lab=bw0}
+N -660 490 -660 660 {lab=bw0}
+N -660 660 -540 660 {lab=bw0}
+N -540 660 -540 600 {lab=bw0}
+N -540 600 -520 600 {lab=bw0}
+C {sky130_fd_pr/pfet_01v8.sym} -360 490 0 0 {name=MPI1
 L=0.15
 W=0.84
 nf=1
@@ -162,7 +429,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -220 260 0 0 {name=MN0A
+C {sky130_fd_pr/nfet_01v8.sym} -360 600 0 0 {name=MNI1
 L=0.15
 W=0.42
 nf=1
@@ -174,7 +441,20 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} -20 160 0 0 {name=MP0B
+C {devices/lab_pin.sym} -340 460 0 1 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} -340 490 0 1 {name=l23 lab=vdd}
+C {devices/lab_pin.sym} -340 630 0 1 {name=l24 lab=vss}
+C {devices/lab_pin.sym} -340 600 0 1 {name=l25 lab=vss}
+N -380 490 -380 545 {lab=nor_o}
+N -380 545 -380 600 {lab=nor_o}
+N -340 520 -340 545 {lab=g1}
+N -340 545 -340 570 {lab=g1}
+N -340 545 -280 545 {lab=g1}
+N -400 545 -380 545 {lab=nor_o}
+C {devices/lab_pin.sym} -280 545 0 1 {name=l26 lab=g1}
+T {u1 on when bw1 or bw0 is high} -640 320 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -120 490 0 0 {name=l27 lab=bw1}
+C {sky130_fd_pr/pfet_01v8.sym} -100 490 0 0 {name=MPB1
 L=0.15
 W=0.84
 nf=1
@@ -186,7 +466,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} -20 260 0 0 {name=MN0B
+C {sky130_fd_pr/nfet_01v8.sym} -100 600 0 0 {name=MNB1
 L=0.15
 W=0.42
 nf=1
@@ -198,23 +478,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -200 160 0 1 {name=l6 lab=vdd}
-C {devices/lab_pin.sym} -200 260 0 1 {name=l7 lab=vss}
-C {devices/lab_pin.sym} 0 160 0 1 {name=l8 lab=vdd}
-C {devices/lab_pin.sym} 0 260 0 1 {name=l9 lab=vss}
-C {devices/lab_pin.sym} -200 100 0 1 {name=l10 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -460 3 0 {name=C1P1 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -380 3 0 {name=C1P2 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -300 3 0 {name=C1P3 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -460 1 1 {name=C1N1 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -380 1 1 {name=C1N2 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 1 1 {name=C1N3 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-T {unit 1: three 1.18 pF plates a side, 1.77 pF across the IF} -700 -540 0 0 0.2 0.2 {}
-T {mirror of the ifp side} 700 -540 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -320 1 0 {name=MS1
+C {devices/lab_pin.sym} -80 460 0 1 {name=l28 lab=vdd}
+C {devices/lab_pin.sym} -80 490 0 1 {name=l29 lab=vdd}
+C {devices/lab_pin.sym} -80 630 0 1 {name=l30 lab=vss}
+C {devices/lab_pin.sym} -80 600 0 1 {name=l31 lab=vss}
+N -120 490 -120 545 {lab=bw1}
+N -120 545 -120 600 {lab=bw1}
+N -80 520 -80 545 {lab=b1n}
+N -80 545 -80 570 {lab=b1n}
+N -80 545 -20 545 {lab=b1n}
+C {sky130_fd_pr/pfet_01v8.sym} 60 490 0 0 {name=MPI2
 L=0.15
-W=25
-nf=5
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 60 600 0 0 {name=MNI2
+L=0.15
+W=0.42
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -223,36 +511,46 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {25 um, zero near 2 GHz with vdd on the gate} 40 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 -230 0 0 {name=R1P
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-C {sky130_fd_pr/res_high_po.sym} 300 -230 0 1 {name=R1N
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
-mult=1
-}
-T {100 kohm, holds the inner plates at vss} -280 -240 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -300 -200 0 1 {name=l11 lab=vss}
-C {devices/lab_pin.sym} -320 -230 0 1 {name=l12 lab=vss}
-C {devices/lab_pin.sym} 300 -200 0 0 {name=l13 lab=vss}
-C {devices/lab_pin.sym} 320 -230 0 0 {name=l14 lab=vss}
-C {devices/lab_pin.sym} 0 -260 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -140 3 0 {name=C0P1 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -500 -60 3 0 {name=C0P2 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -140 1 1 {name=C0N1 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -60 1 1 {name=C0N2 model=cap_mim_m3_1 W=24.15 L=24.15 MF=1 spiceprefix=X}
-T {unit 0: two plates a side, 1.18 pF across the IF} -700 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 3 0 {name=MS0
+C {devices/lab_pin.sym} 80 460 0 1 {name=l32 lab=vdd}
+C {devices/lab_pin.sym} 80 490 0 1 {name=l33 lab=vdd}
+C {devices/lab_pin.sym} 80 630 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 80 600 0 1 {name=l35 lab=vss}
+N 40 490 40 545 {lab=b1n}
+N 40 545 40 600 {lab=b1n}
+N 80 520 80 545 {lab=g2}
+N 80 545 80 570 {lab=g2}
+N 80 545 140 545 {lab=g2}
+N -20 545 40 545 {lab=b1n}
+C {devices/lab_pin.sym} 140 545 0 1 {name=l36 lab=g2}
+T {u2 on when bw1 is high} -140 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 490 0 0 {name=MPA1
 L=0.15
-W=15
-nf=3
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 500 490 0 0 {name=MPA0
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MNA1
+L=0.15
+W=0.84
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -261,23 +559,69 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {15 um, the same zero as unit 1} 40 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 10 0 0 {name=R0P
-W=0.35
-L=100
-model=res_high_po
-spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 690 0 0 {name=MNA0
+L=0.15
+W=0.84
+nf=1
 mult=1
-}
-C {sky130_fd_pr/res_high_po.sym} 300 10 0 1 {name=R0N
-W=0.35
-L=100
-model=res_high_po
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1
 }
-C {devices/lab_pin.sym} -300 40 0 1 {name=l16 lab=vss}
-C {devices/lab_pin.sym} -320 10 0 1 {name=l17 lab=vss}
-C {devices/lab_pin.sym} 300 40 0 0 {name=l18 lab=vss}
-C {devices/lab_pin.sym} 320 10 0 0 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 0 -100 0 0 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 420 460 0 1 {name=l37 lab=vdd}
+C {devices/lab_pin.sym} 520 460 0 1 {name=l38 lab=vdd}
+C {devices/lab_pin.sym} 420 490 0 1 {name=l39 lab=vdd}
+C {devices/lab_pin.sym} 520 490 0 1 {name=l40 lab=vdd}
+C {devices/lab_pin.sym} 420 600 0 1 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 420 690 0 1 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 420 720 0 1 {name=l43 lab=vss}
+N 420 520 420 545 {lab=nand_o}
+N 420 545 420 570 {lab=nand_o}
+N 520 520 520 545 {lab=nand_o}
+N 520 545 420 545 {lab=nand_o}
+N 420 630 420 660 {lab=nand_m}
+C {devices/lab_pin.sym} 380 490 0 0 {name=l44 lab=bw1}
+C {devices/lab_pin.sym} 480 490 0 0 {name=l45 lab=bw0}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l46 lab=bw1}
+C {devices/lab_pin.sym} 380 690 0 0 {name=l47 lab=bw0}
+C {sky130_fd_pr/pfet_01v8.sym} 640 490 0 0 {name=MPI3
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 640 600 0 0 {name=MNI3
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 660 460 0 1 {name=l48 lab=vdd}
+C {devices/lab_pin.sym} 660 490 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 660 630 0 1 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 660 600 0 1 {name=l51 lab=vss}
+N 620 490 620 545 {lab=nand_o}
+N 620 545 620 600 {lab=nand_o}
+N 660 520 660 545 {lab=g3}
+N 660 545 660 570 {lab=g3}
+N 660 545 720 545 {lab=g3}
+N 520 545 560 545 {lab=nand_o}
+N 560 545 620 545 {lab=nand_o}
+C {devices/lab_pin.sym} 720 545 0 1 {name=l52 lab=g3}
+T {u3 on when bw1 and bw0 are high} 360 320 0 0 0.2 0.2 {}
+T {static CMOS, no current once the code is set; series pairs twice as wide} -560 740 0 0 0.2 0.2 {}
