@@ -322,3 +322,73 @@ def test_if_response_plot_names_make_records(tmp_path, if_records, capsys):
         assert image.size == (800, 500)
         assert image.info["Description"] == plots.caption(COMMIT, plots.RECORDS_SOURCE)
     assert "make records" in image.info["Description"]
+
+
+# -3 dB point
+
+def test_three_db_point_of_a_single_pole():
+    # from 1 MHz, two decades under the pole, the level is within 0.001 dB of DC
+    frequencies = np.geomspace(1e6, 1e9, 61)
+    gains = first_order(100e6)(frequencies)
+    crossing = plots.three_db_frequency(frequencies, gains)
+    assert crossing == pytest.approx(100e6 * np.sqrt(10 ** 0.3 - 1), rel=1e-3)
+    assert crossing == pytest.approx(100e6, rel=5e-3)
+
+
+def test_three_db_point_is_interpolated_in_log_frequency():
+    frequencies = [20e6, 50e6, 100e6, 400e6]
+    gains = [10.0, 9.0, 8.0, 6.0]
+    crossing = plots.three_db_frequency(frequencies, gains)
+    assert crossing == pytest.approx(200e6, rel=1e-12)
+
+    # a point exactly 3 dB down is its own crossing, and the first crossing is the one taken
+    assert plots.three_db_frequency(frequencies, [10.0, 9.0, 7.0, 9.0]) == pytest.approx(100e6)
+
+
+def test_three_db_point_from_the_lowest_if_of_the_sweep():
+    frequencies = np.array(post.IF_RESPONSE_MHZ) * 1e6
+    crossing = plots.three_db_frequency(frequencies, first_order(100e6)(frequencies))
+    # the level at 20 MHz is 0.17 dB under DC, so the point is 3.17 dB under DC
+    below_dc = 10 * np.log10(1 + 0.2 ** 2) + 3.0
+    assert crossing == pytest.approx(100e6 * np.sqrt(10 ** (below_dc / 10) - 1), rel=0.01)
+
+
+def test_curve_within_3_db_has_no_point():
+    frequencies = np.array(post.IF_RESPONSE_MHZ) * 1e6
+    gains = first_order(600e6)(frequencies)
+    assert gains[0] - gains[-1] < 3.0
+    assert plots.three_db_frequency(frequencies, gains) is None
+
+    # a rise is no fall
+    assert plots.three_db_frequency(frequencies, gains[::-1]) is None
+
+
+@pytest.mark.parametrize("frequencies, gains, message", [
+    ([], [], r"0 IF points"),
+    ([20e6], [15.0], r"1 IF points"),
+    ([20e6, 50e6, 100e6], [15.0, 14.0], r"3 IF frequencies against 2 gains"),
+    ([50e6, 20e6, 100e6], [15.0, 14.0, 10.0], r"50 20 100 MHz are not positive and rising"),
+    ([20e6, 50e6, 50e6], [15.0, 14.0, 10.0], r"are not positive and rising"),
+    ([0.0, 50e6, 100e6], [15.0, 14.0, 10.0], r"are not positive and rising"),
+    ([20e6, 50e6, 100e6], [15.0, np.nan, 10.0], r"NaN or infinity"),
+])
+def test_unusable_if_curve_fails(frequencies, gains, message):
+    with pytest.raises(MeasurementError, match=message):
+        plots.three_db_frequency(frequencies, gains)
+
+
+def test_plot_marks_the_3_db_points(if_records):
+    curves = plots.if_response_curves(if_records)
+    axis = plots.if_response_figure(curves, COMMIT).axes[0]
+    marks = axis.collections
+    assert len(marks) == 3
+    for mark, code in zip(marks, ["01", "10", "11"]):
+        frequencies, gains = curves[code]
+        crossing = plots.three_db_frequency(frequencies, gains)
+        np.testing.assert_allclose(mark.get_offsets(), [[crossing / 1e6, gains[0] - 3.0]])
+        assert crossing == pytest.approx(POLES_HZ[code], rel=0.05)
+
+    labels = [text.get_text() for text in axis.get_legend().get_texts()]
+    expected = [f"code {code}, -3 dB at {plots.three_db_frequency(*curves[code]) / 1e6:.0f} MHz"
+                for code in ["01", "10", "11"]]
+    assert labels == ["code 00, -3 dB above 300 MHz"] + expected

@@ -33,6 +33,10 @@ SIZE_IN = (8.0, 5.0)
 DPI = 100
 PALETTE_COLOURS = 64
 
+# fall from the low-frequency level marked on the IF response
+FALL_DB = 3.0
+IF_TICKS_MHZ = (20, 50, 100, 200, 300)
+
 
 def corner_folder(records, bench, corner):
     folder = Path(records) / bench / corner
@@ -171,6 +175,35 @@ def if_response_curves(records):
     return {code: curves[code] for code in CODES}
 
 
+# The level is the gain at the lowest IF of the sweep (20 MHz), not a fit to DC. A pole near
+# 100 MHz already takes 0.17 dB off at 20 MHz, which moves its mark about 3 % above the pole.
+def three_db_frequency(frequencies, gains, fall_db=FALL_DB):
+    """IF in Hz where the gain first falls fall_db below its lowest-IF level, or None."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != gains.shape:
+        raise MeasurementError(f"{frequencies.size} IF frequencies against {gains.size} gains")
+    if frequencies.size < 2:
+        raise MeasurementError(f"{frequencies.size} IF points, need at least 2")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gains))):
+        raise MeasurementError("IF frequencies or gains hold NaN or infinity")
+    if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
+        listed = " ".join(f"{value / 1e6:g}" for value in frequencies)
+        raise MeasurementError(f"IF frequencies {listed} MHz are not positive and rising")
+
+    target = gains[0] - fall_db
+    below = np.flatnonzero(gains <= target)
+    if below.size == 0:
+        return None
+
+    # straight line in dB against log frequency between the points either side
+    after = below[0]
+    before = after - 1
+    share = (gains[before] - target) / (gains[before] - gains[after])
+    logs = np.log(frequencies[[before, after]])
+    return float(np.exp(logs[0] + share * (logs[1] - logs[0])))
+
+
 # figures
 
 def check_commit(commit):
@@ -272,13 +305,33 @@ def if_response_figure(curves, commit):
     figure, axes = new_figure(commit, "Conversion gain against IF at maximum control, tt",
                               source=RECORDS_SOURCE)
     axis = axes[0, 0]
+    handles, labels = [], []
     for index, (code, (frequencies, gains)) in enumerate(curves.items()):
-        axis.plot(frequencies / 1e6, gains, marker="o", markersize=3,
-                  color=CODE_COLOURS.get(code, f"C{index}"), label=f"code {code}")
+        code_colour = CODE_COLOURS.get(code, f"C{index}")
+        line, = axis.plot(frequencies / 1e6, gains, marker="o", markersize=3, color=code_colour,
+                          label=f"code {code}")
+
+        # a curve that stays within 3 dB is left unmarked, since its point lies beyond the sweep
+        crossing = three_db_frequency(frequencies, gains)
+        if crossing is None:
+            handles.append(line)
+            labels.append(f"code {code}, -{FALL_DB:g} dB above {frequencies[-1] / 1e6:.0f} MHz")
+            continue
+        mark = axis.scatter([crossing / 1e6], [gains[0] - FALL_DB], s=49, marker="D",
+                            facecolors="white", edgecolors=code_colour, linewidths=1.5, zorder=3)
+        handles.append((line, mark))
+        labels.append(f"code {code}, -{FALL_DB:g} dB at {crossing / 1e6:.0f} MHz")
+
+    # log IF, so the straight segments between points are the interpolation the marks use
+    axis.set_xscale("log")
+    axis.set_xticks(IF_TICKS_MHZ, [f"{value:g}" for value in IF_TICKS_MHZ])
+    axis.set_xticks([], minor=True)
     axis.set_xlabel("IF (MHz), RF at 2.44 GHz")
     axis.set_ylabel("conversion gain (dB)")
     axis.grid(True, alpha=0.3)
-    axis.legend(loc="lower left", fontsize=8, title="bw1 bw0", title_fontsize=8)
+    axis.legend(handles, labels, loc="lower left", fontsize=8,
+                title=f"bw1 bw0, -{FALL_DB:g} dB from the gain at the lowest IF",
+                title_fontsize=8)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     return figure
 
