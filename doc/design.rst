@@ -53,8 +53,8 @@ Blocks
        reference and the sinks, a switched divider for vb_cm, pd buffer
      - no
    * - virbel_ifbw
-     - IF bandwidth bank: two switched MIM units between ifp and ifn, the buffers that drive
-       their switches from bw1 and bw0
+     - IF bandwidth bank: three switched units of MOS capacitors in isolated p-wells between
+       ifp and ifn, and the thermometer decoder that drives their switches from bw1 and bw0
      - no
 
 The inductors Lg (6.5 nH) and Ls (1.2 nH) are lumped models with Q = 10 at 2.44 GHz and a
@@ -565,62 +565,144 @@ IF bandwidth bank
 Two static pins, bw1 and bw0, narrow the IF from the intrinsic pole (code 00) to about 100 MHz
 (code 11). They must be driven, never left open. The bank sits between ifp and ifn only, so it
 loads the differential mode and leaves the common mode, and with it the CMFB loop, the wake-up
-and the supply rejection, as they are.
+and the supply rejection, nearly as they are.
 
-Each unit is a row of MIM plates from ifp to an inner node, an NMOS switch between the two inner
-nodes, and the mirror row from the other inner node to ifn. Unit 0 has two plates a side and unit 1
-three, all 1.18 pF (24.15 um square), so they add 1.18 pF and 1.77 pF across the IF. The inner
-nodes are held at vss by 100 kOhm of res_high_po, so the switch sees the whole supply as gate
-drive with no body effect. A switch at the IF common mode would not turn on at ss_cold, where the
-common mode is about 1.17 V. Each switch is sized so that its on-resistance puts the unit's zero
-near 2 GHz (MS1 25 um, MS0 15 um, both 0.15 um long), and two minimum inverters buffer each pin
-onto its switch gate. Off, a unit leaves a few fF on each output through the inner node's
-junctions. The bank draws no DC current.
+Each of the three units is a capacitor from ifp to an inner node, an NMOS switch between the two
+inner nodes, and the mirror capacitor from the other inner node to ifn. The capacitors are
+nfet_01v8 devices in strong inversion, with the gate on the IF and source, drain and body on the
+inner node. Their gate capacitance is about 8 fF/um2 and moves by under 1 % over the corners,
+where a MIM moves by about 13 % each way with the cap corner. The MIM's spread came on top of the
+IF resistance's, and together they spread each code by more than its window allows
+(doc/notes/ifbw-corner-spread.md). With the MOS capacitors each code spreads with the IF
+resistance alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 22 22 28
+
+   * - Unit
+     - On at codes
+     - Capacitors, each side
+     - Switch, two halves
+     - Why
+   * - u1
+     - 01, 10, 11
+     - 44 fingers of 5 um by 1 um
+     - 2 x 5 um by 0.15 um
+     - centres code 01 with u2 and u3 off
+   * - u2
+     - 10, 11
+     - 36 fingers
+     - 2 x 4 um
+     - centres code 10 with u3 off
+   * - u3
+     - 11
+     - 38 fingers
+     - 2 x 4 um
+     - centres code 11
+
+The decoding is a thermometer, so each code's capacitance is set by one more unit and every code
+can be centred in its own window: u1 follows bw1 OR bw0 (a NOR and an inverter), u2 follows bw1
+(two inverters) and u3 follows bw1 AND bw0 (a NAND and an inverter). The gates are static CMOS and
+draw no current once the code is set. Each switch gate is driven to vdd and its channel sits near
+vss, so it has the whole supply as gate drive at every corner. A switch at the IF common mode
+would not turn on at ss_cold, where the common mode is about 1.17 V.
+
+Each inner node is its own p-well in a deep n-well at vdd. On the substrate, a MOS capacitor's
+channel depletion and junctions would hang about 0.4 of its capacitance from the inner node to
+vss, so an off unit would still load each output by about 0.3 of its size and pull code 00 under
+its row at the slow corners. In the isolated well the source, drain, channel and well move
+together, and only the well's junction to the deep n-well stays, about 0.24 fF/um2 of well at
+tt with vdd across it. A trial cell run through ``signoff extract`` showed the transistor's body
+on the well and that junction as a plain capacitor of 0.12 fF/um2, which ngspice cannot bias, so
+the wire file carries it instead as the kit's junction on each inner node (virbel_wells). The
+well is taken as 1.7 times its unit's gate area plus 20 um2 for its tap, an estimate until the
+bank is drawn. The kit's own subcircuit for that junction has a series resistance of 0.9 nOhm
+that makes ngspice's matrix singular at the inner node, so the wire file has a model card with
+the kit's parameters and none (doc/notes/well-junction-series-resistance.md). The units are
+sized with the off units' wells counted, since they load every code but 11.
+
+Each inner node is held near vss by a diode-connected nfet_01v8 in its well (10 um by 0.15 um),
+with gate and drain on the inner node and source on vss. At the operating point it is off, and
+the node sits at about 0.03 to 0.2 V, where its subthreshold current meets the well's leakage.
+Its gigaohms put the inner node's pole and zero far below the CMFB loop's crossover, so the
+common mode sees each unit as the capacitor in series with its well junction, about 0.33 pF per
+side for the whole bank at 50 MHz. A resistor of 100 kOhm would put that pair on the crossover,
+below which the common mode sees the whole bank as if it were grounded. The diode has a second
+duty. When the IF rises on wake-up, the channel's charge has to come through the inner node,
+which is pumped up with the IF. The diode clamps it near 0.5 V within the rise, where the
+capacitor is still inverted, and it then decays over microseconds. At code 11 the gain after
+700 ns of wake-up is within 0.02 dB of its final value at ss_cold. Entering power-down the
+inner nodes are driven below vss instead, which biases the wells' junctions to the deep n-well
+further off, so no junction current flows into the substrate (see the pd-entry record).
+
+The kit's nfet_01v8 model has no channel or gate resistance, so the capacitors simulate without
+either, and the bank bench's zeros show only the switches. The channel's share is worked by
+hand. At ss_cold, with the IF at 1.17 V and the inner node at 0.2 V, the overdrive is about
+0.37 V, so the inverted channel is about 10 kOhm per square (un Cox about 270 uA/V2). A finger of
+5 um by 1 um is 2 kOhm end to end, and fed from both source and drain its distributed RC acts as
+a twelfth of that, 170 Ohm. The gate poly adds about 80 Ohm a finger, fed from one end. Over 38
+fingers that is 6.5 Ohm per capacitor, 13 Ohm for the two in series, against the 0.76 pF that u3
+puts across the IF: a zero near 16 GHz, which moves the unit's measured zero (about 1.6 GHz,
+set by the switch's 130 Ohm) down by under a tenth. u1 and u2 come out alike.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - Overlap
+     - R per side
+     - C at 00
+     - C at 01
+     - C at 10
+     - C at 11
+     - Spread
+   * - TABLE
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+
+BANKTEXT
 
 .. list-table::
    :header-rows: 1
    :widths: 12 22 22 22 22
 
    * - Code
-     - Units on
-     - Across the IF (tt)
-     - Bandwidth at tt
-     - Gain at 50 MHz at tt
-   * - 00
-     - none
-     - 0.02 pF
-     - 446 MHz
-     - 14.86 dB
-   * - 01
-     - unit 0
-     - 1.19 pF
-     - 173 MHz
-     - 14.50 dB
-   * - 10
-     - unit 1
-     - 1.78 pF
-     - 129 MHz
-     - 14.21 dB
-   * - 11
-     - both
-     - 2.95 pF
-     - 86 MHz
-     - 13.48 dB
+     - Window
+     - Lowest corner
+     - Highest corner
+     - Room, low and high
+   * - TABLE2
+     -
+     -
+     -
+     -
 
-The figures come from the bank and ifbw benches on commit f1fcfbf (``signoff sim
-signoff/virbel.toml ifbw bank``). The bandwidth is measured by conversion on the transistors at
-maximum control, at a 50 MHz and a 150 MHz IF with the RF held at 2.44 GHz and the LO moved to
-2.29 GHz, so the input match takes no part. Each code's fall from 50 to 150 MHz is divided by code
-00's, which takes out what the LO path and the IF node's own capacitance do at 150 MHz, and is
-turned into a first-order pole. Code 00 is read from its own fall. An AC run with the quad
-balanced would see about 221 Ohm per side instead of the 271 Ohm of the switching quad, and read
-code 11 about a third too wide.
+The bandwidth is measured by conversion on the transistors at maximum control, with the RF held
+at 2.44 GHz and the LO moved, so the input match takes no part (benches/ifbw.sp). Each code runs
+at a 50, 100, 200 and 300 MHz IF. Moving the LO changes the LO path's gain too, and that change is
+the same at every code, so the fit (virbel.bandwidth.fit_bank) takes each code as a level and one
+first-order pole, with one LO-path factor per IF common to all codes and code 00's pole among the
+unknowns. The figure is each code's -3 dB bandwidth, code 00's own pole included, which is what
+the next stage sees. The first bank's figure divided each code by code 00, which gives the pole
+that the bank adds and read 10 to 15 % high. The fit refuses gains that depart from one pole per
+code by more than 0.005 dB rms (the transistors leave 0.001 to 0.003 dB), a pole that runs out of
+the range the IFs can see, and a pole that a 0.01 dB error in one gain would move by more than
+5 %. At tt such an error moves a narrow code by about 0.3 %, under a tenth of its room. An AC run
+with the quad balanced would see about 221 Ohm per side instead of the switching quad's 290 Ohm,
+and read code 11 about a third too wide.
 
-The pole moves with the IF resistance and the MIM, and over the corners each code's bandwidth
-moves by a factor of about 1.65, which just exceeds a window of plus and minus 25 %. The bank is
-sized to balance the misses, and codes 01, 10 and 11 each miss their row at one corner by 2.5 to
-7 % (doc/notes/ifbw-corner-spread.md). The order of the codes holds at every corner, and a row
-checks it.
+The bank bench holds the capacitance across the IF at codes 01 and 10 as a share of code 11's,
+against the shares that the sizes give at tt (0.421 and 0.703), within 3 %. A decoder that
+exchanged its OR and AND would keep the capacitance rising at every step, which bank_order and
+ifbw_narrowing would pass, and these rows catch it. Code 00's share is only the off units' wells,
+whose junction moves by about 20 % with the corner, so it has no such row.
 
 Sign-off configurations
 -----------------------

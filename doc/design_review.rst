@@ -409,36 +409,39 @@ comparing the model with the transistors.
      - Switches at the IF common mode do not turn on at ss_cold: the common mode is about 1.17 V,
        a pfet_01v8 with its gate at 0 V has about 1.28 V of threshold with its body effect, and
        an nfet_01v8 with its gate at vdd has 0.53 V of drive. Every code would read code 00.
-     - Each unit is MIM, NMOS switch, MIM, with the inner nodes held at vss by 100 kOhm of
-       res_high_po, so the switch gets the whole supply as gate drive.
+     - Each unit is capacitor, NMOS switch, capacitor, with the inner nodes held near vss, so
+       the switch gets the whole supply as gate drive. The first bank used MIMs and 100 kOhm
+       holds, the present one MOS capacitors and diode holds (MC1, MC2).
      - bank bench (rows bank_balance, bank_zero) and ifbw at every corner (row ifbw_narrowing)
    * - MB2
      - serious
      - An AC bench with the quad held balanced sees about 221 Ohm per side instead of the
        271 Ohm of the switching quad and reads code 11 about a third wide.
-     - The bandwidth comes from transient conversion on the transistors at a 50 and a 150 MHz IF,
-       each code's fall divided by code 00's.
-     - ifbw at every corner; pytest of the pole and the division (tests/test_bandwidth.py)
+     - The bandwidth comes from transient conversion on the transistors, now at 50, 100, 200
+       and 300 MHz and fitted jointly (BR1).
+     - ifbw at every corner; tests/test_bandwidth.py
    * - MB4
      - minor
      - A rule of 1 fF between the two outputs' capacitances is far tighter than the supply
        rejection needs (35 dB allows some 300 fF).
-     - The rule is 20 fF. The schematic bank reads under 5 fF at every corner, from the
-       switch's unequal drain and source junctions.
+     - The rule is 20 fF. The present bank splits each switch into two halves, one in each
+       side's well, and reads under 1 fF at every corner.
      - bank bench (row bank_balance); psrr over 16 seeds at code 11 (row supply_rejection_code11)
    * - MB5
      - minor
      - Moving the RF to 2.54 GHz for the 150 MHz point would mix the input match's roll-off into
        the IF pole and read 9 to 16 % low.
-     - The RF stays at 2.44 GHz and the LO moves to 2.29 GHz.
+     - The RF stays at 2.44 GHz and the LO moves, down to 2.14 GHz for the 300 MHz point.
      - benches/ifbw.sp
    * - BW1
      - serious
      - Over the four corners each code's bandwidth moves by a factor of about 1.65 (IF
        resistance 223 to 329 Ohm, MIM plus 12.5 and minus 11.8 %), where plus and minus 25 %
        allows 1.67. With two units, no sizing meets the rows of codes 01, 10 and 11 together.
-     - Not fixed. Three sizings were run, and the bank keeps the one with the smallest misses
-       (2.5 to 7 % at one corner for each code). The rows stay in signoff/pending.
+     - Three sizings of the MIM bank missed at one corner for each code. With the figure read
+       as the -3 dB bandwidth (BR1) and the MIMs replaced by MOS capacitors (BR3), each code
+       spreads by 1.42 to 1.46 and is centred in its window, with 6 to 8 % of room at each
+       edge.
      - ifbw at every corner; doc/notes/ifbw-corner-spread.md
    * - M1
      - moderate
@@ -467,9 +470,9 @@ Review of the bandwidth and extraction plan
 -------------------------------------------
 
 The bank's first sizing and the sign-off time were read by one reviewer, with no simulation,
-against the design document and the project's records. The bandwidth figure, the thermometer
-bank of MOS capacitors and the bank's place in the macro (BR1 to BR4 and BR6) are not built yet,
-and BW1 above stays open until they are. The merged extraction (BR5) is built.
+against the design document and the project's records. The merged extraction (BR5) was built
+first, then the bandwidth figure and the thermometer bank of MOS capacitors (BR1 to BR4). The
+bank's place in the macro (BR6) belongs to the drawn macro and is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -480,6 +483,50 @@ and BW1 above stays open until they are. The merged extraction (BR5) is built.
      - Failing case
      - Fix
      - Covered by
+   * - BR1
+     - serious
+     - The rows ifbw_code01, 10 and 11 judged the pole of each code's gain divided by code 00's,
+       which is the pole that the bank adds and not the -3 dB bandwidth. That division also
+       takes out code 00's own pole, so every figure read high: 173, 129 and 86 MHz at tt where
+       the curves are 3 dB down near 151, 116 and 78 MHz.
+     - The figure is the -3 dB bandwidth of the conversion at each code, fitted at 50, 100, 200
+       and 300 MHz with one LO-path factor per IF common to every code and each code a
+       first-order pole, code 00's among the unknowns (virbel.bandwidth.fit_bank).
+     - ifbw at every corner (rows ifbw_code00 to ifbw_code11); tests/test_bandwidth.py (known
+       poles with an LO path, a pair of poles where the added pole alone must be refused,
+       exchanged frequencies and codes, garbled and missing records)
+   * - BR2
+     - serious
+     - A centred bank keeps only a few percent of room, and a 0.01 dB error in one gain moved
+       code 10's two-frequency figure by about 0.3 %, so the rows could pass or fail on solver
+       error.
+     - Each code is centred on its window's geometric mean over the four corners and its room
+       is printed. The fit refuses a pole that a 0.01 dB error in one gain moves by more than
+       5 %. With four IFs such an error moves a narrow code by 0.27 to 0.30 % at tt, under a
+       tenth of the room. Re-centring on the drawn bank belongs to the drawn macro.
+     - ifbw at every corner; tests/test_bandwidth.py (a 0.5 % move of one pole is read as
+       0.5 % within 0.05 %, and 0.005 dB on any gain moves no narrow code by more than 0.5 %)
+   * - BR3
+     - serious
+     - The IF resistance alone moves by about 1.48 over the corners, the quad's share of it
+       cannot be taken off within the constant-gm bias, and the MIM added its own 1.28.
+     - The bank's capacitors are nfet_01v8 devices in strong inversion, whose gate capacitance
+       moves by under 1 % over the corners, in isolated p-wells. Each code now spreads by 1.42
+       to 1.46 over the corners against the window's 1.67. No structural change was made to
+       the quad.
+     - ifbw at every corner; the design document's table of overlap, IF resistance,
+       capacitance and bandwidth; make two-tone at code 11
+   * - BR4
+     - serious
+     - With the NOR and the NAND of the thermometer decoder exchanged, codes 01 and 10 lose
+       capacitance but still rise at every step, so bank_order, ifbw_narrowing and code 11 do
+       not see it.
+     - Rows hold the bank's capacitance at codes 01 and 10 as a share of code 11's within 3 %
+       of the design shares (0.421 and 0.703 at tt). Code 00's share is only the off units'
+       well junctions, which move by about 20 % with the corner, so it has no such row.
+     - bank bench at every corner (rows bank_share_01, bank_share_10); planted faults
+       tests/faults/bank_decoder_exchanged.patch (caught by bank_share_01) and
+       tests/faults/bank_bits_swapped.patch (caught by bank_order)
    * - BR5
      - moderate
      - Magic's own merge writes a merged device as one finger's w with M=N. The kit draws
@@ -493,3 +540,65 @@ and BW1 above stays open until they are. The merged extraction (BR5) is built.
      - tests/test_extraction.py (an eight-finger case whose merged l times w is the sum over
        its fingers, unlike parallel devices left apart in both orders, unreadable lines);
        signoff's match of build/pex/virbel_core.spice in every configuration
+   * - BR6
+     - moderate
+     - A bank drawn over the load would couple its plates to the load's metal 2 on nets that
+       carry vdd, the PMOS gates and pd, some 25 fF per side that no row would see.
+     - The bank sits in its own area beside the load, with nothing of it over another cell. Not
+       built yet, since the bank is not drawn.
+     - the drawn macro's extraction
+
+Review of the MOS-capacitor bank
+--------------------------------
+
+The MOS capacitors that replaced the MIMs (BR3) were read by one more reviewer, with the
+device-level figures, the first bank's records and the kit's model cards, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - MC1
+     - serious
+     - On the substrate, a MOS capacitor's channel depletion and junctions hang about 0.43 of its
+       capacitance from the inner node to vss, so an off unit still loads each output by about
+       0.3 of its size. For the whole bank that would pull code 00 under its 200 MHz row at the
+       slow corners.
+     - Each inner node is an isolated p-well in a deep n-well at vdd, tied to the capacitor's
+       source and drain, so only the well's junction to the deep n-well stays. A trial cell run
+       through ``signoff extract`` showed the well as the device's body and the junction as a
+       plain capacitor of 0.12 fF/um2, so the kit's junction goes into the wire file as an
+       estimate. The units are sized with the off units counted. Code 00 reads 284 MHz at the
+       slow corners.
+     - ifbw at every corner (row ifbw_code00); bank bench (the off units' share, share_00)
+   * - MC2
+     - moderate
+     - With 100 kOhm holds, each inner node's pole and zero sat on the CMFB loop's crossover,
+       below which the common mode sees the whole bank as if grounded.
+     - Each hold is a diode-connected nfet_01v8 in the well, off at the operating point, where
+       its gigaohms put the pole and zero far below the crossover. The common mode sees about
+       0.33 pF per side from the bank at 50 MHz.
+     - cmfb at every corner at code 11 and over 16 seeds at codes 00 and 11 (rows
+       cmfb_stability_code11, cmfb_stability_code11_mismatch); psrr over 16 seeds and wake at
+       code 11 (rows supply_rejection_code11, wakeup_code11)
+   * - MC3
+     - moderate
+     - Entering power-down, the clamps pull the IF to vss far faster than the inner nodes can
+       follow, so each inner node is driven below vss, and on the substrate that forward-biases
+       junctions into the substrate shared with the baseband processor.
+     - In the isolated well the inner node's junctions are to the deep n-well at vdd, which a
+       fall below vss biases further off. A pd-entry bench at ff_hot prints the bank's peak and
+       total junction current into the substrate and into the deep n-well.
+     - benches/pd_entry.sp at ff_hot (make records)
+   * - MC4
+     - minor
+     - The bank bench measured the zero at codes 01 and 10 only, which with thermometer decoding
+       never isolates u3, and the kit's model has no channel or gate resistance.
+     - Each unit's zero is read from the admittance it adds at its own code, and the channel's
+       own zero is worked by hand in the design document.
+     - bank bench at every corner (row bank_zero, figures zero_u1_ghz to zero_u3_ghz)

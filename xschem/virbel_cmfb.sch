@@ -222,8 +222,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 T {28 uA} -600 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -100 0 0 {name=CI model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-T {integrator, referred to vrep so the trim wakes at nominal} -800 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -100 0 0 {name=CI model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
+T {integrator referred to vrep, two 27 um plates for a 3.5 MHz crossover} -800 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1420 -100 0 0 {name=MA
 L=1
 W=2

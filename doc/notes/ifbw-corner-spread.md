@@ -28,8 +28,8 @@ and a bank with the units in a ratio of two, as in attempt 2, at 11 %. Attempt 3
 best. Its units are two and three plates of 1.18 pF a side, so every MIM is the same 24.15 um
 square, under the kit's 30 um.
 
-Not fixed. The bank keeps attempt 3's sizes, and the three rows are in signoff/pending with
-these figures. A third unit with its own decoding would let each code be centred, but with under
+Not fixed with the MIM bank. It kept attempt 3's sizes, and the three rows stood in
+signoff/pending with these figures. A third unit with its own decoding would let each code be centred, but with under
 1 % of room at the corners, which the drawn bank's parasitics would use up. What would fix it is
 an IF resistance that moves less with the corner (a quad whose output conductance depends less on
 the corner, through longer devices or more LO overdrive) or a trim of the bank against an RC
@@ -38,3 +38,12 @@ replica. Both change more than the bank.
 Code 11 costs 1.4 dB of gain at 50 MHz at tt against code 00, more than the 1 dB that the first
 estimate gave, because its capacitance is set by the bandwidth rows. The gain row at code 11
 (at least 8 dB) holds at every corner.
+
+Fixed later, in two steps. The figure itself read high: dividing each code by code 00 gives the
+pole that the bank adds, not the -3 dB bandwidth, and takes out code 00's own pole. Read as the
+-3 dB bandwidth of a joint fit at 50, 100, 200 and 300 MHz, attempt 3 gave 120.7, 91.3 and
+61.2 MHz for codes 01, 10 and 11 at ss_cold and 203.6, 157.8 and 108.3 MHz at ff_hot (ifbw bench
+at those two corners, run outside CI), so all three missed at the slow corners. Then the MIMs went. A three-unit thermometer bank of nfet_01v8 capacitors in isolated
+p-wells, whose gate capacitance moves by under 1 % over the corners, spreads each code by 1.42 to
+1.46 only, the IF resistance's own spread, and each code is centred on its window's geometric
+mean. The design document gives the sizes and each code's room.
