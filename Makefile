@@ -24,10 +24,11 @@ two_tone_at_11 := --at bw1=1 --at bw0=1
 RECORDS_CONFIG := records/virbel.toml
 RECORDS_LOGS := build/records
 RECORDS_CORNERS := tt,ss_cold,ss_hot,ff_hot
-RECORDS_RUNS := band wake if_response
+RECORDS_RUNS := band wake if_response pd_entry
 records_band := band --corner $(RECORDS_CORNERS)
 records_wake := wake --corner $(RECORDS_CORNERS) --at bw1=1 --at bw0=1
 records_if_response := if_response --corner tt --at bw1=0,1 --at bw0=0,1
+records_pd_entry := pd_entry --corner ff_hot --at bw1=1 --at bw0=1
 
 .PHONY: all netlists core layout pex plot plots test signoff crossings two-tone records records-run clean
 
@@ -150,7 +151,8 @@ two-tone-%:
 	sed 1d $$log.log
 
 # Datasheet records outside CI: gain and match across the band and the wake-up at code 11 at
-# every corner, the IF response of each code at tt, then doc/records.md and the IF response plot.
+# every corner, the IF response of each code at tt, the power-down entry at code 11 at ff_hot,
+# then doc/records.md and the IF response plot.
 # Each signoff sim runs two simulations at once. The record is written whatever the runs give,
 # and a failed run fails the target after that.
 records: netlists core layout pex

@@ -33,6 +33,12 @@ def response_figures(code):
     return figures
 
 
+def entry_figures():
+    return {"dnwell_peak_ua": 127.2, "dnwell_charge_pc": -0.5449, "substrate_peak_ua": 6.561e-6,
+            "substrate_charge_pc": -6.426e-6, "well_min_v": -1.2312, "well_end_v": -1.2300,
+            "well_rise_mv_per_us": 0.2573}
+
+
 def printed(figures, shorten=True):
     pairs = [f"{name}={value:.5g}" for name, value in figures.items()]
     if shorten and len(pairs) > 6:
@@ -61,15 +67,19 @@ def write_command(logs, name, line, runs, status=0, wall=100):
     (logs / f"{name}.wall").write_text(f"{wall}\n")
 
 
-def write_logs(logs, band=None, wake=None, response=None):
+def write_logs(logs, band=None, wake=None, response=None, entry=None):
     band = band or [(corner, band_figures(index)) for index, corner in enumerate(CORNERS)]
     wake = wake or [(f"{corner} bw0=1.0 bw1=1.0", {"wake_ns": 210.0 + index, "gain_db": 14.0})
                     for index, corner in enumerate(CORNERS)]
     response = response or [(f"tt bw0={float(code[1])} bw1={float(code[0])}",
                              response_figures(code)) for code in CODES]
+    entry = entry or [("ff_hot bw0=1.0 bw1=1.0", entry_figures())]
     write_command(logs, "band", "signoff sim records/virbel.toml band", band)
     write_command(logs, "wake", "signoff sim records/virbel.toml wake --at bw1=1 --at bw0=1", wake)
     write_command(logs, "if_response", "signoff sim records/virbel.toml if_response", response)
+    write_command(logs, "pd_entry",
+                  "signoff sim records/virbel.toml pd_entry --corner ff_hot --at bw1=1 --at bw0=1",
+                  entry)
     (logs / "plot.log").write_text("python3 -m virbel.plots\nwrote doc/virbel_if_response.png (30 kB)\n")
     (logs / "plot.rc").write_text("0\n")
     (logs / "plot.wall").write_text("3\n")
@@ -109,7 +119,8 @@ def test_complete_runs_fill_every_table(tmp_path):
     assert table_row(text, "wake-up to within 1 dB (ns)") == [
         "wake-up to within 1 dB (ns)", "at most 500 ns", "210", "211", "212", "213"]
     walls = [line for line in text.splitlines() if line.startswith("| wall time of the run (s) |")]
-    assert walls == ["| wall time of the run (s) |  | 65 | 65 | 65 | 65 |"] * 3
+    assert walls == ["| wall time of the run (s) |  | 65 | 65 | 65 | 65 |"] * 3 + [
+        "| wall time of the run (s) | 65 |"]
     assert "| `signoff sim records/virbel.toml band` | 100 | 0 |" in text
 
 
@@ -220,3 +231,42 @@ def test_figure_left_out_by_the_post_fails(tmp_path):
     made, text = make_record(tmp_path)
     assert made.failures == ["wake at ss_hot bw0=1.0 bw1=1.0 printed no gain_db"]
     assert table_row(text, "gain after wake-up (dB)")[4] == "**not printed**"
+
+
+def test_pd_entry_figures_fill_their_table(tmp_path):
+    write_logs(tmp_path)
+    made, text = make_record(tmp_path)
+    assert made.failures == []
+    assert "## Power-down entry at code 11" in text
+    assert table_row(text, "peak well-junction current, 1 ns mean (uA)") == [
+        "peak well-junction current, 1 ns mean (uA)", "127.2"]
+    assert table_row(text, "charge through the well junctions (pC)")[1] == "-0.545"
+    assert table_row(text, "peak substrate junction current, 1 ns mean (uA)")[1] == "6.56e-06"
+    assert table_row(text, "lowest inner node (V)")[1] == "-1.231"
+    # past the shortened printout, from the post's output
+    assert table_row(text, "rise of the inner nodes over the last 500 ns (mV/us)")[1] == "0.257"
+
+
+def test_pd_entry_at_code_00_fails(tmp_path):
+    write_logs(tmp_path, entry=[("ff_hot", entry_figures())])
+    made, text = make_record(tmp_path)
+    assert "pd_entry at ff_hot is not at code 11" in made.failures
+    assert "pd_entry did not run at ff_hot" in made.failures
+    assert table_row(text, "lowest inner node (V)")[1] == "not run"
+
+
+def test_pd_entry_at_another_corner_fails(tmp_path):
+    write_logs(tmp_path, entry=[("tt bw0=1.0 bw1=1.0", entry_figures())])
+    made, _ = make_record(tmp_path)
+    assert "pd_entry ran at tt, not at ff_hot" in made.failures
+    assert "pd_entry did not run at ff_hot" in made.failures
+
+
+def test_pd_entry_figure_left_out_fails(tmp_path):
+    figures = entry_figures()
+    del figures["substrate_peak_ua"]
+    write_logs(tmp_path, entry=[("ff_hot bw0=1.0 bw1=1.0", figures)])
+    made, text = make_record(tmp_path)
+    assert made.failures == ["pd_entry at ff_hot bw0=1.0 bw1=1.0 printed no substrate_peak_ua"]
+    row = table_row(text, "peak substrate junction current, 1 ns mean (uA)")
+    assert row[1] == "**not printed**"

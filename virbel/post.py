@@ -14,7 +14,7 @@ from .intercept import available_power_dbm, intercept, intermodulation_frequenci
 from .loop import phase_margin, tian_loop_gain
 from .model import input_match_db
 from .noise import dsb_noise_factor, noise_figure_db
-from .spectrum import differential, last_window, mean, ratio_db, tone
+from .spectrum import checked_trace, differential, last_window, mean, ratio_db, tone
 from .sweep import gain_range, monotonic, sort_by_control, worst_of
 from .waveform import read_wrdata
 
@@ -39,6 +39,17 @@ BAND_IF_MHZ = 50
 IF_RESPONSE_MHZ = (20, 50, 100, 150, 200, 250, 300)
 SOURCE_PURITY = 0.99
 PIN_TOLERANCE = 0.05
+
+# power-down entry
+WELLS = ("w1p", "w1n", "w2p", "w2n", "w3p", "w3n")
+DECODER = ("xmnr1", "xmnr0", "xmni1", "xmnb1", "xmni2", "xmna1", "xmna0", "xmni3")
+WELL_COLUMNS = tuple(f"v(xdut.xmixer.{well})" for well in WELLS)
+JUNCTION_COLUMNS = tuple(f"@d.xdut.xmixer.xwells.d{well}[id]" for well in WELLS)
+SUBSTRATE_COLUMNS = tuple(f"@m.xdut.xmixer.xifbw.{device}.msky130_fd_pr__nfet_01v8[{current}]"
+                          for device in DECODER for current in ("ibd", "ibs"))
+PULSE_WINDOW_S = 1e-9
+RECOVERY_WINDOW_S = 500e-9
+WELL_SETTLE_S = 100e-9
 
 MIXER_COLUMNS = ("v(rfp)", "v(rfn)", "v(ifp)", "v(ifn)")
 SOURCE_COLUMNS = ("v(xrf.sp)", "v(xrf.sn)", "v(xlo.sp)", "v(xlo.sn)")
@@ -497,8 +508,89 @@ def if_response(directory):
     return figures
 
 
+# power-down entry
+
+def rising_edge(times, values, levels):
+    """First time that values rise through levels, interpolated between the samples around it."""
+    times, values = checked_trace(times, values)
+    excess = values - np.broadcast_to(np.asarray(levels, dtype=float), values.shape)
+    above = excess >= 0
+    if above[0]:
+        raise MeasurementError("the signal is already high at the start of the record")
+    if not above.any():
+        raise MeasurementError("the signal never rises")
+    index = int(np.argmax(above))
+    below, over = excess[index - 1], excess[index]
+    share = -below / (over - below)
+    return float(times[index - 1] + share * (times[index] - times[index - 1]))
+
+
+def peak_window_mean(times, values, length, start):
+    """Largest magnitude of the mean of values over a window of the given length, among the
+    windows that begin at or after start and end at a sample."""
+    times, values = checked_trace(times, values)
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1]) / 2)])
+    ends = np.flatnonzero(times >= start + length)
+    if ends.size == 0:
+        raise MeasurementError(f"no {length:.3g} s window after {start:.6g} s in the record")
+    means = (charge[ends] - np.interp(times[ends] - length, times, charge)) / length
+    return float(np.max(np.abs(means)))
+
+
+def junction_figures(times, current, edge, name):
+    """Peak of the 1 ns mean in uA and the signed charge in pC after edge.
+
+    The 1 ns mean keeps the edge's pulse but smooths out the displacement current at RF rates,
+    which flows as long as the mixer runs. Currents are taken in the junctions' forward
+    direction, so a negative charge flowed from the deep n-well into the wells, or from the
+    decoder's n+ diffusions into the substrate.
+    """
+    end = float(times[-1])
+    return {
+        f"{name}_peak_ua": 1e6 * peak_window_mean(times, current, PULSE_WINDOW_S, edge),
+        f"{name}_charge_pc": 1e12 * mean(times, current, edge, end) * (end - edge),
+    }
+
+
+def pd_entry(directory):
+    # pd_entry.dat: time v(vdd) v(pd) v(ifp) v(ifn), then WELL_COLUMNS, JUNCTION_COLUMNS and
+    # SUBSTRATE_COLUMNS
+    path = Path(directory) / "pd_entry.dat"
+    wave = read_wrdata(path)
+    if wave.scale_name != "time":
+        raise MeasurementError(f"{path}: scale is {wave.scale_name!r}, expected 'time'")
+    supply, enable = wave.require("v(vdd)", "v(pd)")
+    wells = np.array(wave.require(*WELL_COLUMNS))
+    dnwell = np.sum(wave.require(*JUNCTION_COLUMNS), axis=0)
+    substrate = np.sum(wave.require(*SUBSTRATE_COLUMNS), axis=0)
+    times = wave.scale
+    try:
+        edge = rising_edge(times, enable, supply / 2)
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: pd: {error}") from None
+
+    # recovery over the last window, which must begin after the wells have settled
+    if times[-1] - edge < WELL_SETTLE_S + RECOVERY_WINDOW_S:
+        raise MeasurementError(
+            f"{path}: the record ends {(times[-1] - edge) * 1e9:.0f} ns after pd rises, needs"
+            f" {(WELL_SETTLE_S + RECOVERY_WINDOW_S) * 1e9:.0f} ns"
+        )
+    start, end = last_window(times, RECOVERY_WINDOW_S)
+    level = wells.mean(axis=0)
+    middle = (start + end) / 2
+    rise = mean(times, level, middle, end) - mean(times, level, start, middle)
+
+    figures = junction_figures(times, dnwell, edge, "dnwell")
+    figures.update(junction_figures(times, substrate, edge, "substrate"))
+    figures["well_min_v"] = float(wells.min())
+    figures["well_end_v"] = float(wells[:, -1].min())
+    figures["well_rise_mv_per_us"] = 1e-3 * rise / (middle - start)
+    return figures
+
+
 BENCHES = {"conv": conv, "gain": gain, "ifbw": ifbw, "wake": wake, "psrr": psrr, "cmfb": cmfb,
-           "noise": noise, "two_tone": two_tone, "band": band, "if_response": if_response}
+           "noise": noise, "two_tone": two_tone, "band": band, "if_response": if_response,
+           "pd_entry": pd_entry}
 
 
 def format_figure(value):
