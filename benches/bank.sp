@@ -6,11 +6,12 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vbw1 bw1 0 0
 vbw0 bw0 0 0
+vpd pd 0 0
 
 * IF pins at the output common mode, 0.69 vdd
 vifp ifp 0 dc {0.69 * vdd} ac 0
 vifn ifn 0 dc {0.69 * vdd} ac 0
-xbank ifp ifn bw1 bw0 vdd vss w1p w1n w2p w2n w3p w3n virbel_ifbw
+xbank ifp ifn bw1 bw0 pd vdd vss w1p w1n w2p w2n w3p w3n virbel_ifbw
 xwells w1p w1n w2p w2n w3p w3n vdd virbel_wells
 
 .control

@@ -51,9 +51,8 @@ xnext ifp ifn if_load
 + @m.xdut.xmixer.xifbw.xmni3.msky130_fd_pr__nfet_01v8[ibd]
 + @m.xdut.xmixer.xifbw.xmni3.msky130_fd_pr__nfet_01v8[ibs]
 
-* The wells reach their lowest within 20 ns of the edge and then rise only by leakage, under
-* 1 mV/us even at ff_hot, so a full recovery is out of reach. The last 500 ns of the
-* microsecond give that rate.
+* The wells are kicked below vss at the edge and the pd clamps bring them back within tens of
+* ns. The last 500 ns of the microsecond show that they stay there.
 .control
 set wr_singlescale
 set wr_vecnames

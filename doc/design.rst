@@ -632,9 +632,16 @@ below which the common mode sees the whole bank as if it were grounded. The diod
 duty. When the IF rises on wake-up, the channel's charge has to come through the inner node,
 which is pumped up with the IF. The diode clamps it near 0.5 V within the rise, where the
 capacitor is still inverted, and it then decays over microseconds. At code 11 the gain after
-700 ns of wake-up is within 0.02 dB of its final value at ss_cold. Entering power-down the
-inner nodes are driven below vss instead, which biases the wells' junctions to the deep n-well
-further off, so no junction current flows into the substrate (see the pd-entry record).
+700 ns of wake-up is within 0.02 dB of its final value at ss_cold.
+
+Entering power-down, the load's clamps pull the IF to vss within about 10 ns and kick the inner
+nodes below vss by most of that fall. Left there, they would stay near -1.2 V for the whole
+power-down (the diode holds only pull down), and a switch whose gate is at vdd would see about
+3.1 V from gate to channel at ff_hot, well over its oxide's rating. A 2 um nfet_01v8 in each well,
+gated by pd, clamps the inner node to vss in power-down, so the kick is about 70 mV and lasts
+tens of ns. Its current comes through its channel, and the wells' junctions to the deep n-well
+are only ever biased further off, so no junction current flows into the substrate (the pd-entry
+record).
 
 The kit's nfet_01v8 model has no channel or gate resistance, so the capacitors simulate without
 either, and the bank bench's zeros show only the switches. The channel's share is worked by

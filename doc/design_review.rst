@@ -592,8 +592,11 @@ device-level figures, the first bank's records and the kit's model cards, with n
        follow, so each inner node is driven below vss, and on the substrate that forward-biases
        junctions into the substrate shared with the baseband processor.
      - In the isolated well the inner node's junctions are to the deep n-well at vdd, which a
-       fall below vss biases further off. A pd-entry bench at ff_hot prints the bank's peak and
-       total junction current into the substrate and into the deep n-well.
+       fall below vss biases further off. The first run of the pd-entry bench showed the wells
+       staying near -1.2 V through power-down, which would put about 3.1 V on an on switch's
+       gate oxide at ff_hot, so a pd-gated clamp in each well now holds the inner node at vss
+       in power-down. The bench at ff_hot prints the bank's peak and total junction current
+       into the substrate and into the deep n-well.
      - benches/pd_entry.sp at ff_hot (make records)
    * - MC4
      - minor

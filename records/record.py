@@ -434,10 +434,10 @@ class Record:
             f"pd rises at 20 ns with RF and LO running, at {PD_ENTRY_CORNER} and code "
             f"{PD_ENTRY_CODE}, where every unit of the bandwidth bank is switched in "
             "(benches/pd_entry.sp). The load's clamps pull the IF outputs to vss within about "
-            "10 ns, and the bank's inner nodes follow them below vss because their diode-connected "
-            "holds only pull down. Each inner node is an isolated p-well in a deep n-well at vdd, "
-            "so the current of the edge should close through the well junctions and none should "
-            "reach the substrate.",
+            "10 ns, which kicks the bank's inner nodes below vss until the pd clamps pull them "
+            "back. Each inner node is an isolated p-well in a deep n-well at vdd, so the current "
+            "of the edge should close through the well junctions and none should reach the "
+            "substrate.",
             "",
             "The well-junction current is the sum over the six junctions, including their charging "
             "current. The substrate current is the sum of the junction currents of the decoder's "

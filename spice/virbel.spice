@@ -24,7 +24,7 @@ xlo lop lon qgp qgn vb_lo vss virbel_lo_in
 * signal path
 xcore gate_p gate_n sp sn vk vb qcp qcn ifp ifn vdd vss virbel_core
 xload ifp ifn ct vcmfb vbn pd vdd vss virbel_load
-xifbw ifbw_p ifbw_n bw1 bw0 vdd vss w1p w1n w2p w2n w3p w3n virbel_ifbw
+xifbw ifbw_p ifbw_n bw1 bw0 pd vdd vss w1p w1n w2p w2n w3p w3n virbel_ifbw
 xwells w1p w1n w2p w2n w3p w3n vdd virbel_wells
 
 * control and bias

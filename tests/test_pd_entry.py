@@ -15,7 +15,7 @@ SUPPLY = 1.9
 EDGE_S = 20e-9
 STOP_S = 1e-6
 
-# wells fall from 40 mV to their lowest, then rise by leakage
+# wells fall from 40 mV to their lowest, then creep up
 WELL_START_V = 0.04
 WELL_LOWEST_V = (-1.10, -1.10, -1.09, -1.09, -1.095, -1.095)
 WELL_RISE_V_PER_S = 300.0

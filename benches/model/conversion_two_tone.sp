@@ -37,7 +37,7 @@ xwires gp gn gate_p gate_n sp sn ls_p ls_n lop lon qgp qgn qcp qcn ifp ifn ifbw_
 visp ifp ifc 0
 visn ifn ifc 0
 xload ifc ifc ct vcmfb vbn pd vdd vss virbel_load
-xifbw ifbw_p ifbw_n bw1 bw0 vdd vss w1p w1n w2p w2n w3p w3n virbel_ifbw
+xifbw ifbw_p ifbw_n bw1 bw0 pd vdd vss w1p w1n w2p w2n w3p w3n virbel_ifbw
 xwells w1p w1n w2p w2n w3p w3n vdd virbel_wells
 xcmfb ct vb_cm vcmfb vbn vbp vb_gm vk vb pd pdb vdd vss virbel_cmfb
 xnext ifc ifc if_load

@@ -19,7 +19,7 @@ gdp ifp 0 diff 0 1
 gdn ifn 0 diff 0 -1
 
 xload ifp ifn ct vcmfb vbn pd vdd vss virbel_load
-xifbw ifbw_p ifbw_n bw1 bw0 vdd vss w1p w1n w2p w2n w3p w3n virbel_ifbw
+xifbw ifbw_p ifbw_n bw1 bw0 pd vdd vss w1p w1n w2p w2n w3p w3n virbel_ifbw
 xwells w1p w1n w2p w2n w3p w3n vdd virbel_wells
 xcmfb ct vb_cm vcmfb vbn vbp vb_gm vk vb pd pdb vdd vss virbel_cmfb
 xctrl vctrl vk vb vr vbn vbp pd pdb vdd vss virbel_ctrl

@@ -23,7 +23,7 @@ itone2 ifp ifn dc 0 sin(0 {tone_current} 60meg)
 vtone tone 0 dc 0 sin(0 {tone_current} 50meg)
 
 xload ifp ifn ct vcmfb vbn pd vdd vss virbel_load
-xifbw ifbw_p ifbw_n bw1 bw0 vdd vss w1p w1n w2p w2n w3p w3n virbel_ifbw
+xifbw ifbw_p ifbw_n bw1 bw0 pd vdd vss w1p w1n w2p w2n w3p w3n virbel_ifbw
 xwells w1p w1n w2p w2n w3p w3n vdd virbel_wells
 xcmfb ct vb_cm vcmfb vbn vbp vb_gm vk vb pd pdb vdd vss virbel_cmfb
 xctrl vctrl vk vb vr vbn vbp pd pdb vdd vss virbel_ctrl
