@@ -587,7 +587,7 @@ resistance alone.
      - Why
    * - u1
      - 01, 10, 11
-     - 44 fingers of 5 um by 1 um
+     - 43 fingers of 5 um by 1 um
      - 2 x 5 um by 0.15 um
      - centres code 01 with u2 and u3 off
    * - u2
@@ -706,7 +706,7 @@ with the quad balanced would see about 221 Ohm per side instead of the switching
 and read code 11 about a third too wide.
 
 The bank bench holds the capacitance across the IF at codes 01 and 10 as a share of code 11's,
-against the shares that the sizes give at tt (0.421 and 0.703), within 3 %. A decoder that
+against the shares that the sizes give at tt (0.417 and 0.700), within 3 %. A decoder that
 exchanged its OR and AND would keep the capacitance rising at every step, which bank_order and
 ifbw_narrowing would pass, and these rows catch it. Code 00's share is only the off units' wells,
 whose junction moves by about 20 % with the corner, so it has no such row.

@@ -522,7 +522,7 @@ bank's place in the macro (BR6) belongs to the drawn macro and is not built yet.
        capacitance but still rise at every step, so bank_order, ifbw_narrowing and code 11 do
        not see it.
      - Rows hold the bank's capacitance at codes 01 and 10 as a share of code 11's within 3 %
-       of the design shares (0.421 and 0.703 at tt). Code 00's share is only the off units'
+       of the design shares (0.417 and 0.700 at tt). Code 00's share is only the off units'
        well junctions, which move by about 20 % with the corner, so it has no such row.
      - bank bench at every corner (rows bank_share_01, bank_share_10); planted faults
        tests/faults/bank_decoder_exchanged.patch (caught by bank_share_01) and

@@ -78,8 +78,8 @@ cbw0 bw0 vss 20f
 * (0.12 fF/um2), so the kit's p-well to deep n-well junction goes in here instead. Each well
 * is taken as 1.7 times its unit's gate area plus 20 um2 for the tap, square.
 .subckt virbel_wells w1p w1n w2p w2n w3p w3n vdd
-dw1p w1p vdd virbel_well_junction area=394 pj=79.4
-dw1n w1n vdd virbel_well_junction area=394 pj=79.4
+dw1p w1p vdd virbel_well_junction area=386 pj=78.6
+dw1n w1n vdd virbel_well_junction area=386 pj=78.6
 dw2p w2p vdd virbel_well_junction area=326 pj=72.2
 dw2n w2n vdd virbel_well_junction area=326 pj=72.2
 dw3p w3p vdd virbel_well_junction area=343 pj=74.1

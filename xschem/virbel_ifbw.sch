@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} -900 -700 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -900 760 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -500 0 0 {name=MC1P
 L=1
-W=220
-nf=44
+W=215
+nf=43
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} -170 -430 0 1 {name=l5 lab=pd}
 C {devices/lab_pin.sym} -130 -400 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 1 {name=MC1N
 L=1
-W=220
-nf=44
+W=215
+nf=43
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -443,7 +443,7 @@ C {devices/lab_pin.sym} 0 -60 0 1 {name=l26 lab=g3}
 C {devices/lab_pin.sym} 0 100 0 1 {name=l27 lab=g3}
 T {ifp side: gate on the IF, source, drain and well on the inner node} -780 -600 0 0 0.2 0.2 {}
 T {mirror of the ifp side} 780 -600 0 1 0.2 0.2 {}
-T {u1: 44 fingers of 5 um by 1 um, about 1.76 pF a side} -560 -450 0 0 0.2 0.2 {}
+T {u1: 43 fingers of 5 um by 1 um, about 1.72 pF a side} -560 -450 0 0 0.2 0.2 {}
 T {u2: 36 fingers, about 1.44 pF a side} -560 -200 0 0 0.2 0.2 {}
 T {u3: 38 fingers, about 1.52 pF a side} -560 50 0 0 0.2 0.2 {}
 T {switch halves 5 um each in u1, 4 um in u2 and u3} 40 -580 0 0 0.2 0.2 {}
