@@ -257,7 +257,7 @@ def record(runs, corner_names, codes, config, logs, wall_seconds):
         "common mode back after the tones' second-order products have pulled it down.",
         "",
         f"Every corner is run at bandwidth code{'s' if len(codes) > 1 else ''} {code_words}. "
-        "Code 00 leaves the bank's units open and code 11 switches both of them across the IF, "
+        "Code 00 leaves the bank's units open and code 11 switches all three across the IF, "
         "so a bank capacitance that moves with the IF swing shows up as a lower IIP3 at code 11 "
         "than at code 00. Note that the IF pole of code 11, near 100 MHz, takes less off the "
         "40 MHz product than off the 50 MHz tone and more off the 70 MHz product than off the "
