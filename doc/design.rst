@@ -140,11 +140,18 @@ Budgets
      - 0.5 uA at ff_hot
      - 2 uA
    * - CMFB loop
-     - crossover at least 3 MHz, 60 degrees of phase margin at both ends of the control range
+     - crossover at least 3 MHz, 60 degrees of phase margin at both ends of the control range.
+       With the MOS bank the margin is 61 to 66 degrees and the crossover 2.4 MHz at ss_hot,
+       under its target (doc/notes/cmfb-margin-mos-bank.md)
      - 45 degrees
+   * - bandwidth bank
+     - MOS capacitors in isolated p-wells, off units counted in each code, each code centred on
+       its window's geometric mean with about 5 % of room (5.9 to 7.6 % measured), imbalance
+       under 20 fF, each unit's zero above 1 GHz, each code's share of code 11 within 3 %
+     - project rows: -3 dB bandwidth within 25 % of nominal at each code
    * - sign-off time
-     - the signoff runs within 28 minutes on 8 cores; measured 11 minutes (664 s) on commit
-       c372eb6, with the core merged (7.3 CPU-s a conversion point at tt, run alone)
+     - the signoff runs within 28 minutes on 8 cores; measured 20 minutes (1186 s) on commit
+       a4f7b03, with the core merged and the bank's benches at four IFs
      - CI aims at 30 minutes
 
 Macro floorplan and wire loads
@@ -209,6 +216,10 @@ few ohms there count against the 50 Ohm match and against Ls's own 1.8 Ohm of lo
    * - bw1, bw0 (pins to the bank)
      - 200 um
      - 20 fF
+     -
+   * - w1p to w3n (the bank's wells to the deep n-well)
+     - 1.7 times each unit's gate area plus 20 um2
+     - the kit's junction
      -
 
 The gate resistance of M1, M2 and the quad is put in the same file as an estimate, since the
@@ -632,7 +643,7 @@ below which the common mode sees the whole bank as if it were grounded. The diod
 duty. When the IF rises on wake-up, the channel's charge has to come through the inner node,
 which is pumped up with the IF. The diode clamps it near 0.5 V within the rise, where the
 capacitor is still inverted, and it then decays over microseconds. At code 11 the gain after
-700 ns of wake-up is within 0.02 dB of its final value at ss_cold.
+700 ns of wake-up is within 0.04 dB of its final value at every corner.
 
 Entering power-down, the load's clamps pull the IF to vss within about 10 ns and kick the inner
 nodes below vss by most of that fall. Left there, they would stay near -1.2 V for the whole
@@ -649,47 +660,134 @@ hand. At ss_cold, with the IF at 1.17 V and the inner node at 0.2 V, the overdri
 0.37 V, so the inverted channel is about 10 kOhm per square (un Cox about 270 uA/V2). A finger of
 5 um by 1 um is 2 kOhm end to end, and fed from both source and drain its distributed RC acts as
 a twelfth of that, 170 Ohm. The gate poly adds about 80 Ohm a finger, fed from one end. Over 38
-fingers that is 6.5 Ohm per capacitor, 13 Ohm for the two in series, against the 0.76 pF that u3
-puts across the IF: a zero near 16 GHz, which moves the unit's measured zero (about 1.6 GHz,
-set by the switch's 130 Ohm) down by under a tenth. u1 and u2 come out alike.
+fingers that is 6.5 Ohm per capacitor, 13 Ohm for the two in series, against the 0.70 pF that u3
+puts across the IF: a zero near 17 GHz. The unit's measured zero, set by its switch, is 1.30 GHz
+at worst (ss_hot), and the channel moves it down by under a tenth. u1 and u2 come out alike.
+
+The figures below come from the signoff run in ``.ci/run`` on a clean clone of commit a4f7b03
+(ifbw, bank and model benches). Overlap is the model's share of the LO period in which both
+devices of a quad pair conduct. The IF resistance per side and the IF node's own capacitance per
+side come from a straight-line fit of each corner's four codes, taking 1/(2 pi f) as R times the
+node's capacitance plus twice the bank's capacitance across the IF. The line fits every code within
+2.1 %. C is the bank's capacitance across the IF at 50 MHz (bank bench).
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 12 12 12 12 12 12
+   :widths: 14 10 12 14 12 12 12 12
 
    * - Corner
      - Overlap
      - R per side
+     - IF node, per side
      - C at 00
      - C at 01
      - C at 10
      - C at 11
-     - Spread
-   * - TABLE
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+   * - tt
+     - 0.24
+     - 289 Ohm
+     - 1.29 pF
+     - 0.18 pF
+     - 0.97 pF
+     - 1.64 pF
+     - 2.34 pF
+   * - ss_cold
+     - 0.18
+     - 334 Ohm
+     - 1.29 pF
+     - 0.21 pF
+     - 0.98 pF
+     - 1.63 pF
+     - 2.31 pF
+   * - ss_hot
+     - 0.28
+     - 333 Ohm
+     - 1.32 pF
+     - 0.22 pF
+     - 0.99 pF
+     - 1.63 pF
+     - 2.31 pF
+   * - ff_hot
+     - 0.34
+     - 230 Ohm
+     - 1.31 pF
+     - 0.15 pF
+     - 0.96 pF
+     - 1.63 pF
+     - 2.34 pF
 
-BANKTEXT
+The capacitance at each code moves by at most about 3 % over the corners, and code 00's, which is only
+the off units' wells, by about 20 %. The IF resistance moves by 1.45 between the slow corners and
+ff_hot: R_L moves by 1.29, and the rest is the quad's output conductance, weighted by the overlap,
+which is widest at ff_hot. That is now the whole spread of each code.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 22 22 22 22
+   :widths: 14 20 20 20 20
+
+   * - Corner
+     - Code 00
+     - Code 01
+     - Code 10
+     - Code 11
+   * - tt
+     - 338 MHz
+     - 169 MHz
+     - 120 MHz
+     - 92.7 MHz
+   * - ss_cold
+     - 281 MHz
+     - 145 MHz
+     - 104 MHz
+     - 80.7 MHz
+   * - ss_hot
+     - 276 MHz
+     - 144 MHz
+     - 104 MHz
+     - 80.9 MHz
+   * - ff_hot
+     - 439 MHz
+     - 212 MHz
+     - 151 MHz
+     - 116 MHz
+
+Each code is centred when the geometric mean of its lowest and highest corner equals its window's,
+and its room is the distance from those corners to the window's edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 16 16 16 22
 
    * - Code
      - Window
-     - Lowest corner
-     - Highest corner
+     - Lowest
+     - Highest
+     - Geometric mean
      - Room, low and high
-   * - TABLE2
-     -
-     -
-     -
-     -
+   * - 00
+     - at least 200 MHz
+     - 276 MHz (ss_hot)
+     - 439 MHz (ff_hot)
+     - 
+     - 38 %
+   * - 01
+     - 135 to 225 MHz
+     - 144.3 MHz (ss_hot)
+     - 211.8 MHz (ff_hot)
+     - 174.8 MHz (174.3)
+     - 6.9 % and 5.9 %
+   * - 10
+     - 97.5 to 162.5 MHz
+     - 104.3 MHz (ss_hot)
+     - 150.8 MHz (ff_hot)
+     - 125.4 MHz (125.9)
+     - 7.0 % and 7.2 %
+   * - 11
+     - 75 to 125 MHz
+     - 80.7 MHz (ss_cold)
+     - 116.0 MHz (ff_hot)
+     - 96.8 MHz (96.8)
+     - 7.6 % and 7.2 %
 
 The bandwidth is measured by conversion on the transistors at maximum control, with the RF held
 at 2.44 GHz and the LO moved, so the input match takes no part (benches/ifbw.sp). Each code runs
@@ -702,8 +800,8 @@ that the bank adds and read 10 to 15 % high. The fit refuses gains that depart f
 code by more than 0.005 dB rms (the transistors leave 0.001 to 0.003 dB), a pole that runs out of
 the range the IFs can see, and a pole that a 0.01 dB error in one gain would move by more than
 5 %. At tt such an error moves a narrow code by about 0.3 %, under a tenth of its room. An AC run
-with the quad balanced would see about 221 Ohm per side instead of the switching quad's 290 Ohm,
-and read code 11 about a third too wide.
+with the quad balanced would see about 221 Ohm per side instead of the switching quad's 289 Ohm
+at tt, and read code 11 about a third too wide.
 
 The bank bench holds the capacitance across the IF at codes 01 and 10 as a share of code 11's,
 against the shares that the sizes give at tt (0.417 and 0.700), within 3 %. A decoder that
@@ -718,13 +816,15 @@ signoff/virbel.toml holds every row of the specification at the four corners (tt
 ss_hot, ff_hot), with the project's own rows for the start-up leg and for mismatch. Its cells are
 the drawn core, simulated from its merged capacitance-only extraction, and the seven undrawn cells,
 simulated from their schematics with the wire loads above. The mismatch rows run 16 fixed seeds
-at tt on the conversion sweep (gain at maximum control, range, monotonic), the CMFB loop and the
-start-up, beside the locked 16 seeds on supply rejection. Its model bench adds the locked
+at tt on the conversion sweep (gain at maximum control, range, monotonic), the CMFB loop at codes
+00 and 11 and the start-up, beside the locked 16 seeds on supply rejection and the project's 16 at
+code 11. The wake-up and the CMFB loop are also judged at code 11 at every corner. Its model bench adds the locked
 model rows (model_agreement and iip3) and the project's row model_gain_max, which asks the
-model's own gain at maximum control to meet 8 dB. Three planted circuit faults run on it: the CMFB
+model's own gain at maximum control to meet 8 dB. Four planted circuit faults run on it: the CMFB
 amplifier's inputs exchanged, caught by cmfb_stability; the vb_gm replica drawn ten times
-wide, which starves M1 and M2 and is caught by model_gain_max; and the bank's code pins placed on
-each other's buffer, caught by bank_order. A circuit as starved as the second leaves the model's
+wide, which starves M1 and M2 and is caught by model_gain_max; the bank's code pins labelled the
+wrong way round, caught by bank_order; and the bank's OR and AND exchanged, caught by
+bank_share_01. A circuit as starved as the second leaves the model's
 two-tone blocks with products under the simulator's floor, so the model bench then prints its
 other figures without the intercept ones, and the iip3 row fails for want of a value.
 

@@ -440,8 +440,8 @@ comparing the model with the transistors.
        allows 1.67. With two units, no sizing meets the rows of codes 01, 10 and 11 together.
      - Three sizings of the MIM bank missed at one corner for each code. With the figure read
        as the -3 dB bandwidth (BR1) and the MIMs replaced by MOS capacitors (BR3), each code
-       spreads by 1.42 to 1.46 and is centred in its window, with 6 to 8 % of room at each
-       edge.
+       spreads by 1.44 to 1.47 and is centred in its window, with 5.9 to 7.6 % of room at
+       each edge.
      - ifbw at every corner; doc/notes/ifbw-corner-spread.md
    * - M1
      - moderate
@@ -502,7 +502,7 @@ bank's place in the macro (BR6) belongs to the drawn macro and is not built yet.
        error.
      - Each code is centred on its window's geometric mean over the four corners and its room
        is printed. The fit refuses a pole that a 0.01 dB error in one gain moves by more than
-       5 %. With four IFs such an error moves a narrow code by 0.27 to 0.30 % at tt, under a
+       5 %. With four IFs such an error moves a narrow code by about 0.3 % at tt, under a
        tenth of the room. Re-centring on the drawn bank belongs to the drawn macro.
      - ifbw at every corner; tests/test_bandwidth.py (a 0.5 % move of one pole is read as
        0.5 % within 0.05 %, and 0.005 dB on any gain moves no narrow code by more than 0.5 %)
@@ -511,8 +511,8 @@ bank's place in the macro (BR6) belongs to the drawn macro and is not built yet.
      - The IF resistance alone moves by about 1.48 over the corners, the quad's share of it
        cannot be taken off within the constant-gm bias, and the MIM added its own 1.28.
      - The bank's capacitors are nfet_01v8 devices in strong inversion, whose gate capacitance
-       moves by under 1 % over the corners, in isolated p-wells. Each code now spreads by 1.42
-       to 1.46 over the corners against the window's 1.67. No structural change was made to
+       moves by under 1 % over the corners, in isolated p-wells. Each code now spreads by 1.44
+       to 1.47 over the corners against the window's 1.67. No structural change was made to
        the quad.
      - ifbw at every corner; the design document's table of overlap, IF resistance,
        capacitance and bandwidth; make two-tone at code 11
@@ -573,8 +573,8 @@ device-level figures, the first bank's records and the kit's model cards, with n
        source and drain, so only the well's junction to the deep n-well stays. A trial cell run
        through ``signoff extract`` showed the well as the device's body and the junction as a
        plain capacitor of 0.12 fF/um2, so the kit's junction goes into the wire file as an
-       estimate. The units are sized with the off units counted. Code 00 reads 284 MHz at the
-       slow corners.
+       estimate. The units are sized with the off units counted. Code 00 reads 276 MHz at its
+       lowest (ss_hot).
      - ifbw at every corner (row ifbw_code00); bank bench (the off units' share, share_00)
    * - MC2
      - moderate

@@ -27,10 +27,10 @@ so the split follows vctrl while the supply current stays about the same. The qu
 kept current into 330 ohm loads with PMOS sources in parallel. The PMOS gates come from a master
 diode fed by replicas of the kept and keep-alive currents, and an integrating CMFB loop trims the
 rest, so the output common mode holds from minimum to maximum control and wakes up with the bias.
-A bank of switched MIM units between ifp and ifn (virbel_ifbw) narrows the IF from about 450 MHz
-at code 00 to about 90 MHz at code 11, set by the static pins bw1 and bw0. It loads only the
-differential mode, so the common-mode loop, the wake-up and the supply rejection are the same at
-every code.
+A bank of three switched units of MOS capacitors in isolated p-wells between ifp and ifn
+(virbel_ifbw) narrows the IF from about 340 MHz at code 00 to about 93 MHz at code 11 at tt, set by
+the static pins bw1 and bw0 through a thermometer decoder. It loads mainly the differential mode,
+so the common-mode loop, the wake-up and the supply rejection hold at every code.
 
 ## Pins
 
@@ -46,76 +46,86 @@ every code.
 
 ## Results
 
-The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit c372eb6
-(empty HOME, 8 cores). signoff/virbel_core.toml and signoff/virbel_passives.toml ended in SIGNOFF
-PASS. signoff/virbel.toml ended in SIGNOFF OPEN: every row of the specification is met, and the
-bandwidth rows of codes 01, 10 and 11 are missed at one or two corners each and stand in
-signoff/pending. The datasheet (doc/datasheet.md) holds the same run's figures with the model's
-beside them. Every one comes from transistors in ngspice, with the drawn core (transconductor,
-steering pair and quad) taken from the project's merged capacitance-only extraction and the seven
-undrawn cells simulated from their schematics with estimated wire loads and gate resistance.
-signoff calls such a figure "met on the schematic" because some cells are schematics. The range
-is the extracted core's.
+The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit a4f7b03
+(empty HOME, 8 cores). All three configurations ended in SIGNOFF PASS: signoff/virbel.toml (every
+row of the specification and the project's own rows, four planted faults caught),
+signoff/virbel_core.toml and signoff/virbel_passives.toml. The datasheet (doc/datasheet.md)
+holds the same run's figures with the model's beside them. Every one comes from transistors in
+ngspice, with the drawn core (transconductor, steering pair and quad) taken from the project's
+merged capacitance-only extraction and the seven undrawn cells simulated from their schematics
+with estimated wire loads, gate resistance and well junctions. signoff calls such a figure "met on
+the schematic" because some cells are schematics. The range is the extracted core's.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.84 dB | 15.34 dB | 15.20 dB | 11.50 dB | conv |
-| gain-control range | at least 30 dB (40 dB stretch) | 71.9 dB | 67.7 dB | 46.9 dB | 68.7 dB | conv |
+| conversion gain at maximum control | at least 8 dB | 14.85 dB | 15.35 dB | 15.20 dB | 11.51 dB | conv |
+| gain-control range | at least 30 dB (40 dB stretch) | 71.9 dB | 67.8 dB | 46.9 dB | 68.7 dB | conv |
 | monotonic (largest fall) | no fall over 0.05 dB | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | conv |
 | gain at vctrl = 1.1 V | | -4.3 dB | -1.2 dB | 4.8 dB | -8.2 dB | conv |
 | power at maximum control | at most 12 mW at tt | 7.57 mW | 4.71 mW | 7.40 mW | 11.37 mW | conv |
-| wake-up to within 1 dB | at most 500 ns | 198 ns | 227 ns | 238 ns | 179 ns | wake |
-| gain after wake-up | at least 8 dB | 14.83 dB | 15.34 dB | 15.19 dB | 11.52 dB | wake |
-| supply rejection, worst of 16 seeds | at least 35 dB at tt | 60.0 dB | | | | psrr |
-| power-down current | at most 2 uA at ff_hot | | | | 0.147 uA | pd |
-| CMFB phase margin, worst end | at least 45 degrees | 58.6 | 60.3 | 64.2 | 58.9 | cmfb |
-| CMFB crossover, lowest end | (design target 3 MHz) | 4.3 MHz | 4.1 MHz | 3.0 MHz | 4.0 MHz | cmfb |
+| wake-up to within 1 dB | at most 500 ns | 220 ns | 213 ns | 239 ns | 211 ns | wake |
+| gain after wake-up | at least 8 dB | 14.85 dB | 15.34 dB | 15.19 dB | 11.55 dB | wake |
+| supply rejection, worst of 16 seeds | at least 35 dB at tt | 63.1 dB | | | | psrr |
+| power-down current | at most 2 uA at ff_hot | | | | 0.179 uA | pd |
+| CMFB phase margin, worst end | at least 45 degrees | 61.0 | 61.7 | 66.0 | 62.4 | cmfb |
+| CMFB crossover, lowest end | (design target 3 MHz) | 3.5 MHz | 3.4 MHz | 2.4 MHz | 3.2 MHz | cmfb |
 | bias start-up, lowest and highest ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
 | DSB noise figure, estimate | at most 12 dB (stretch) | 13.6 dB | 13.5 dB | 14.8 dB | 15.0 dB | noise |
-| IIP3 at maximum control, model | at least -18 dBm | -3.6 dBm | -6.0 dBm | -3.5 dBm | -2.1 dBm | model |
-| model gain error at maximum control | at most 1 dB | 0.01 dB | 0.18 dB | 0.11 dB | 0.10 dB | model |
-| model gain at maximum control | at least 8 dB | 14.85 dB | 15.53 dB | 15.32 dB | 11.40 dB | model |
-| IF bandwidth, code 00 | at least 200 MHz | 446 MHz | 382 MHz | 383 MHz | 578 MHz | ifbw |
-| IF bandwidth, code 01 | 135 to 225 MHz | 173 MHz | 141 MHz | 141 MHz | **230 MHz** | ifbw |
-| IF bandwidth, code 10 | 97.5 to 162.5 MHz | 129 MHz | 105 MHz | 105 MHz | **173 MHz** | ifbw |
-| IF bandwidth, code 11 | 75 to 125 MHz | 86 MHz | **71 MHz** | **71 MHz** | 116 MHz | ifbw |
+| IIP3 at maximum control, model | at least -18 dBm | -3.6 dBm | -5.9 dBm | -3.5 dBm | -2.0 dBm | model |
+| model gain error at maximum control | at most 1 dB | 0.01 dB | 0.18 dB | 0.11 dB | 0.09 dB | model |
+| model gain at maximum control | at least 8 dB | 14.86 dB | 15.53 dB | 15.31 dB | 11.42 dB | model |
+| IF bandwidth, code 00 | at least 200 MHz | 338 MHz | 281 MHz | 276 MHz | 439 MHz | ifbw |
+| IF bandwidth, code 01 | 135 to 225 MHz | 169 MHz | 145 MHz | 144 MHz | 212 MHz | ifbw |
+| IF bandwidth, code 10 | 97.5 to 162.5 MHz | 120 MHz | 104 MHz | 104 MHz | 151 MHz | ifbw |
+| IF bandwidth, code 11 | 75 to 125 MHz | 92.7 MHz | 80.7 MHz | 80.9 MHz | 116.0 MHz | ifbw |
 | bandwidth narrows at every code step | 1 | 1 | 1 | 1 | 1 | ifbw |
-| gain at 50 MHz, code 11 | at least 8 dB | 13.47 dB | 13.27 dB | 13.15 dB | 10.78 dB | ifbw |
-| CMFB phase margin at code 11 | at least 45 degrees | 58.4 | 60.1 | 64.0 | 58.7 | cmfb |
-| bank capacitance imbalance, worst code | at most 20 fF | 1.6 fF | 0.1 fF | 2.5 fF | 4.3 fF | bank |
-| bank unit zero, lower unit | at least 1 GHz | 2.28 GHz | 2.13 GHz | 1.59 GHz | 2.16 GHz | bank |
+| gain at 50 MHz, code 11 | at least 8 dB | 13.86 dB | 14.09 dB | 13.96 dB | 10.87 dB | ifbw |
+| wake-up to within 1 dB, code 11 | at most 500 ns | 220 ns | 205 ns | 237 ns | 211 ns | wake |
+| CMFB phase margin at code 11 | at least 45 degrees | 61.0 | 61.7 | 65.9 | 62.3 | cmfb |
+| bank capacitance imbalance, worst code | at most 20 fF | 0.12 fF | 0.004 fF | 0.36 fF | 0.45 fF | bank |
+| bank unit zero, lowest unit | at least 1 GHz | 1.68 GHz | 1.60 GHz | 1.30 GHz | 1.60 GHz | bank |
+| bank share of code 11, code 01 | 0.4045 to 0.4295 | 0.417 | 0.426 | 0.428 | 0.408 | bank |
+| bank share of code 11, code 10 | 0.679 to 0.721 | 0.700 | 0.705 | 0.706 | 0.696 | bank |
 
-The bandwidth rows in bold are missed. Each code's bandwidth moves by a factor of about 1.65 over
-the corners, where plus and minus 25 % allows 1.67, and two switched units cannot centre three
-codes. Three sizings were run and the bank keeps the one with the smallest misses
+The bandwidth is each code's -3 dB bandwidth, fitted to transient conversion at 50, 100, 200 and
+300 MHz with one LO-path factor common to every code. Each code is centred on its window's
+geometric mean over the corners and keeps this much room at its edges:
+
+| code | lowest corner | highest corner | room, low and high |
+|---|---|---|---|
+| 01 | 144.3 MHz | 211.8 MHz | 6.9 % and 5.9 % |
+| 10 | 104.3 MHz | 150.8 MHz | 7.0 % and 7.2 % |
+| 11 | 80.7 MHz | 116.0 MHz | 7.6 % and 7.2 % |
+
+The bank's capacitors are nfet_01v8 devices in strong inversion in isolated p-wells, whose
+capacitance moves by at most about 3 % over the corners, so each code spreads with the IF resistance
+(230 to 334 Ohm per side). The earlier MIM bank spread by more than its windows allowed
 (doc/notes/ifbw-corner-spread.md).
 
 Over 16 mismatch seeds at tt (same run):
 
 | figure | limit | lowest | highest | sigma |
 |---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.07 dB | 14.97 dB | 0.23 dB |
-| gain-control range | at least 30 dB | 56.5 dB | 78.1 dB | 6.4 dB |
+| conversion gain at maximum control | at least 8 dB | 14.44 dB | 15.03 dB | 0.19 dB |
+| gain-control range | at least 30 dB | 62.2 dB | 84.8 dB | 6.4 dB |
 | monotonic | 1 | 1 | 1 | |
-| gain at vctrl = 1.1 V | | -7.1 dB | -1.0 dB | 1.7 dB |
-| IF offset at maximum control | | -4.1 mV | 6.7 mV | 2.7 mV |
-| CMFB phase margin | at least 45 degrees | 55.8 | 60.7 | 1.5 |
-| supply rejection, code 00 | at least 35 dB | 60.0 dB | 86.6 dB | 7.6 dB |
-| supply rejection, code 11 | at least 35 dB | 63.8 dB | 86.7 dB | 7.8 dB |
+| gain at vctrl = 1.1 V | | -6.1 dB | -2.6 dB | 1.0 dB |
+| IF offset at maximum control | | -6.1 mV | 4.4 mV | 2.9 mV |
+| CMFB phase margin, code 00 | at least 45 degrees | 58.1 | 64.9 | 1.8 |
+| CMFB phase margin, code 11 | at least 45 degrees | 58.1 | 64.9 | 1.8 |
+| supply rejection, code 00 | at least 35 dB | 63.1 dB | 83.5 dB | 5.9 dB |
+| supply rejection, code 11 | at least 35 dB | 62.8 dB | 83.6 dB | 6.0 dB |
 | bias start-up ratio | 0.9 to 1.1 | 1.000 | 1.000 | |
 
-The seeds draw other numbers than on the finger-by-finger core, because the kit draws mismatch
-once per device and the core now makes 11 draws where it made 140, so every device after it in
-the netlist gets another draw. The wider spreads above are that sample, not the merge: over 48
-seeds the bias nodes spread alike on both netlists (vb_lo 53.7 against 47.3 mV sigma, vb_gm
-9.0 against 9.2 mV), and one seed with vb_lo 90 mV low sets the lowest gain and range here.
+The seeds draw other numbers than in earlier runs, because the kit draws mismatch once per device
+in netlist order and the bank now holds 40 MOS devices where it held 10.
 
 The drawn core passes DRC (zero errors in the kit's KLayout deck and in Magic's full rules) and
 LVS, and its planted layout fault is caught by LVS (signoff/virbel_core.toml). It measures
-31.05 um by 44.55 um, with 4.52 fF of extracted coupling from X to Y on each side. Its gain at
-maximum control, with the other cells as schematics, is 14.84 dB at tt. At the two passives
-crossings kept as rows (signoff/virbel_passives.toml) the gain is 13.86 and 13.72 dB and the CMFB
-margin 54.5 and 64.7 degrees. The other crossings are in doc/crossings.md.
+31.05 um by 44.55 um. Its gain at maximum control, with the other cells as schematics, is 14.85 dB
+at tt. At the two passives crossings kept as rows (signoff/virbel_passives.toml) the gain is
+13.88 and 13.72 dB and the CMFB margin 56.7 and 66.1 degrees. The other crossings are in
+doc/crossings.md, whose record predates the MOS bank.
 
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
 ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The model, which
@@ -123,19 +133,16 @@ averages the quad's own noise over the LO period, reads 7.4, 6.9, 8.7 and 9.3 dB
 the bench's approximations (doc/notes/model-noise-against-bench.md). The model rows come from the
 model bench, which simulates the blocks at each corner and then runs the whole circuit once at
 maximum control for the gain it is compared with. Its IIP3 comes from two-tone runs of its blocks
-and lies within 0.25 dB of the two-tone transient on the transistors (doc/two_tone.md, `make
-two-tone` on the circuit of c372eb6) at tt, ss_cold and ss_hot, and 2.2 dB above it at ff_hot
-(doc/notes/model-iip3-if-interaction.md). The three planted circuit faults were caught in the
-same run: the CMFB amplifier's inputs exchanged by cmfb_stability (-109 degrees at tt), the vb_gm
-replica drawn ten times wide by model_gain_max (-4.2 dB at ss_cold), and the bank's code pins
-placed on each other's buffer by bank_order (0 at every corner). What is not met is listed in
-signoff/pending.
+and is compared with the two-tone transient on the transistors at codes 00 and 11 in
+doc/two_tone.md (`make two-tone`). The four planted circuit faults were caught in the same run:
+the CMFB amplifier's inputs exchanged by cmfb_stability, the vb_gm replica drawn ten times wide
+by model_gain_max, the bank's code pins labelled the wrong way round by bank_order, and the
+bank's OR and AND exchanged by bank_share_01. What is not met is listed in signoff/pending.
 
-The run took 636 s for signoff/virbel.toml (spec 559 s, faults 76 s), 16 s for
-signoff/virbel_core.toml and 12 s for signoff/virbel_passives.toml, 664 s in all against the 28
-minutes (1680 s) that the project allows itself, and all of `.ci/run` took 738 s (12.3 minutes)
-on 8 cores (doc/notes/signoff-time.md). One conversion point at tt costs 7.3 CPU-s on the merged
-core against 18.3 CPU-s finger by finger.
+The run took 1151 s for signoff/virbel.toml (spec 1031 s, faults 118 s), 19 s for
+signoff/virbel_core.toml and 16 s for signoff/virbel_passives.toml, 1186 s in all against the 28
+minutes (1680 s) that the project allows itself, and all of `.ci/run` took 1351 s (22.5 minutes)
+on 8 cores (doc/notes/signoff-time.md).
 
 ## Running it
 
@@ -185,7 +192,7 @@ frequency at each code at tt), writes doc/records.md and draws doc/virbel_if_res
 `make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which must have the
 klayout module.
 
-`make plots COMMIT=c372eb6` draws the datasheet's plots into doc/ from the records that
+`make plots COMMIT=a4f7b03` draws the datasheet's plots into doc/ from the records that
 `signoff run signoff/virbel.toml` leaves in build/signoff/virbel/spec (another folder can be given
 as `RECORDS`). They show the gain against control and the wake-up envelope at each corner, measured
 by the same functions as the post scripts, and the model's gain over the transistors'. COMMIT must

@@ -43,7 +43,9 @@ Fixed later, in two steps. The figure itself read high: dividing each code by co
 pole that the bank adds, not the -3 dB bandwidth, and takes out code 00's own pole. Read as the
 -3 dB bandwidth of a joint fit at 50, 100, 200 and 300 MHz, attempt 3 gave 120.7, 91.3 and
 61.2 MHz for codes 01, 10 and 11 at ss_cold and 203.6, 157.8 and 108.3 MHz at ff_hot (ifbw bench
-at those two corners, run outside CI), so all three missed at the slow corners. Then the MIMs went. A three-unit thermometer bank of nfet_01v8 capacitors in isolated
-p-wells, whose gate capacitance moves by under 1 % over the corners, spreads each code by 1.42 to
-1.46 only, the IF resistance's own spread, and each code is centred on its window's geometric
-mean. The design document gives the sizes and each code's room.
+at those two corners, run outside CI), so all three missed at the slow corners. Then the MIMs
+went. A three-unit thermometer bank of nfet_01v8 capacitors in isolated p-wells, whose gate
+capacitance moves by under 1 % over the corners, spreads each code by 1.44 to 1.47 only, the IF
+resistance's own spread, and each code is centred on its window's geometric mean, with 5.9 to
+7.6 % of room at each edge (signoff run in .ci/run on commit a4f7b03). The design document gives
+the sizes and each code's room.

@@ -33,3 +33,10 @@ simulation) one conversion point at tt takes 7.3 CPU-s against 18.3 CPU-s, each 
 the whole circuit has 88 MOS devices. The signoff runs took 636 + 16 + 12 = 664 s (virbel.toml
 spec 559 s and faults 76 s), 11 minutes, and all of .ci/run 738 s (.ci/run on a clean clone of
 commit c372eb6, 8 cores). KLU stays in the transient benches.
+
+With the MOS-capacitor bank the signoff runs took 1151 + 19 + 16 = 1186 s (virbel.toml spec
+1031 s and faults 118 s), 20 minutes, and all of .ci/run 1351 s (.ci/run on a clean clone of
+commit a4f7b03, 8 cores). The main configuration gained the bandwidth fit's four IFs (ifbw 799
+CPU-s, read from the run folders' file times), the wake-up at code 11 (wake 1,818 CPU-s in all),
+the CMFB loop over 16 seeds at code 11 and the bank's second fault. The conversion sweeps still
+take the most, 3,995 CPU-s.
