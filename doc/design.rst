@@ -625,10 +625,11 @@ vss, so an off unit would still load each output by about 0.3 of its size and pu
 its row at the slow corners. In the isolated well the source, drain, channel and well move
 together, and only the well's junction to the deep n-well stays, about 0.24 fF/um2 of well at
 tt with vdd across it. A trial cell run through ``signoff extract`` showed the transistor's body
-on the well and that junction as a plain capacitor of 0.12 fF/um2, which ngspice cannot bias, so
-the wire file carries it instead as the kit's junction on each inner node (virbel_wells). The
-well is taken as 1.7 times its unit's gate area plus 20 um2 for its tap, an estimate until the
-bank is drawn. The kit's own subcircuit for that junction has a series resistance of 0.9 nOhm
+on the well and that junction as a plain capacitor of 0.12 fF/um2, half the junction's value at
+its bias and without its leakage, so the wire file carries it instead as the kit's junction on
+each inner node (virbel_wells). The well is taken as 1.7 times its unit's gate area plus 20 um2
+for its tap, an estimate until the bank is drawn. Once it is drawn, the extraction's capacitor
+will come on top of the junction, and the estimate must give way to the drawn wells. The kit's own subcircuit for that junction has a series resistance of 0.9 nOhm
 that makes ngspice's matrix singular at the inner node, so the wire file has a model card with
 the kit's parameters and none (doc/notes/well-junction-series-resistance.md). The units are
 sized with the off units' wells counted, since they load every code but 11.

@@ -447,7 +447,7 @@ T {u1: 43 fingers of 5 um by 1 um, about 1.72 pF a side} -560 -450 0 0 0.2 0.2 {
 T {u2: 36 fingers, about 1.44 pF a side} -560 -200 0 0 0.2 0.2 {}
 T {u3: 38 fingers, about 1.52 pF a side} -560 50 0 0 0.2 0.2 {}
 T {switch halves 5 um each in u1, 4 um in u2 and u3} 40 -580 0 0 0.2 0.2 {}
-T {every unit's zero near 2 GHz with vdd on the gate} 40 -560 0 0 0.2 0.2 {}
+T {every unit's zero above 1.3 GHz with vdd on the gate} 40 -560 0 0 0.2 0.2 {}
 T {hold: diode to vss, off at the operating point} -560 -380 0 0 0.2 0.2 {}
 T {clamps the inner node when the IF rises on wake} -560 -360 0 0 0.2 0.2 {}
 T {pd clamp, 2 um: holds the inner node at vss in power-down, so no switch sees more than vdd} -560 -340 0 0 0.2 0.2 {}
