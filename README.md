@@ -125,7 +125,8 @@ LVS, and its planted layout fault is caught by LVS (signoff/virbel_core.toml). I
 31.05 um by 44.55 um. Its gain at maximum control, with the other cells as schematics, is 14.85 dB
 at tt. At the two passives crossings kept as rows (signoff/virbel_passives.toml) the gain is
 13.88 and 13.72 dB and the CMFB margin 56.7 and 66.1 degrees. The other crossings are in
-doc/crossings.md, whose record predates the MOS bank.
+doc/crossings.md (`make crossings` on commit dd50595). There every code's bandwidth stays in its
+window too, from 80.7 to 115.6 MHz at code 11 and 145.0 to 210.1 MHz at code 01.
 
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
 ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The model, which
