@@ -51,19 +51,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(dir $@)) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-# The core layout, drawn by a Magic script from the kit's device generator
+# Each drawn cell by its own Magic script from the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/virbel_*.tcl)))
 
-layout: build/layout/virbel_core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/virbel_core.gds: layout/virbel_core.tcl
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/virbel_core.log
-	@grep 'DRC errors' build/layout/virbel_core.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log
+	@grep 'DRC errors' build/layout/$*.log
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
 # Each drawn cell's own extraction for simulation: Magic writes every finger, then
 # virbel.extraction merges the parallel ones and takes the port order from the schematic
-pex: build/pex/virbel_core.spice
+pex: $(DRAWN:%=build/pex/%.spice)
 
 build/pex/%.raw.spice: build/layout/%.gds layout/extract.tcl
 	@mkdir -p $(dir $@) && rm -f $@
@@ -71,9 +73,14 @@ build/pex/%.raw.spice: build/layout/%.gds layout/extract.tcl
 		$(abspath layout/extract.tcl) > $*.extract.log 2>&1
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
+# the core's schematic is the one make builds from its three leaves
 build/pex/virbel_core.spice: build/pex/virbel_core.raw.spice build/core/virbel_core.spice virbel/extraction.py
 	python3 -m virbel.extraction $< $@ --cell virbel_core --schematic build/core/virbel_core.spice \
 		--source build/layout/virbel_core.gds
+
+build/pex/%.spice: build/pex/%.raw.spice build/xschem/%.spice virbel/extraction.py
+	python3 -m virbel.extraction $< $@ --cell $* --schematic build/xschem/$*.spice \
+		--source build/layout/$*.gds
 
 plot: doc/virbel_core.png
 
