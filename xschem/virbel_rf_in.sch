@@ -31,10 +31,10 @@ N -260 120 0 120 {lab=vb_gm}
 N 0 120 260 120 {lab=vb_gm}
 N 260 120 260 30 {lab=vb_gm}
 N 0 120 0 220 {lab=vb_gm}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -100 3 0 {name=CC1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
-T {4 pF, 16 ohm at 2.44 GHz} -760 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -100 1 1 {name=CC2 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
-T {4 pF, 16 ohm at 2.44 GHz} 760 10 0 1 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -620 -100 3 0 {name=CC1 model=cap_mim_m3_1 W=22 L=22 MF=4 spiceprefix=X}
+T {4 pF, 16 ohm at 2.44 GHz, four plates as the kit stops at 30 um} -760 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -100 1 1 {name=CC2 model=cap_mim_m3_1 W=22 L=22 MF=4 spiceprefix=X}
+T {4 pF, 16 ohm at 2.44 GHz, four plates as the kit stops at 30 um} 760 10 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -260 0 2 0 {name=RB1
 W=1.41
 L=7.8
