@@ -98,6 +98,13 @@ def test_capacitors_keep_their_values_and_zero_ones_go():
     assert [(c[1], c[2], c[3]) for c in capacitors] == [("d", "g", "1.5f"), ("s", "vss", "0.25f")]
 
 
+def test_capacitance_in_pf_is_read_as_magic_writes_it():
+    circuit = parse(netlist(finger("a", "b", "c"), "C9 d vss 0.14011p"))
+    assert circuit.capacitors[-1][2] == pytest.approx(140.11e-15)
+    text = write(circuit, merge(circuit.transistors), "cell", ["a", "b", "c", "d", "vss"], "a test")
+    assert "d vss 140.11f" in text
+
+
 def test_other_kit_devices_pass_unchanged():
     resistor = "X9 a b vss sky130_fd_pr__res_high_po_0p35 l=3.5"
     circuit = parse(netlist(finger("a", "b", "c"), resistor))
@@ -134,7 +141,7 @@ def test_missing_schematic_cell_fails():
     ("X1 a b c d sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5 l=0.15 nf=2.5", "nf"),
     ("X1 a b c d sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w==5 l=0.15", "cannot read"),
     ("X1 sky130_fd_pr__nfet_01v8", "no nodes"),
-    ("C1 a b 2p", "capacitance"),
+    ("C1 a b 2n", "capacitance"),
     ("C1 a b", "capacitor"),
     ("R1 a b 10", "cannot read line"),
     ("M1 a b c d nfet w=5 l=0.15", "cannot read line"),
