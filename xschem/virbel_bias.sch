@@ -517,8 +517,8 @@ spiceprefix=X
 }
 T {quad density at maximum control} 2330 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2320 200 0 0 {name=RY
-W=2.82
-L=92
+W=2.85
+L=93
 model=res_high_po
 spiceprefix=X
 mult=1
