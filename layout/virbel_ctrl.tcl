@@ -104,9 +104,18 @@ proc mos {type w l x ybot drain gate source below above} {
     drop $x [expr {$pad - 0.1}] $above $gate 0.13
 }
 
-# A row of fingers from the left, each {w l drain gate source}, 0.6 um between diffusions
-proc row {type x ybot below above devices} {
+# A row of fingers from the left, each {w l drain gate source}, 0.6 um between diffusions.
+# A "tap" entry is a tap column from the supply's track to the row's top.
+proc row {type x ybot height below above devices} {
+    set kind [expr {$type eq "pfet" ? "n" : "p"}]
+    set supply [expr {$type eq "pfet" ? "vdd" : "vss"}]
     foreach device $devices {
+        if {$device eq "tap"} {
+            tap $kind $x [expr {[track $below $supply] - 0.4}] [expr {$x + 0.6}] [expr {$ybot + $height}]
+            via via1 [expr {$x + 0.3}] [track $below $supply]
+            set x [expr {$x + 1.2}]
+            continue
+        }
         lassign $device w l drain gate source
         set x [expr {$x + $l / 2.0 + 0.29}]
         mos $type $w $l $x $ybot $drain $gate $source $below $above
@@ -145,16 +154,19 @@ proc tap {kind x1 y1 x2 y2} {
     rect mcon [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
 }
 
-# MIM centred at x y. The top plate leaves on metal4 to the left, the bottom plate on metal3.
-proc mim {w l x y} {
+# MIM centred at x y, its top plate taken on metal4 to a riser on the left
+proc mim {w l x y riser} {
     set cell [generate cap_mim_m3_1 w $w l $l]
     place $cell $x $y
+    rect metal4 [expr {$riser - 0.25}] [expr {$y - 0.5}] [expr {$x - $w / 2.0 + 1}] [expr {$y + 0.5}]
+    via via3 $riser $y
 }
 
-# Every net's metal3 riser through its tracks
-proc riser {net x} {
+# Every net's metal3 riser through its tracks, and on to a MIM's level if given
+proc riser {net x {reach {}}} {
     set levels [lsort -real [dict get $::tracks $net]]
-    rect metal3 [expr {$x - 0.17}] [expr {[lindex $levels 0] - 0.17}] [expr {$x + 0.17}] [expr {[lindex $levels end] + 0.17}]
+    set span [lsort -real [concat $levels $reach]]
+    rect metal3 [expr {$x - 0.17}] [expr {[lindex $span 0] - 0.25}] [expr {$x + 0.17}] [expr {[lindex $span end] + 0.25}]
     foreach y $levels {
         via via2 $x $y
     }
@@ -201,7 +213,7 @@ set res_top [expr {$res_row + 16.5 + 4.1}]
 set y [channel nsd [expr {$res_top + 0.6}] {vss sa sb vrefs vb vk}]
 set nmos_row [expr {$y + 0.6}]
 set gate_top [channel ngate [expr {$nmos_row + 2.6}] {pd pdb vref vctrl vbn}]
-set nmos_right [row nfet $left $nmos_row nsd ngate {
+set nmos_right [row nfet $left $nmos_row 2 nsd ngate {
     {1 0.15 vb pd vss}
     {2 1 sa vbn vss}
     {2 1 sb vbn vss}
@@ -225,7 +237,7 @@ set pwell_bottom [expr {$y + 1.2}]
 set y [channel psd [expr {$pwell_bottom + 0.4}] {vdd vb vk}]
 set pmos_row [expr {$y + 0.6}]
 set gate_top [channel pgate [expr {$pmos_row + 8.6}] {vbp}]
-set pmos_right [row pfet $left $pmos_row psd pgate {
+set pmos_right [row pfet $left $pmos_row 8 psd pgate {
     {8 1 vb vbp vdd}
     {8 1 vk vbp vdd}
     {8 1 vk vbp vdd}
@@ -261,8 +273,8 @@ foreach net {vdd vref vrefs sa sb vb vk} {
 set mim_x [expr {$right + 0.5 + 8.93}]
 set cbd_y 8.2
 set ckd_y [expr {$cbd_y + 16.4 + 1.6}]
-mim 16 16 $mim_x $cbd_y
-mim 16 16 $mim_x $ckd_y
+mim 16 16 $mim_x $cbd_y [dict get $column vb]
+mim 16 16 $mim_x $ckd_y [dict get $column vk]
 set vss_x [dict get $column vss]
 set vss_levels [dict get $tracks vss]
 rect metal3 [expr {$vss_x - 0.17}] [expr {min([lindex $vss_levels 0], 0) - 0.17}] [expr {$vss_x + 0.17}] [expr {$ckd_y + 8.2}]
@@ -270,11 +282,6 @@ foreach y $vss_levels {
     via via2 $vss_x $y
 }
 rect metal3 $vss_x [expr {$cbd_y - 8.2}] [expr {$mim_x - 8.93}] [expr {$ckd_y + 8.2}]
-foreach {net y} [list vb $cbd_y vk $ckd_y] {
-    set x [dict get $column $net]
-    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.5}] [expr {$mim_x - 7}] [expr {$y + 0.5}]
-    via via3 $x $y
-}
 set right [expr {$mim_x + 8.93}]
 set top [expr {max($top, $ckd_y + 8.2)}]
 
