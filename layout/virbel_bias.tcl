@@ -154,12 +154,14 @@ proc tap {kind x1 y1 x2 y2} {
     rect mcon [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
 }
 
-# MIM centred at x y, its top plate taken on metal4 to a riser on the left
-proc mim {w l x y riser} {
+# MIM centred at x y, its top plate taken on metal4 to a riser on the left if one is given
+proc mim {w l x y {riser {}}} {
     set cell [generate cap_mim_m3_1 w $w l $l]
     place $cell $x $y
-    rect metal4 [expr {$riser - 0.25}] [expr {$y - 0.5}] [expr {$x - $w / 2.0 + 1}] [expr {$y + 0.5}]
-    via via3 $riser $y
+    if {$riser ne ""} {
+        rect metal4 [expr {$riser - 0.25}] [expr {$y - 0.5}] [expr {$x - $w / 2.0 + 1}] [expr {$y + 0.5}]
+        via via3 $riser $y
+    }
 }
 
 # Every net's metal3 riser through its tracks, and on to a MIM's level if given
@@ -276,7 +278,7 @@ foreach net {sr yr xr cms su vbn vbp pd pdb vr vb_cm vb_lo vb_gm vdd} {
     set x [expr {$x + 0.8}]
     dict set column $net $x
 }
-set x [expr {$x + 1.2}]
+set x [expr {$x + 0.8}]
 dict set column vss $x
 set right [expr {$x + 0.5}]
 
@@ -286,36 +288,40 @@ dict for {name nets} $channels {
     }
 }
 
-# Decoupling MIMs stacked beside the risers: CGM on vb_gm, CLO on vb_lo, CCM on vb_cm.
-# CGM and CLO sit on vss, which they meet at its riser. CCM sits on vdd, which crosses the
-# vss riser on metal4.
-set cgm_y 11.2
-set clo_y [expr {22.4 + 1.6 + 5.7}]
-set ccm_y [expr {22.4 + 1.6 + 11.4 + 1.6 + 8.2}]
-foreach net {sr yr xr cms su vbn vbp pd pdb vr vdd vss} {
+# Decoupling MIMs over the resistors, CGM on vb_gm, CLO on vb_lo and CCM on vb_cm, left to
+# right. Each top plate rises on metal4 to its own lane above the MIMs, the leftmost highest.
+# The bottom plates leave from their metal4 strips on the right down to lanes below the MIMs,
+# vss for CGM and CLO under the vdd lane for CCM, so that no lane crosses a strap.
+foreach net {sr yr xr cms su vbn vbp pd pdb vr} {
     riser $net [dict get $column $net]
 }
-riser vb_gm [dict get $column vb_gm] $cgm_y
-riser vb_lo [dict get $column vb_lo] $clo_y
-riser vb_cm [dict get $column vb_cm] $ccm_y
+set mim_bottom [expr {$res_row + 2.8}]
+set lane 0
+set x $left
+foreach {name w net bottom} {cgm 22 vb_gm vss clo 11 vb_lo vss ccm 16 vb_cm vdd} {
+    set centre [expr {$x + $w / 2.0 + 0.93}]
+    set y [expr {$mim_bottom + $w / 2.0 + 0.2}]
+    mim $w $w $centre $y
+    set stub [expr {$x + 1.5}]
+    set level [expr {$mim_bottom + 22.4 + 3.1 - $lane}]
+    rect metal4 [expr {$stub - 0.25}] $y [expr {$stub + 0.25}] [expr {$level + 0.25}]
+    rect metal4 [expr {$stub - 0.25}] [expr {$level - 0.25}] [dict get $column $net] [expr {$level + 0.25}]
+    dict set reach $net $level
 
-set mim_x [expr {$right + 2.5 + 11.93}]
-set plate_left [expr {$mim_x - 11.93}]
-mim 22 22 $mim_x $cgm_y [dict get $column vb_gm]
-mim 11 11 [expr {$mim_x - 5.5}] $clo_y [dict get $column vb_lo]
-mim 16 16 [expr {$mim_x - 3}] $ccm_y [dict get $column vb_cm]
+    set strip [expr {$centre + $w / 2.0 + 0.67}]
+    set floor [expr {$bottom eq "vss" ? $res_row - 0.2 : $res_row + 0.8}]
+    rect metal4 [expr {$strip - 0.24}] [expr {$floor - 0.25}] [expr {$strip + 0.24}] $y
+    rect metal4 [expr {$strip - 0.24}] [expr {$floor - 0.25}] [dict get $column $bottom] [expr {$floor + 0.25}]
+    dict set reach $bottom $floor
 
-set vss_x [dict get $column vss]
-rect metal3 $vss_x 0 $plate_left [expr {$cgm_y + 11.2}]
-rect metal3 $vss_x [expr {$clo_y - 5.7}] $plate_left [expr {$clo_y + 5.7}]
-set vdd_x [dict get $column vdd]
-set y [expr {$ccm_y - 5}]
-rect metal3 [expr {$vss_x + 0.7}] [expr {$ccm_y - 8.2}] $plate_left [expr {$ccm_y + 8.2}]
-rect metal4 [expr {$vdd_x - 0.25}] [expr {$y - 0.25}] [expr {$vss_x + 1.2}] [expr {$y + 0.25}]
-via via3 $vdd_x $y
-via via3 [expr {$vss_x + 1.2}] $y
-set right [expr {$mim_x + 11.93}]
-set top [expr {max($top, $ccm_y + 8.2)}]
+    set x [expr {$x + $w + 1.86 + 1.6}]
+    incr lane
+}
+foreach net {vb_gm vb_lo vb_cm vdd vss} {
+    set level [dict get $reach $net]
+    riser $net [dict get $column $net] $level
+    via via3 [dict get $column $net] $level
+}
 
 # Ports on the left edge, inner nets named
 foreach {net name} {pd ngate pdb psd vbn nsd vbp psd vb_gm nsd vb_lo nsd vr nsd vb_cm res vdd psd vss nsd} {

@@ -154,12 +154,14 @@ proc tap {kind x1 y1 x2 y2} {
     rect mcon [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
 }
 
-# MIM centred at x y, its top plate taken on metal4 to a riser on the left
-proc mim {w l x y riser} {
+# MIM centred at x y, its top plate taken on metal4 to a riser on the left if one is given
+proc mim {w l x y {riser {}}} {
     set cell [generate cap_mim_m3_1 w $w l $l]
     place $cell $x $y
-    rect metal4 [expr {$riser - 0.25}] [expr {$y - 0.5}] [expr {$x - $w / 2.0 + 1}] [expr {$y + 0.5}]
-    via via3 $riser $y
+    if {$riser ne ""} {
+        rect metal4 [expr {$riser - 0.25}] [expr {$y - 0.5}] [expr {$x - $w / 2.0 + 1}] [expr {$y + 0.5}]
+        via via3 $riser $y
+    }
 }
 
 # Every net's metal3 riser through its tracks, and on to a MIM's level if given

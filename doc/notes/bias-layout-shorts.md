@@ -7,5 +7,6 @@ Causes: RS, a single 38 um bar, took its top end straight up to the ns track, an
 down the last tap column of the NMOS row, which is on vss. The MIMs' vss metal3 stopped below
 the NMOS channel's vss track, so that track's via2 landed in CCM's vdd metal3 instead.
 
-Fix: RS is placed after the NMOS row, beyond its right end. The vss riser is an ordinary riser
-through both vss tracks, CGM and CLO meet it on metal3, and vdd crosses it to CCM on metal4.
+Fix: RS is placed after the NMOS row, beyond its right end. The MIMs now sit over the
+resistors and reach their risers on metal4 lanes, the bottom plates' vss and vdd among them, so
+no MIM's metal3 comes near a riser.
