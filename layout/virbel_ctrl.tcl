@@ -279,7 +279,7 @@ mim 16 16 $mim_x $cbd_y [dict get $column vb]
 mim 16 16 $mim_x $ckd_y [dict get $column vk]
 set vss_x [dict get $column vss]
 set vss_levels [dict get $tracks vss]
-rect metal3 [expr {$vss_x - 0.17}] [expr {min([lindex $vss_levels 0], 0) - 0.17}] [expr {$vss_x + 0.17}] [expr {$ckd_y + 8.2}]
+rect metal3 [expr {$vss_x - 0.17}] [expr {min([lindex $vss_levels 0] - 0.17, 0)}] [expr {$vss_x + 0.17}] [expr {$ckd_y + 8.2}]
 foreach y $vss_levels {
     via via2 $vss_x $y
 }
