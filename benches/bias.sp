@@ -1,5 +1,4 @@
 Virbel bias alone: core current after a supply ramp and after a power-down release
-.include $ROOT/benches/fixtures.spice
 
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vss vss 0 0
