@@ -73,17 +73,17 @@ cbw1 bw1 vss 20f
 cbw0 bw0 vss 20f
 .ends virbel_wires
 
-* Bandwidth bank's isolated p-wells, an estimate. Each inner node is a p-well in a deep n-well
-* at vdd, and the capacitance-only extraction carries that junction as a plain capacitor
-* (0.12 fF/um2), so the kit's p-well to deep n-well junction goes in here instead. Each well
-* is taken as 1.7 times its unit's gate area plus 20 um2 for the tap, square.
+* Bandwidth bank's isolated p-wells, taken from the drawn cell. Each inner node is a p-well in
+* a deep n-well at vdd, 7.15 um tall and as long as its unit's row. The bank's extraction already
+* carries each well's junction to the deep n-well as a plain capacitor (0.136 fF/um2 of well with
+* its edge), so the diodes here carry only the junction's leakage, which the holds must sink.
 .subckt virbel_wells w1p w1n w2p w2n w3p w3n vdd
-dw1p w1p vdd virbel_well_junction area=386 pj=78.6
-dw1n w1n vdd virbel_well_junction area=386 pj=78.6
-dw2p w2p vdd virbel_well_junction area=326 pj=72.2
-dw2n w2n vdd virbel_well_junction area=326 pj=72.2
-dw3p w3p vdd virbel_well_junction area=343 pj=74.1
-dw3n w3n vdd virbel_well_junction area=343 pj=74.1
+dw1p w1p vdd virbel_well_leakage area=435.9 pj=136.2
+dw1n w1n vdd virbel_well_leakage area=435.9 pj=136.2
+dw2p w2p vdd virbel_well_leakage area=371.3 pj=118.2
+dw2n w2n vdd virbel_well_leakage area=371.3 pj=118.2
+dw3p w3p vdd virbel_well_leakage area=389.7 pj=123.3
+dw3n w3n vdd virbel_well_leakage area=389.7 pj=123.3
 .ends virbel_wells
 
 * The kit's pw2dn junction with its corner parameters, but without its 0.9 nohm series
@@ -92,3 +92,9 @@ dw3n w3n vdd virbel_well_junction area=343 pj=74.1
 + pb=0.58758 cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157
 + ctp=0.0008 tpb=0.0025003 tphp=0.001675 js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=0
 + bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3.0 tref=30
+
+* The same junction's leakage alone, with no capacitance, beside the extraction's capacitor
+.model virbel_well_leakage d level=3 tlevc=1 area=1e12 cj=0 mj=0.33982 pb=0.58758 cjsw=0
++ mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675 js=1.4693e-017
++ jsw=7.41e-018 n=1.0791 rs=0 bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17
++ xti=3.0 tref=30

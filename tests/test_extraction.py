@@ -98,6 +98,12 @@ def test_capacitors_keep_their_values_and_zero_ones_go():
     assert [(c[1], c[2], c[3]) for c in capacitors] == [("d", "g", "1.5f"), ("s", "vss", "0.25f")]
 
 
+# Magic writes a capacitor of a picofarad or more in pF, such as a deep n-well's to the substrate
+def test_picofarads_are_read():
+    circuit = parse(netlist(finger("a", "b", "c"), "C9 vdd vss 0.44548p"))
+    assert circuit.capacitors == [("vdd", "vss", pytest.approx(0.44548e-12))]
+
+
 def test_other_kit_devices_pass_unchanged():
     resistor = "X9 a b vss sky130_fd_pr__res_high_po_0p35 l=3.5"
     circuit = parse(netlist(finger("a", "b", "c"), resistor))
@@ -134,7 +140,7 @@ def test_missing_schematic_cell_fails():
     ("X1 a b c d sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5 l=0.15 nf=2.5", "nf"),
     ("X1 a b c d sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w==5 l=0.15", "cannot read"),
     ("X1 sky130_fd_pr__nfet_01v8", "no nodes"),
-    ("C1 a b 2p", "capacitance"),
+    ("C1 a b 2n", "capacitance"),
     ("C1 a b", "capacitor"),
     ("R1 a b 10", "cannot read line"),
     ("M1 a b c d nfet w=5 l=0.15", "cannot read line"),
