@@ -624,14 +624,21 @@ channel depletion and junctions would hang about 0.4 of its capacitance from the
 vss, so an off unit would still load each output by about 0.3 of its size and pull code 00 under
 its row at the slow corners. In the isolated well the source, drain, channel and well move
 together, and only the well's junction to the deep n-well stays, about 0.24 fF/um2 of well at
-tt with vdd across it. A trial cell run through ``signoff extract`` showed the transistor's body
-on the well and that junction as a plain capacitor of 0.12 fF/um2, half the junction's value at
-its bias and without its leakage, so the wire file carries it instead as the kit's junction on
-each inner node (virbel_wells). The well is taken as 1.7 times its unit's gate area plus 20 um2
-for its tap, an estimate until the bank is drawn. Once it is drawn, the extraction's capacitor
-will come on top of the junction, and the estimate must give way to the drawn wells. The kit's own subcircuit for that junction has a series resistance of 0.9 nOhm
-that makes ngspice's matrix singular at the inner node, so the wire file has a model card with
-the kit's parameters and none (doc/notes/well-junction-series-resistance.md). The units are
+tt with vdd across it. The drawn bank puts all six wells in one deep
+n-well, ringed by nwell with its n-tap on vdd, with nwell between the rows and along the axis so
+that each well is its own island. Each well is 7.15 um tall and runs from the axis to just past
+its capacitor's last finger, and a p-tap strip runs its length on the inner node, since every
+diffusion in a deep n-well must be within 15 um of a tap. The extraction shows each transistor's
+body on its well and the junction as a plain capacitor from the inner node to vdd, 59.2, 47.5 and
+50.5 fF for the u1, u2 and u3 wells (0.136 fF/um2 with the edge). It does not carry the
+junction's leakage, so the wire file keeps a diode on each inner node (virbel_wells), with the
+drawn wells' area and perimeter and its capacitance set to zero (virbel_well_leakage), so the
+junction is counted once (doc/notes/bank-drawn-wells.md). The kit's model gives more, 141.5,
+121.1 and 126.9 fF at tt with 1.7 V across the junction, and the leakage-only diode is right only
+while the bank is simulated from its extraction. The kit's own subcircuit for that junction has a
+series resistance of 0.9 nOhm that
+makes ngspice's matrix singular at the inner node, so the wire file has a model card with the
+kit's parameters and none (doc/notes/well-junction-series-resistance.md). The units are
 sized with the off units' wells counted, since they load every code but 11.
 
 Each inner node is held near vss by a diode-connected nfet_01v8 in its well (10 um by 0.15 um),
