@@ -603,14 +603,20 @@ resistance alone.
      - centres code 01 with u2 and u3 off
    * - u2
      - 10, 11
-     - 36 fingers
+     - 34 fingers
      - 2 x 4 um
-     - centres code 10 with u3 off
+     - centres code 10 with u3 off, on the extracted bank
    * - u3
      - 11
-     - 38 fingers
+     - 37 fingers
      - 2 x 4 um
-     - centres code 11
+     - centres code 11, on the extracted bank
+
+The units are centred on the drawn bank's extraction at the four corners. Its inner-node straps
+and gate bars add about 45 fF across each u1 capacitor, and with u2 and u3 at 36 and 38 fingers
+codes 10 and 11 read about 2 % under their windows' geometric means. With 34 and 37 fingers every
+code's geometric mean over the corners is within 0.3 % of its window's, with 6.9 to 8.0 % of room
+to the nearer edge.
 
 The decoding is a thermometer, so each code's capacitance is set by one more unit and every code
 can be centred in its own window: u1 follows bw1 OR bw0 (a NOR and an inverter), u2 follows bw1
@@ -629,12 +635,12 @@ n-well, ringed by nwell with its n-tap on vdd, with nwell between the rows and a
 that each well is its own island. Each well is 7.15 um tall and runs from the axis to just past
 its capacitor's last finger, and a p-tap strip runs its length on the inner node, since every
 diffusion in a deep n-well must be within 15 um of a tap. The extraction shows each transistor's
-body on its well and the junction as a plain capacitor from the inner node to vdd, 59.2, 47.5 and
-50.5 fF for the u1, u2 and u3 wells (0.136 fF/um2 with the edge). It does not carry the
+body on its well and the junction as a plain capacitor from the inner node to vdd, 59.2, 45.3 and
+49.4 fF for the u1, u2 and u3 wells (0.136 fF/um2 with the edge). It does not carry the
 junction's leakage, so the wire file keeps a diode on each inner node (virbel_wells), with the
 drawn wells' area and perimeter and its capacitance set to zero (virbel_well_leakage), so the
 junction is counted once (doc/notes/bank-drawn-wells.md). The kit's model gives more, 141.5,
-121.1 and 126.9 fF at tt with 1.7 V across the junction, and the leakage-only diode is right only
+115.3 and 124.0 fF at tt with 1.7 V across the junction, and the leakage-only diode is right only
 while the bank is simulated from its extraction. The kit's own subcircuit for that junction has a
 series resistance of 0.9 nOhm that
 makes ngspice's matrix singular at the inner node, so the wire file has a model card with the
@@ -667,8 +673,8 @@ either, and the bank bench's zeros show only the switches. The channel's share i
 hand. At ss_cold, with the IF at 1.17 V and the inner node at 0.2 V, the overdrive is about
 0.37 V, so the inverted channel is about 10 kOhm per square (un Cox about 270 uA/V2). A finger of
 5 um by 1 um is 2 kOhm end to end, and fed from both source and drain its distributed RC acts as
-a twelfth of that, 170 Ohm. The gate poly adds about 80 Ohm a finger, fed from one end. Over 38
-fingers that is 6.5 Ohm per capacitor, 13 Ohm for the two in series, against the 0.70 pF that u3
+a twelfth of that, 170 Ohm. The gate poly adds about 80 Ohm a finger, fed from one end. Over 37
+fingers that is 6.8 Ohm per capacitor, 14 Ohm for the two in series, against the 0.70 pF that u3
 puts across the IF: a zero near 17 GHz. The unit's measured zero, set by its switch, is 1.30 GHz
 at worst (ss_hot), and the channel moves it down by under a tenth. u1 and u2 come out alike.
 
@@ -812,10 +818,10 @@ with the quad balanced would see about 221 Ohm per side instead of the switching
 at tt, and read code 11 about a third too wide.
 
 The bank bench holds the capacitance across the IF at codes 01 and 10 as a share of code 11's,
-against the shares that the sizes give at tt (0.417 and 0.700), within 3 %. A decoder that
-exchanged its OR and AND would keep the capacitance rising at every step, which bank_order and
-ifbw_narrowing would pass, and these rows catch it. Code 00's share is only the off units' wells,
-whose junction moves by about 20 % with the corner, so it has no such row.
+against the shares that the sizes give at tt (0.421 and 0.698 with the drawn bank), within 3 %.
+A decoder that exchanged its OR and AND would keep the capacitance rising at every step, which
+bank_order and ifbw_narrowing would pass, and these rows catch it. Code 00's share is only the off
+units' wells, whose junction moves by about 20 % with the corner, so it has no such row.
 
 Sign-off configurations
 -----------------------

@@ -80,10 +80,10 @@ cbw0 bw0 vss 20f
 .subckt virbel_wells w1p w1n w2p w2n w3p w3n vdd
 dw1p w1p vdd virbel_well_leakage area=435.9 pj=136.2
 dw1n w1n vdd virbel_well_leakage area=435.9 pj=136.2
-dw2p w2p vdd virbel_well_leakage area=371.3 pj=118.2
-dw2n w2n vdd virbel_well_leakage area=371.3 pj=118.2
-dw3p w3p vdd virbel_well_leakage area=389.7 pj=123.3
-dw3n w3n vdd virbel_well_leakage area=389.7 pj=123.3
+dw2p w2p vdd virbel_well_leakage area=352.9 pj=113.0
+dw2n w2n vdd virbel_well_leakage area=352.9 pj=113.0
+dw3p w3p vdd virbel_well_leakage area=380.5 pj=120.7
+dw3n w3n vdd virbel_well_leakage area=380.5 pj=120.7
 .ends virbel_wells
 
 * The kit's pw2dn junction with its corner parameters, but without its 0.9 nohm series

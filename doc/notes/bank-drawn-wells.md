@@ -23,11 +23,12 @@ as well. The off units' load was counted twice, which raises codes 00 and 01 mor
 
 Fix: virbel_wells takes each well's area and perimeter from the drawing, and its diodes use
 virbel_well_leakage, the same junction with its capacitance set to zero, so they carry only the
-leakage that the holds must sink. The share rows then read 0.410 to 0.412 and 0.696 to 0.698.
+leakage that the holds must sink. The share rows then read 0.410 to 0.412 and 0.696 to 0.698, with u2 and u3 still at 36 and 38
+fingers.
 
 Note that the two capacitances differ. At 1.7 V of reverse bias the kit's model gives 141.5,
-121.1 and 126.9 fF for the u1, u2 and u3 wells at tt, where the extraction gives 59.2, 47.5 and
-50.5 fF. The simulation now uses the extraction's, which is bias-independent and lower.
+115.3 and 124.0 fF for the u1, u2 and u3 wells at tt (43, 34 and 37 fingers), where the
+extraction gives 59.2, 45.3 and 49.4 fF. The simulation now uses the extraction's, which is bias-independent and lower.
 
 ## Magic writes picofarads
 
