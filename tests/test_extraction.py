@@ -134,7 +134,7 @@ def test_missing_schematic_cell_fails():
     ("X1 a b c d sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w=5 l=0.15 nf=2.5", "nf"),
     ("X1 a b c d sky130_fd_pr__nfet_01v8 ad=1 pd=1 as=1 ps=1 w==5 l=0.15", "cannot read"),
     ("X1 sky130_fd_pr__nfet_01v8", "no nodes"),
-    ("C1 a b 2p", "capacitance"),
+    ("C1 a b 2n", "capacitance"),
     ("C1 a b", "capacitor"),
     ("R1 a b 10", "cannot read line"),
     ("M1 a b c d nfet w=5 l=0.15", "cannot read line"),
@@ -142,6 +142,13 @@ def test_missing_schematic_cell_fails():
 def test_unreadable_line_fails(line, message):
     with pytest.raises(ExtractionError, match=message):
         parse(netlist(finger("a", "b", "c"), line))
+
+
+# Magic writes a coupling of 100 fF or more in pF, as across a MIM's plates
+@pytest.mark.parametrize("value, farads", [("140.4f", 140.4e-15), ("0.1404p", 140.4e-15), ("3e-15", 3e-15)])
+def test_capacitance_units(value, farads):
+    circuit = parse(netlist(finger("a", "b", "c"), f"C1 a b {value}"))
+    assert circuit.capacitors[0][2] == pytest.approx(farads)
 
 
 @pytest.mark.parametrize("text, message", [

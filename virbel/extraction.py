@@ -9,7 +9,8 @@ from pathlib import Path
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-CAPACITANCE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(f?)$")
+CAPACITANCE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([fp]?)$")
+PREFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12}
 MOS_KEYS = {"w", "l", "ad", "as", "pd", "ps"}
 
 
@@ -139,7 +140,7 @@ def parse(text):
             match = CAPACITANCE.match(tokens[3])
             if not match:
                 raise ExtractionError(f"cannot read capacitance {tokens[3]!r} in {line!r}")
-            farads = float(match.group(1)) * (1e-15 if match.group(2) else 1.0)
+            farads = float(match.group(1)) * PREFIXES[match.group(2)]
             circuit.capacitors.append((tokens[1], tokens[2], farads))
         else:
             raise ExtractionError(f"cannot read line {line!r}")
