@@ -43,11 +43,11 @@ Blocks
    * - virbel_load
      - 330 Ohm res_high_po R_L per side with a centre tap, 400 um PMOS sources, 0.34 mA keep-alive
        sinks, power-down clamps
-     - no
+     - own layout
    * - virbel_cmfb
      - master PMOS diode (a load side / 20) fed by replicas of the kept and keep-alive currents,
        integrating trim with its amplifier against vb_cm
-     - no
+     - own layout
    * - virbel_bias
      - constant-gm core with res_high_po, start-up, replicas for vb_gm, vb_lo, the translator
        reference and the sinks, a switched divider for vb_cm, pd buffer
@@ -475,6 +475,77 @@ strengthened (doc/notes/cmfb-trim-floor-merged-core.md). And every device draws 
 once, so the core now makes 11 draws where it made 140, and every device after it in the netlist
 draws another number at the same seed. The 16-seed figures therefore moved, although over 48
 seeds the bias nodes spread alike on both netlists.
+
+Load and CMFB layouts
+---------------------
+
+The load and the CMFB amplifier are drawn by their own Magic scripts (layout/virbel_load.tcl and
+layout/virbel_cmfb.tcl) in the same way as the core, from the kit's generators with painted straps,
+and each is checked alone by its own configuration. Both are ringed by a ptap guard ring on vss.
+
+virbel_load is 39.2 um by 48.8 um. The keep-alive sinks and the power-down clamps sit in the
+bottom row, R_L in the middle and the PMOS sources at the top in an n-well with an ntap row above
+and below them. R_L is drawn as four segments of 2.85 um by 4.7 um, two in parallel per side, so a
+segment is 2.85 um wide where the schematic has one 5.73 um resistor per side. ifp and ifn rise on
+metal3 to the top edge on either side of the axis, with ct between them.
+
+virbel_cmfb is 61.0 um by 68.0 um, most of it the two 27 um units of CI. Below CI, one NMOS row
+holds the clamps, the output stage, the tail and the input pair, and a second row holds the PMOS
+loads, MPT, MPU and the master diode in an n-well, followed by the NMOS replicas. The resistors
+stand in a column on the left. Every gate is contacted at the top only, so source and drain straps
+leave downwards on metal1 to horizontal metal2 tracks in the channel under their row, and gates go
+up to the channel above. Nets that span channels run on metal3 spines at the right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Devices
+     - Arrangement
+     - Why
+   * - RLP, RLN
+     - segments D P N N P D, dummies tied to vss, centre tap on the axis
+     - IF offset
+   * - MPP, MPN
+     - units of ten fingers, A B B A over B A A B
+     - IF offset, and the conversion of supply ripple on the common mode into a differential
+       signal
+   * - MKP1, MKP2 and MKN1, MKN2
+     - P N N P in one row, the right half mirrored
+     - IF offset
+   * - MA, MB and MLA, MLB
+     - single-finger units A B B A, the loads over the pair at the same centres
+     - trim range under mismatch (design review B7)
+   * - MPM and MRA, MRK, MRG, MRB
+     - side by side in one row
+     - trim range under mismatch (design review B7)
+
+Each configuration holds one row on its block alone. The load's differential resistance at 50 MHz
+(benches/load.sp) is taken with ideal sinks for the quad's current and an ideal common-mode loop
+on the centre tap. It must lie within R_L's corner spread, 2 x 299 to 2 x 395 ohm, less at most
+10 % from the transistors' output resistance. The CMFB's row is the trim's range with the PMOS
+gate line held at 0.35 V, the lowest level the output stage must reach (benches/trim.sp), which
+is about 0.33 V over RT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 18 16
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limits
+   * - load_resistance (ohm)
+     - 628.8
+     - 687.7
+     - 560.7
+     - 538 to 790
+   * - cmfb_trim_top (uA)
+     - 33.5
+     - 32.0
+     - 31.5
+     - 26.4 to 39.6
 
 Model
 -----
