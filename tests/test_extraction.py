@@ -98,12 +98,6 @@ def test_capacitors_keep_their_values_and_zero_ones_go():
     assert [(c[1], c[2], c[3]) for c in capacitors] == [("d", "g", "1.5f"), ("s", "vss", "0.25f")]
 
 
-def test_capacitance_in_picofarads_is_read():
-    # Magic writes the larger coupling capacitances in pF
-    circuit = parse(netlist(finger("a", "b", "c"), "C7 gn ginn 0.17415p"))
-    assert circuit.capacitors == [("gn", "ginn", pytest.approx(174.15e-15))]
-
-
 def test_other_kit_devices_pass_unchanged():
     resistor = "X9 a b vss sky130_fd_pr__res_high_po_0p35 l=3.5"
     circuit = parse(netlist(finger("a", "b", "c"), resistor))
@@ -148,6 +142,13 @@ def test_missing_schematic_cell_fails():
 def test_unreadable_line_fails(line, message):
     with pytest.raises(ExtractionError, match=message):
         parse(netlist(finger("a", "b", "c"), line))
+
+
+# Magic writes a coupling of 100 fF or more in pF, as across a MIM's plates
+@pytest.mark.parametrize("value, farads", [("140.4f", 140.4e-15), ("0.1404p", 140.4e-15), ("3e-15", 3e-15)])
+def test_capacitance_units(value, farads):
+    circuit = parse(netlist(finger("a", "b", "c"), f"C1 a b {value}"))
+    assert circuit.capacitors[0][2] == pytest.approx(farads)
 
 
 @pytest.mark.parametrize("text, message", [
