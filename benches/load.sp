@@ -19,11 +19,9 @@ bcm vcmfb 0 v = {0.7 * vdd} + 100 * (v(ct) - {0.69 * vdd})
 
 xload ifp ifn ct vcmfb vbn pd vdd vss virbel_load
 
-.save v(ifp) v(ifn) v(ct) v(vcmfb)
+.save v(ifp) v(ifn)
 
 .control
-op
-print v(ct) v(vcmfb)
 ac lin 1 50meg 50meg
 let zdiff = (v(ifn) - v(ifp)) / 0.5
 let rdiff_ohm = real(zdiff)

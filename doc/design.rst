@@ -485,7 +485,11 @@ and each is checked alone by its own configuration. Both are ringed by a ptap gu
 
 virbel_load is 39.2 um by 48.8 um. The keep-alive sinks and the power-down clamps sit in the
 bottom row, R_L in the middle and the PMOS sources at the top in an n-well with an ntap row above
-and below them. R_L is drawn as four segments of 2.85 um by 4.7 um, two in parallel per side, so a
+and below them. In each PMOS row the vdd strap runs along the middle with ifp and ifn at equal
+distances either side, and in the sink row ifp and ifn lie between vss and pd at equal distances,
+so that both outputs couple alike to the supply and to ground. The first cut had vdd, ifp and ifn
+in that order, and the extracted load gave 79 dB of supply rejection at 10 MHz against 87 dB on
+the schematic. Balanced, it gives 86 dB. R_L is drawn as four segments of 2.85 um by 4.7 um, two in parallel per side, so a
 segment is 2.85 um wide where the schematic has one 5.73 um resistor per side. ifp and ifn rise on
 metal3 to the top edge on either side of the axis, with ct between them.
 
@@ -511,8 +515,8 @@ up to the channel above. Nets that span channels run on metal3 spines at the rig
      - IF offset, and the conversion of supply ripple on the common mode into a differential
        signal
    * - MKP1, MKP2 and MKN1, MKN2
-     - P N N P in one row, the right half mirrored
-     - IF offset
+     - P N N P in one row, four fingers per unit with sources at both ends
+     - IF offset, and equal wiring on ifp and ifn
    * - MA, MB and MLA, MLB
      - single-finger units A B B A, the loads over the pair at the same centres
      - trim range under mismatch (design review B7)

@@ -19,9 +19,9 @@ set ntap_bottom 23.2
 set sink_vss -3.5
 set sink_ifp -1.5
 set sink_ifn 1.5
-set sink_pd 4.0
-set pmos_vdd 3.0
-set pmos_ifp 0.0
+set sink_pd 3.5
+set pmos_vdd 0.0
+set pmos_ifp 3.0
 set pmos_ifn -3.0
 
 # IF and centre tap verticals on metal3
@@ -87,18 +87,19 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Generated units
 set pmos_unit [device pmos_unit sky130_fd_pr__pfet_01v8 w 10 l 0.5 nf 10]
-set sink_unit [device sink_unit sky130_fd_pr__nfet_01v8 w 10 l 1 nf 3]
+set sink_unit [device sink_unit sky130_fd_pr__nfet_01v8 w 7.5 l 1 nf 4]
 set clamp_unit [device clamp_unit sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1]
 set res_unit [device res_unit sky130_fd_pr__res_high_po_2p85 w 2.85 l 4.7]
 
-# Keep-alive sinks P N N P, the right half mirrored
-# Each unit's columns alternate source and drain from its outer side.
+# Keep-alive sinks P N N P
+# Each unit has four fingers with sources at both ends, so every drain column sits between two
+# source columns and ifp and ifn see the same neighbours.
 set y $sink_row
-foreach {x side} {-7.5 p -2.5 n} {
+foreach {x side} {-9.87 p -3.29 n} {
     place $sink_unit $x $y
-    place $sink_unit [expr {-$x}] $y h
-    for {set column 0} {$column < 4} {incr column} {
-        set offset [expr {-1.935 + 1.29 * $column}]
+    place $sink_unit [expr {-$x}] $y
+    for {set column 0} {$column <= 4} {incr column} {
+        set offset [expr {-2.58 + 1.29 * $column}]
         if {$column % 2} {
             set level [expr {$side eq "p" ? $sink_ifp : $sink_ifn}]
         } else {
@@ -107,32 +108,31 @@ foreach {x side} {-7.5 p -2.5 n} {
         via mirror via1 [expr {$x + $offset}] [expr {$y + $level}]
     }
 }
-mirror metal1 -9.6 [expr {$y + 5.16}] 9.6 [expr {$y + 5.39}]
+mirror metal1 -12.3 [expr {$y + 3.91}] 12.3 [expr {$y + 4.14}]
 
 # Power-down clamps at the row ends, sources straight to the ring
-place $clamp_unit -11.5 $y
-place $clamp_unit 11.5 $y
-mirror metal1 -19.3 [expr {$y - 0.25}] -11.605 [expr {$y + 0.25}]
-via rect via1 -11.28 $y
-via rect via1 11.28 $y
-rect metal2 -11.44 [expr {$y + $sink_ifp - 0.25}] -11.12 [expr {$y + 0.13}]
-rect metal2 11.12 [expr {$y - 0.13}] 11.44 [expr {$y + $sink_ifn + 0.25}]
-mirror metal1 -11.65 [expr {$y + 0.66}] -11.35 [expr {$y + $sink_pd + 0.16}]
-mirror metal1 -11.7 [expr {$y - 0.89}] -11.3 [expr {$y - 0.66}]
-via mirror via1 -11.5 [expr {$y + $sink_pd}]
+place $clamp_unit -14.3 $y
+place $clamp_unit 14.3 $y
+mirror metal1 -19.3 [expr {$y - 0.25}] -14.405 [expr {$y + 0.25}]
+via rect via1 -14.08 $y
+via rect via1 14.08 $y
+rect metal2 -14.24 [expr {$y + $sink_ifp - 0.25}] -13.92 [expr {$y + 0.13}]
+rect metal2 13.92 [expr {$y - 0.13}] 14.24 [expr {$y + $sink_ifn + 0.25}]
+mirror metal1 -14.45 [expr {$y + 0.66}] -14.15 [expr {$y + $sink_pd + 0.16}]
+mirror metal1 -14.5 [expr {$y - 0.89}] -14.1 [expr {$y - 0.66}]
+via mirror via1 -14.3 [expr {$y + $sink_pd}]
 
 # Sink row straps
 rect metal2 -$half_width [expr {$y + $sink_vss - 0.25}] $half_width [expr {$y + $sink_vss + 0.25}]
-rect metal2 -11.44 [expr {$y + $sink_ifp - 0.25}] 8.4 [expr {$y + $sink_ifp + 0.25}]
-rect metal2 -3.4 [expr {$y + $sink_ifn - 0.25}] 11.44 [expr {$y + $sink_ifn + 0.25}]
-rect metal2 -$half_width [expr {$y + $sink_pd - 0.25}] 11.66 [expr {$y + $sink_pd + 0.25}]
+foreach level [list $sink_ifp $sink_ifn] {
+    rect metal2 -14.24 [expr {$y + $level - 0.25}] 14.24 [expr {$y + $level + 0.25}]
+}
+rect metal2 -$half_width [expr {$y + $sink_pd - 0.25}] 14.46 [expr {$y + $sink_pd + 0.25}]
 via mirror via1 -19.3 [expr {$y + $sink_vss}]
-via rect via1 -8.79 [expr {$y + 5.275}]
-rect metal2 -$half_width [expr {$y + 5.025}] -8.63 [expr {$y + 5.525}]
+via rect via1 -11.805 [expr {$y + 4.025}]
+rect metal2 -$half_width [expr {$y + 3.895}] -11.645 [expr {$y + 4.155}]
 
 # Load resistor D P N N P D, centre tap across the tops
-# The segments sit 4.1 um apart so that each keeps its own RPM implant; closer ones share a
-# merged implant that Magic writes only in the parent, and the GDS then reads back as plain poly.
 set y $res_row
 set pitch 4.1
 set near [expr {$pitch / 2}]
@@ -144,7 +144,7 @@ foreach x [list -$dummy -$far -$near $near $far $dummy] {
 rect metal1 [expr {-$far - 1.405}] [expr {$y + 2.325}] [expr {$far + 1.405}] [expr {$y + 4.37}]
 via mirror via1 -$near [expr {$y - 2.9}]
 via mirror via1 -$far [expr {$y - 3.9}]
-rect metal2 [expr {-$near - 0.16}] [expr {$y - 3.15}] [expr {$near + 0.16}] [expr {$y - 2.65}]
+rect metal2 [expr {-$far - 0.16}] [expr {$y - 3.15}] [expr {$far + 0.16}] [expr {$y - 2.65}]
 rect metal2 [expr {-$far - 0.16}] [expr {$y - 4.15}] [expr {$far + 0.16}] [expr {$y - 3.65}]
 
 # Dummies tied to the ring
@@ -184,15 +184,15 @@ tap -17.3 $ntap_bottom 17.3 [expr {$ntap_bottom + 0.6}] n
 foreach y [list $pmos_row0 $pmos_row1] {
     rect metal2 -$half_width [expr {$y + $pmos_vdd - 0.4}] -17.3 [expr {$y + $pmos_vdd + 0.4}]
 }
-rect metal2 -$half_width [expr {$ntap_bottom + 0.05}] -19.1 [expr {$pmos_row1 + $pmos_vdd + 0.4}]
-mirror metal2 -10.25 [expr {$pmos_row1 + $pmos_vdd}] -9.75 [expr {$ntap_low + 0.3}]
-via mirror via1 -10.0 [expr {$ntap_low + 0.3}]
-rect metal2 -$half_width [expr {$ntap_bottom + 0.05}] -16.84 [expr {$ntap_bottom + 0.55}]
-via rect via1 -17.0 [expr {$ntap_bottom + 0.3}]
+rect metal2 -$half_width [expr {$ntap_bottom + 0.05}] -19.1 [expr {$ntap_low + 0.55}]
+foreach y [list $ntap_bottom $ntap_low] {
+    rect metal2 -$half_width [expr {$y + 0.05}] -16.84 [expr {$y + 0.55}]
+    via rect via1 -17.0 [expr {$y + 0.3}]
+}
 
 # IF and centre tap up to the top edge
 rect metal3 [expr {$ifp_x - 0.3}] [expr {$sink_row + $sink_ifp - 0.3}] [expr {$ifp_x + 0.3}] $height
-rect metal3 [expr {$ifn_x - 0.3}] [expr {$sink_row + $sink_ifn - 0.3}] [expr {$ifn_x + 0.3}] $height
+rect metal3 [expr {$ifn_x - 0.3}] [expr {$sink_row + $sink_ifp - 0.3}] [expr {$ifn_x + 0.3}] $height
 foreach y [list [expr {$sink_row + $sink_ifp}] [expr {$res_row - 3.9}] [expr {$pmos_row0 + $pmos_ifp}] \
         [expr {$pmos_row1 + $pmos_ifp}]] {
     via rect via2 $ifp_x $y
@@ -219,7 +219,7 @@ pin ct metal3 -0.15 [expr {$height - 0.6}] 0.15 $height
 via rect via1 17.75 $pmos_row0
 rect metal2 17.6 [expr {$pmos_row0 - 0.13}] $half_width [expr {$pmos_row0 + 0.13}]
 pin vcmfb metal2 $inner [expr {$pmos_row0 - 0.13}] $half_width [expr {$pmos_row0 + 0.13}]
-pin vbn metal2 -$half_width [expr {$sink_row + 5.025}] -$inner [expr {$sink_row + 5.525}]
+pin vbn metal2 -$half_width [expr {$sink_row + 3.895}] -$inner [expr {$sink_row + 4.155}]
 pin pd metal2 -$half_width [expr {$sink_row + $sink_pd - 0.25}] -$inner [expr {$sink_row + $sink_pd + 0.25}]
 pin vdd metal2 -$half_width [expr {$pmos_row1 + $pmos_vdd - 0.4}] -$inner [expr {$pmos_row1 + $pmos_vdd + 0.4}]
 pin vss metal1 -$half_width 1.5 -$inner 2.5

@@ -10,5 +10,4 @@ style, and a `gds write` after it leaves the RPM out of the generated resistor c
 The same script wrote the implant when the GDS went out before the check.
 
 Fix: the layout scripts of virbel_load and virbel_cmfb write the GDS first and then run the full
-DRC and print its count. The segments of R_L also sit 4.1 um apart, so that each keeps an implant
-of its own.
+DRC and print its count.
