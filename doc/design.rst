@@ -489,7 +489,7 @@ and below them. In each PMOS row the vdd strap runs along the middle with ifp an
 distances either side, and in the sink row ifp and ifn lie between vss and pd at equal distances,
 so that both outputs couple alike to the supply and to ground. The first cut had vdd, ifp and ifn
 in that order, and the extracted load gave 79 dB of supply rejection at 10 MHz against 87 dB on
-the schematic. Balanced, it gives 86 dB. R_L is drawn as four segments of 2.85 um by 4.7 um, two in parallel per side, so a
+the schematic. Balanced, it gives 85 dB with the CMFB drawn as well. R_L is drawn as four segments of 2.85 um by 4.7 um, two in parallel per side, so a
 segment is 2.85 um wide where the schematic has one 5.73 um resistor per side. ifp and ifn rise on
 metal3 to the top edge on either side of the axis, with ct between them.
 
@@ -530,6 +530,12 @@ on the centre tap. It must lie within R_L's corner spread, 2 x 299 to 2 x 395 oh
 10 % from the transistors' output resistance. The CMFB's row is the trim's range with the PMOS
 gate line held at 0.35 V, the lowest level the output stage must reach (benches/trim.sp), which
 is about 0.33 V over RT.
+
+In the whole circuit at tt, with both cells simulated from their extractions, the conversion gain
+at maximum control is 14.85 dB as on their schematics. The CMFB loop keeps 56.1 degrees at
+3.09 MHz, against 61.0 degrees at 3.55 MHz on the schematics, and each drawn cell takes about
+2.5 degrees of that. This is above the 45 degree limit but under the 60 degree target, and the
+mismatch and passives rows, which had the least room, have not yet been run on the drawn cells.
 
 .. list-table::
    :header-rows: 1
