@@ -76,6 +76,11 @@ build/layout/%.gds: layout/%.tcl
 	@grep 'DRC errors' build/layout/$*.log
 	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
 
+# The macro reads every leaf's GDS
+MACRO_PARTS := virbel_core $(MACRO_LEAVES)
+
+build/layout/virbel_macro.gds: $(MACRO_PARTS:%=build/layout/%.gds)
+
 # Each drawn cell's own extraction for simulation: Magic writes every finger, then
 # virbel.extraction merges the parallel ones and takes the port order from the schematic
 pex: $(DRAWN:%=build/pex/%.spice)
@@ -93,14 +98,19 @@ build/pex/virbel_core.spice: build/pex/virbel_core.raw.spice build/core/virbel_c
 	python3 -m virbel.extraction $< $@ --cell virbel_core --schematic build/core/virbel_core.spice \
 		--source build/layout/virbel_core.gds
 
+# the macro's schematic is the one make builds from the SPICE level and every leaf
+build/pex/virbel_macro.spice: build/pex/virbel_macro.raw.spice build/macro/virbel_macro.spice virbel/extraction.py
+	python3 -m virbel.extraction $< $@ --cell virbel_macro --schematic build/macro/virbel_macro.spice \
+		--source build/layout/virbel_macro.gds
+
 build/pex/%.spice: build/pex/%.raw.spice build/xschem/%.spice virbel/extraction.py
 	python3 -m virbel.extraction $< $@ --cell $* --schematic build/xschem/$*.spice \
 		--source build/layout/$*.gds
 
-plot: doc/virbel_core.png
+plot: doc/virbel_core.png doc/virbel_macro.png
 
-doc/virbel_core.png: layout/plot.py build/layout/virbel_core.gds
-	$(PYTHON_EXE) $< build/layout/virbel_core.gds $@
+doc/virbel_%.png: layout/plot.py build/layout/virbel_%.gds
+	$(PYTHON_EXE) $< build/layout/virbel_$*.gds $@
 
 # Datasheet plots from the records of a signoff run, named by COMMIT, the commit it ran on
 RECORDS := build/signoff/virbel/spec
