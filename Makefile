@@ -124,7 +124,7 @@ test: netlists
 	python3 -m pytest -q tests
 
 # signoff exits 0 on PASS and OPEN, 1 on FAIL, 2 on ERROR; every configuration runs
-signoff: netlists core layout pex
+signoff: netlists core macro layout pex
 	@status=0; for config in $(CONFIGS); do \
 		start=$$(date +%s); \
 		signoff run $$config; code=$$?; \

@@ -1,4 +1,4 @@
-"""Top view of the core layout: python layout/plot.py GDS PNG (run with the klayout module)."""
+"""Top view of a drawn cell: python layout/plot.py GDS PNG (run with the klayout module)."""
 
 import struct
 import sys
@@ -16,9 +16,11 @@ LAYERS = [
     ("met1", 68, 20, 0x1f77b4, 5),
     ("met2", 69, 20, 0xff7f0e, 9),
     ("met3", 70, 20, 0x17becf, 13),
+    ("met4", 71, 20, 0xe377c2, 9),
     ("met1 label", 68, 5, 0x000000, 1),
     ("met2 label", 69, 5, 0x000000, 1),
     ("met3 label", 70, 5, 0x000000, 1),
+    ("met4 label", 71, 5, 0x000000, 1),
 ]
 
 
