@@ -158,16 +158,17 @@ Macro floorplan and wire loads
 ------------------------------
 
 The core sits in the middle of the macro. The input network and the four spirals are placed
-below it, on the RF side, and the load and CMFB above it, on the IF side. The spirals are a few
-hundred um across, so the RF wires are taken at 150 um. The LO pins are on the IF side, and each
-phase runs down its own edge to its half of the LO network, next to the quad band, so the LO feed
-never passes the RF inputs. The bias and the translator sit at the left edge.
+below it, on the RF side, and the LO network, the load and the bank above it, on the IF side. The
+spirals are a few hundred um across, so the RF wires are taken at 150 um. The LO pins are on the
+IF side, and each phase runs down its own edge to its half of the LO network, so the LO feed
+never passes the RF inputs. The bias, the translator and the CMFB sit at the left edge.
 
-The nets between these blocks are not drawn yet, so each carries an estimated load at the top
-level (spice/wire_loads.spice). Ground capacitance is taken as about 0.1 fF per um of metal 2 or
-3 over substrate. The RF gate and source wires also get their series resistance, as a pi, since a
-few ohms there count against the 50 Ohm match and against Ls's own 1.8 Ohm of loss. Metal 3 is
-47 mOhm per square.
+The main configuration simulates each leaf from its own extraction, so each net between the
+leaves carries a load at the top level (spice/wire_loads.spice). That file still holds the
+estimates below, and the drawn macro's own figures are given under Macro layout. Ground
+capacitance is taken as about 0.1 fF per um of metal 2 or 3 over substrate. The RF gate and
+source wires also get their series resistance, as a pi, since a few ohms there count against the
+50 Ohm match and against Ls's own 1.8 Ohm of loss. Metal 3 is 47 mOhm per square.
 
 .. list-table::
    :header-rows: 1
@@ -546,6 +547,240 @@ is about 0.33 V over RT.
      - 32.0
      - 31.5
      - 26.4 to 39.6
+
+Macro layout
+------------
+
+virbel_macro is assembled by layout/virbel_macro.tcl. The script reads the eight leaf GDS files
+read-only, so every leaf goes into the macro exactly as its own sign-off saw it, places them with
+``getcell`` and paints the straps, a ptap ring round the core and the pins. It writes
+build/layout/virbel_macro.gds and, with Magic's ``lef write -hide``, the abstract
+build/layout/virbel_macro.lef, where vdd and vss are the power and ground pins. The macro is
+254.0 um by 316.4 um (0.080 mm2). Coordinates here put the macro's axis at x = 0 and the input
+network's lower edge at y = 0, so the outline runs from (-174.0, -4.0) to (80.0, 312.4). The
+4 um under the input network carry its vss strap along the spiral edge.
+
+.. image:: virbel_macro.png
+   :width: 60%
+
+Floorplan
+~~~~~~~~~
+
+The centre column follows the signal up from the spiral edge: virbel_rf_in (0 to 112 um),
+virbel_core at 121 um inside its ring, virbel_lo_in at 170 um, virbel_load turned upside down
+(206 to 255 um) so that its ifp, ct and ifn face the core, and the bank, virbel_ifbw, centred on
+the axis at 263 um with nothing drawn over it. The bias generator and the translator are mirrored
+left to right so that their pins face the centre, and stand with the CMFB in a column whose pin
+edge is at x = -100 um. Beside them runs a channel of fifteen metal3 risers, one per net, with
+vdd and vss 2 um wide. Every strap between a riser and a leaf is a metal2 horizontal (metal1 for
+vss and vdd where they land on metal1), so it crosses the other risers freely.
+
+Two things differ from the first floorplan. The left column is 212 um tall, more than the centre
+column up to the LO turn (197 um), so it stands wholly left of the LO and IF runs rather than
+beside the input network and the core. That leaves an empty strip about 45 um wide between the
+channel and the centre column, and the macro still stays at 0.080 mm2. The CMFB is not
+mirrored, because seven of its twelve pins are already on the side facing the channel. The other
+five (pd, vb_cm, ct, vdd, vss) go out to short risers at its left and under it to the channel.
+
+Routes
+~~~~~~
+
+The RF gates rise from the input network on metal1, step in on metal2 and enter the core on
+metal3, and the sources stay on metal3 above them. vb_gm leaves the input network between the
+gates and runs left on metal2 under the p side's gate and source straps, and a stub of the same
+length runs under the n side, so both gates cross it alike. The quad gates drop on metal3 from
+lo_in's lower corners and enter the core's sides on metal2 across the ring. The ring has its own
+vss strap to the channel, and the core's vss joins the ring on metal1.
+
+The IF lines rise on metal3 from the core's top edge through the empty middle of lo_in. At
+201 um each turns out to x = +-68.25 um and rises beside the load and the bank to the top edge,
+where a short jog takes it onto the bank's corner pin and the IF pin above it. A stub from the
+same turn rises to the load's pin. The LO feed comes down each outer side on 2 um metal4 at
+x = +-79 um, turns in at 198 um, below the IF turn, and drops onto lo_in's metal4 pins. Every
+route of a differential pair is drawn once and mirrored, the IF exits included.
+
+The LO and IF runs enclose the load and the bank, so every line that reaches them from the
+channel (ct, vcmfb, vbn, pd, vdd, vss, bw1 and bw0) crosses lop and ifp once on the left. These
+crossings are at right angles on metal1 or metal2. They give ifp about 1.4 fF more than ifn to
+static and supply nets (ct 0.88 against 0.27 fF, vdd 0.50 against 0.12 fF, pd 0.31 fF,
+vcmfb 0.18 against 0.05 fF), against about 1 pF on each IF node. ct also passes under a mirrored
+stub on the ifn side where it crosses ifp's stub to the load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 56
+
+   * - Pins
+     - Edge
+     - Layer
+     - Position (um)
+   * - ginp, ginn
+     - bottom
+     - metal4
+     - x = -20.0 to -14.0 and 14.0 to 20.0
+   * - ls_p, ls_n
+     - bottom
+     - metal2
+     - x = -30.5 to -29.7 and 29.7 to 30.5
+   * - ifp, ifn
+     - top
+     - metal3
+     - x = -65.46 to -64.86 and 64.86 to 65.46
+   * - lop, lon
+     - top
+     - metal4
+     - x = -80.0 to -78.0 and 78.0 to 80.0
+   * - vss, vdd
+     - left
+     - metal2
+     - y = 87.4 to 88.4 and 88.9 to 89.9
+   * - pd, vctrl
+     - left
+     - metal2
+     - y = 90.5 to 90.8 and 91.4 to 91.7
+   * - bw1, bw0
+     - left
+     - metal2
+     - y = 258.85 to 259.15 and 260.35 to 260.65
+
+Extracted figures
+~~~~~~~~~~~~~~~~~
+
+From the macro's merged extraction (``make pex``, build/pex/virbel_macro.spice), which carries
+Magic's capacitance unchanged. Each side's figure stands beside its mirror. No coupling was
+extracted between the IF and the RF gates, between ifp and lon or ifn and lop, or between X or Y
+and vb_gm, vbn, vbp or vb_lo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Coupling (fF)
+     - p side
+     - n side
+   * - ifp to lop, ifn to lon
+     - 0.78
+     - 0.78
+   * - ifp to qgp, ifn to qgn (the core's own share)
+     - 2.17 (1.47)
+     - 2.51 (1.82)
+   * - ifp to qgn, ifn to qgp (all in the core)
+     - 1.59
+     - 1.95
+   * - ifp to ifn (the macro's straps add 0.63)
+     - 28.74
+     -
+   * - X to vk, X to vb (all in the core)
+     - 0.90, 0.88
+     - 0.90, 0.88
+   * - Y to vk, Y to vb (all in the core)
+     - 1.40, 0.71
+     - 1.40, 0.45
+
+The IF-to-LO coupling comes from the IF turn running 1.5 um above the LO turn for 65 um, and
+ifp to qgp gains 0.70 fF where the IF passes lo_in's coupling capacitor. Both are the same on
+the two sides. The differences between the sides come from inside the core (see its own
+figures).
+
+Each strap between cells, from the drawn macro: its length from the top cell's own metal, and
+the capacitance that the macro adds to the net, that is the macro's figure less the sum of the
+leaves' own extractions of the same net.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18 20
+
+   * - Net
+     - Length (um)
+     - To ground (fF)
+     - In all (fF)
+     - Estimate in the wire file (fF)
+   * - gp, gn
+     - 14, 14
+     - 0.6, 0.5
+     - 1.9, 1.8
+     - 15
+   * - sp, sn (and ls_p, ls_n to the pins)
+     - 23, 23 (5, 5)
+     - 2.5, 2.2
+     - 3.7, 3.4
+     - 20
+   * - lop, lon
+     - 180, 180
+     - 15.8, 15.3
+     - 17.8, 16.2
+     - 20
+   * - qgp, qgn
+     - 31, 31
+     - 2.0, 2.1
+     - 3.3, 2.9
+     - 10
+   * - ifp, ifn, core to load, bank and pins
+     - 223, 223
+     - 17.9, 18.2
+     - 22.5, 20.9
+     - 15 and 5
+   * - ct, vcmfb
+     - 252, 227
+     - 10.3, 11.7
+     - 30.4, 26.2
+     - 10, 10
+   * - vk, vb
+     - 161, 164
+     - 4.2, 6.6
+     - 25.2, 24.3
+     - 15, 15
+   * - vb_gm, vb_lo
+     - 265, 209
+     - 11.9, 10.8
+     - 36.6, 26.8
+     - 20, 20
+   * - vr, vbn, vbp, vb_cm
+     - 50, 288, 123, 242
+     - 1.6, 9.0, 3.3, 7.9
+     - 7.4, 40.8, 18.1, 32.8
+     - 20 each
+   * - pdb, pd, vctrl
+     - 117, 547, 135
+     - 6.0, 19.1, 5.3
+     - 16.9, 67.2, 15.0
+     -
+   * - bw1, bw0
+     - 158, 156
+     - 6.5, 8.4
+     - 14.7, 14.1
+     - 20, 20
+
+The RF straps are far shorter than the 150 um of the estimates, because the input network abuts
+the core and the spirals are outside the macro. The bias lines carry more coupling than ground,
+mostly to their neighbours in the channel and to the supplies.
+
+Sign-off
+~~~~~~~~
+
+signoff/virbel_macro.toml lists virbel_macro alone with its layout, its schematic
+(build/macro/virbel_macro.spice, which make builds from the SPICE level and every leaf netlist)
+and its abstract. It runs DRC, LVS, the extraction and the LEF check, and holds one row, the
+conversion gain at maximum control of the extracted macro with the inductor models in the deck
+(benches/macro_gain.sp). The simulated netlist is the merged extraction. A conversion point takes
+21 s with it against 108 s with Magic's finger-by-finger netlist, and the gain differs by
+0.02 dB at tt. A planted fault (tests/faults/macro_strap_on_neighbour.patch) lands the vk strap
+on the core's vb pin, and LVS must refuse it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 18 16
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - macro_gain_max (dB)
+     - 15.30
+     - 15.57
+     - 12.31
+     - at least 8
 
 Model
 -----

@@ -11,9 +11,9 @@ foreach leaf {virbel_core virbel_rf_in virbel_lo_in virbel_load virbel_cmfb virb
 cellname create virbel_macro
 load virbel_macro
 
-# Outline (um): the macro's axis at x = 0, the spiral edge at y = 0
+# Edges (um), with the macro's axis at x = 0 and the input network's lower edge at y = 0. The
+# right edge is the outer side of lon.
 set left -174.0
-set right 80.0
 set bottom -4.0
 set top 312.4
 

@@ -128,6 +128,12 @@ at tt. At the two passives crossings kept as rows (signoff/virbel_passives.toml)
 doc/crossings.md (`make crossings` on commit dd50595). There every code's bandwidth stays in its
 window too, from 80.7 to 115.6 MHz at code 11 and 145.0 to 210.1 MHz at code 01.
 
+The assembled macro, virbel_macro, passes DRC, LVS, its extraction and the check of its LEF
+abstract (signoff/virbel_macro.toml), and its planted strap fault is caught by LVS. It measures
+254.0 um by 316.4 um (0.080 mm2). Its gain at maximum control, extracted flat with the inductor
+models outside it, is 15.30 dB at tt, 15.57 dB at ss_cold and 12.31 dB at ff_hot, and that run
+took 58 s.
+
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
 ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The model, which
 averages the quad's own noise over the LO period, reads 7.4, 6.9, 8.7 and 9.3 dB. The gap is in
@@ -169,6 +175,7 @@ signoff/, printing the wall time of each run. `.ci/run` does both, then prints t
 | signoff/virbel.toml | every row of the specification at tt, ss_cold, ss_hot and ff_hot, with the drawn core extracted and the other cells as schematics, and 16 mismatch seeds at tt; the bandwidth bank's rows |
 | signoff/virbel_core.toml | DRC, LVS and extraction of the drawn core, its conversion gain, and the planted layout fault |
 | signoff/virbel_passives.toml | gain and CMFB margin at the two passives crossings that needed a mend |
+| signoff/virbel_macro.toml | DRC, LVS, extraction and LEF abstract of the assembled macro, its conversion gain with the inductor models, and its planted strap fault |
 
 Every configuration simulates the drawn core from the project's own extraction, which `make pex`
 writes to build/pex: Magic's netlist with the parallel fingers merged by `virbel.extraction` into
@@ -190,8 +197,8 @@ to doc/two_tone.md.
 `make records` runs the datasheet's records that CI leaves out (gain and input match at 2.40,
 2.44 and 2.48 GHz and the wake-up at bandwidth code 11 at every corner, and the gain against IF
 frequency at each code at tt), writes doc/records.md and draws doc/virbel_if_response.png.
-`make plot` draws doc/virbel_core.png from the layout with `$PYTHON_EXE`, which must have the
-klayout module.
+`make plot` draws doc/virbel_core.png and doc/virbel_macro.png from the layouts with
+`$PYTHON_EXE`, which must have the klayout module.
 
 `make plots COMMIT=a4f7b03` draws the datasheet's plots into doc/ from the records that
 `signoff run signoff/virbel.toml` leaves in build/signoff/virbel/spec (another folder can be given
@@ -207,7 +214,7 @@ any plot, and `PLOTS="gain wake"` leaves the model plot out.
 |---|---|
 | xschem/ | leaf schematics, netlisted into build/xschem by `make` |
 | spice/ | the hand-written levels (virbel, virbel_core), inductor models and wire-load estimates |
-| layout/ | the Magic script that draws the core, the one that extracts a drawn cell for simulation, and the script that plots it |
+| layout/ | one Magic script per drawn cell, the one that assembles virbel_macro and writes its LEF abstract, the one that extracts a drawn cell for simulation, and the script that plots a layout |
 | benches/ | one ngspice deck per bench, and the bench sources and loads |
 | virbel/ | spectrum, envelope, sweep, intercept, loop-gain and noise measurements, the model, the post scripts and the datasheet plots |
 | tests/ | pytest on signals of known answer; tests/cases holds inputs written here, tests/faults the planted faults |
