@@ -131,8 +131,8 @@ window too, from 80.7 to 115.6 MHz at code 11 and 145.0 to 210.1 MHz at code 01.
 The assembled macro, virbel_macro, passes DRC, LVS, its extraction and the check of its LEF
 abstract (signoff/virbel_macro.toml), and its planted strap fault is caught by LVS. It measures
 254.0 um by 316.4 um (0.080 mm2). Its gain at maximum control, extracted flat with the inductor
-models outside it, is 15.30 dB at tt, 15.57 dB at ss_cold and 12.31 dB at ff_hot, and that run
-took 58 s.
+models outside it, is 15.30 dB at tt, 15.57 dB at ss_cold and 12.31 dB at ff_hot, and its
+whole sign-off run took 54 s.
 
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
 ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The model, which
