@@ -103,9 +103,13 @@ build/pex/virbel_macro.spice: build/pex/virbel_macro.raw.spice build/macro/virbe
 	python3 -m virbel.extraction $< $@ --cell virbel_macro --schematic build/macro/virbel_macro.spice \
 		--source build/layout/virbel_macro.gds
 
+# The bank's well junctions are simulated as the kit's diodes in the wire file, so their plain
+# capacitors in the extraction are left out
+JUNCTIONS_virbel_ifbw := $(foreach well,w1p w1n w2p w2n w3p w3n,--junction $(well):vdd)
+
 build/pex/%.spice: build/pex/%.raw.spice build/xschem/%.spice virbel/extraction.py
 	python3 -m virbel.extraction $< $@ --cell $* --schematic build/xschem/$*.spice \
-		--source build/layout/$*.gds
+		--source build/layout/$*.gds $(JUNCTIONS_$*)
 
 plot: doc/virbel_core.png doc/virbel_macro.png
 

@@ -6,7 +6,7 @@ cellname create virbel_ifbw
 load virbel_ifbw
 
 # Units, bottom row first: capacitor fingers (5 um by 1 um) and switch width per half
-set fingers {43 34 37}
+set fingers {39 35 38}
 set switch_width {5 4 4}
 
 # Rows and decoder bands (um)

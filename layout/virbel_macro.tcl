@@ -22,6 +22,7 @@ set core_y 121.0
 set lo_y 170.0
 set load_y 254.8
 set bank_y 263.0
+set bank_edge 60.3
 
 # Left column, pins facing the channel at x = column
 set column -100.0
@@ -202,8 +203,8 @@ mirror metal3 -3.1 $core_top -2.5 [expr {$if_turn + 0.75}]
 mirror metal3 [expr {-$if_x - 0.5}] [expr {$if_turn - 0.75}] -0.7 [expr {$if_turn + 0.75}]
 mirror metal3 -1.3 [expr {$if_turn - 0.75}] -0.7 [expr {$load_pin + 0.6}]
 mirror metal3 [expr {-$if_x - 0.5}] [expr {$if_turn - 0.75}] [expr {-$if_x + 0.5}] [expr {$top - 1.4}]
-mirror metal3 [expr {-$if_x - 0.5}] [expr {$top - 2.4}] -64.86 [expr {$top - 1.4}]
-mirror metal3 -65.46 [expr {$bank_y + 46.0}] -64.86 $top
+mirror metal3 [expr {-$if_x - 0.5}] [expr {$top - 2.4}] [expr {-$bank_edge + 0.6}] [expr {$top - 1.4}]
+mirror metal3 -$bank_edge [expr {$bank_y + 46.0}] [expr {-$bank_edge + 0.6}] $top
 
 # LO from the top edge down each outer side and in to the LO network
 mirror metal4 -20.0 [expr {$lo_y + 25.4}] -15.0 [expr {$lo_turn + 1.0}]
@@ -217,9 +218,9 @@ rect metal2 0 [expr {$load_pin - 2.05}] 1.6 [expr {$load_pin - 1.55}]
 join_lane ct 0 [expr {$load_pin - 2.05}] [expr {$load_pin - 1.55}]
 
 # Load: supply, sink bias and power-down on its left edge, CMFB output on its right
-join_lane vdd -19.0 [expr {$load_y - 44.3}] [expr {$load_y - 43.5}]
-join_lane vbn -19.0 [expr {$load_y - 12.325}] [expr {$load_y - 11.825}]
-join_lane pd -19.0 [expr {$load_y - 11.05}] [expr {$load_y - 10.55}]
+join_lane vdd -19.0 [expr {$load_y - 41.3}] [expr {$load_y - 40.5}]
+join_lane vbn -19.0 [expr {$load_y - 10.955}] [expr {$load_y - 10.695}]
+join_lane pd -19.0 [expr {$load_y - 10.45}] [expr {$load_y - 10.15}]
 join_lane vss -19.0 [expr {$load_y - 2.5}] [expr {$load_y - 1.5}] metal1
 set cmfb_out_x 22.5
 set cmfb_out_y [expr {$load_y - 29.7}]
@@ -232,8 +233,8 @@ rect metal2 19.0 [expr {$cmfb_out_y - 0.13}] $cmfb_out_x [expr {$cmfb_out_y + 0.
 # Bank: power-down and code from below, supply on its left edge
 rect metal2 -1.775 [expr {$bank_y - 5.65}] -1.475 [expr {$bank_y + 0.6}]
 join_lane pd -1.475 [expr {$bank_y - 5.65}] [expr {$bank_y - 5.35}]
-join_lane vss -65.16 [expr {$bank_y + 0.0}] [expr {$bank_y + 0.6}] metal1
-join_lane vdd -65.16 [expr {$bank_y + 11.2}] [expr {$bank_y + 11.8}] metal1
+join_lane vss [expr {-$bank_edge + 0.3}] [expr {$bank_y + 0.0}] [expr {$bank_y + 0.6}] metal1
+join_lane vdd [expr {-$bank_edge + 0.3}] [expr {$bank_y + 11.2}] [expr {$bank_y + 11.8}] metal1
 rect metal2 -20.25 [expr {$bank_y - 4.15}] -19.95 [expr {$bank_y + 0.6}]
 rect metal2 $left [expr {$bank_y - 4.15}] -19.95 [expr {$bank_y - 3.85}]
 rect metal2 -21.05 [expr {$bank_y - 2.65}] -20.75 [expr {$bank_y + 0.6}]
@@ -304,8 +305,8 @@ pin ls_p metal2 -30.5 $bottom -29.7 0.6
 pin ls_n metal2 29.7 $bottom 30.5 0.6
 pin lop metal4 [expr {-$lo_x - 1.0}] [expr {$top - 0.6}] [expr {-$lo_x + 1.0}] $top
 pin lon metal4 [expr {$lo_x - 1.0}] [expr {$top - 0.6}] [expr {$lo_x + 1.0}] $top
-pin ifp metal3 -65.46 [expr {$top - 0.6}] -64.86 $top
-pin ifn metal3 64.86 [expr {$top - 0.6}] 65.46 $top
+pin ifp metal3 -$bank_edge [expr {$top - 0.6}] [expr {-$bank_edge + 0.6}] $top
+pin ifn metal3 [expr {$bank_edge - 0.6}] [expr {$top - 0.6}] $bank_edge $top
 pin vctrl metal2 $left 91.4 [expr {$left + 0.6}] 91.7
 pin pd metal2 $left 90.5 [expr {$left + 0.6}] 90.8
 pin bw1 metal2 $left [expr {$bank_y - 4.15}] [expr {$left + 0.6}] [expr {$bank_y - 3.85}]

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from virbel.extraction import ExtractionError, main, merge, parse, schematic_ports, write
+from virbel.extraction import ExtractionError, drop_junctions, main, merge, parse, schematic_ports, write
 
 CASES = Path(__file__).parent / "cases"
 EIGHT = (CASES / "eight_fingers.spice").read_text()
@@ -181,4 +181,25 @@ def test_command_fails_on_a_missing_input(tmp_path):
     out = tmp_path / "pair.spice.out"
     assert main([str(tmp_path / "none.spice"), str(out), "--cell", "pair",
                  "--schematic", str(schematic)]) == 1
+    assert not out.exists()
+
+
+def test_junction_capacitors_are_left_out_in_either_order():
+    circuit = parse(netlist(finger("a", "b", "c"), "C1 w1p vdd 59.2f", "C2 vdd w1n 59.2f", "C3 w1p ifp 3f"))
+    drop_junctions(circuit, {frozenset(("w1p", "vdd")), frozenset(("w1n", "vdd"))})
+    assert circuit.capacitors == [("w1p", "ifp", pytest.approx(3e-15))]
+
+
+def test_junction_without_a_capacitor_fails():
+    circuit = parse(netlist(finger("a", "b", "c"), "C1 w1p vdd 59.2f"))
+    with pytest.raises(ExtractionError, match="no capacitor between vdd and w2p"):
+        drop_junctions(circuit, {frozenset(("w1p", "vdd")), frozenset(("w2p", "vdd"))})
+
+
+def test_command_refuses_a_garbled_junction(tmp_path):
+    schematic = tmp_path / "pair.spice"
+    schematic.write_text(".subckt pair g d s vss\n.ends\n")
+    out = tmp_path / "pair.spice.out"
+    assert main([str(CASES / "eight_fingers.spice"), str(out), "--cell", "pair",
+                 "--schematic", str(schematic), "--junction", "vdd"]) == 1
     assert not out.exists()

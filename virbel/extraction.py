@@ -203,6 +203,27 @@ def schematic_ports(text, cell):
     raise ExtractionError(f"no .subckt {cell} in the schematic")
 
 
+def drop_junctions(circuit, junctions):
+    """Leave out the plain capacitors that Magic writes for junctions simulated as diodes.
+
+    Each junction is a pair of nets, such as an isolated p-well and its deep n-well. A pair
+    that no capacitor joins is an error, since the diode would then stand for nothing.
+    """
+    kept = []
+    found = set()
+    for first, second, farads in circuit.capacitors:
+        pair = frozenset((first, second))
+        if pair in junctions:
+            found.add(pair)
+        else:
+            kept.append((first, second, farads))
+    missing = [" and ".join(sorted(pair)) for pair in junctions if pair not in found]
+    if missing:
+        raise ExtractionError(f"no capacitor between {', '.join(missing)}")
+    circuit.capacitors = kept
+    return circuit
+
+
 def _value(number):
     return f"{number:.10g}"
 
@@ -234,10 +255,19 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--schematic", type=Path, required=True, help="netlist with the cell's .subckt")
     parser.add_argument("--source", default="its layout", help="the layout named in the header")
+    parser.add_argument("--junction", action="append", default=[], metavar="NET:NET",
+                        help="a junction simulated as a diode elsewhere, whose capacitor is left out")
     args = parser.parse_args(argv)
 
     try:
         circuit = parse(args.raw.read_text())
+        junctions = set()
+        for text in args.junction:
+            nets = text.split(":")
+            if len(nets) != 2 or not all(nets):
+                raise ExtractionError(f"junction {text!r} is not NET:NET")
+            junctions.add(frozenset(nets))
+        drop_junctions(circuit, junctions)
         ports = schematic_ports(args.schematic.read_text(), args.cell)
         merged = merge(circuit.transistors)
         text = write(circuit, merged, args.cell, ports, args.source)

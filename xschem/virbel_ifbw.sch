@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} -900 -700 0 0 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} -900 760 0 0 {name=l3 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -500 0 0 {name=MC1P
 L=1
-W=215
-nf=43
+W=195
+nf=39
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} -170 -430 0 1 {name=l5 lab=pd}
 C {devices/lab_pin.sym} -130 -400 0 0 {name=l6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 1 {name=MC1N
 L=1
-W=215
-nf=43
+W=195
+nf=39
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -167,8 +167,8 @@ C {devices/lab_pin.sym} 0 -560 0 1 {name=l10 lab=g1}
 C {devices/lab_pin.sym} 0 -400 0 1 {name=l11 lab=g1}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -250 0 0 {name=MC2P
 L=1
-W=170
-nf=34
+W=175
+nf=35
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -220,8 +220,8 @@ C {devices/lab_pin.sym} -170 -180 0 1 {name=l13 lab=pd}
 C {devices/lab_pin.sym} -130 -150 0 0 {name=l14 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 1 {name=MC2N
 L=1
-W=170
-nf=34
+W=175
+nf=35
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -305,8 +305,8 @@ C {devices/lab_pin.sym} 0 -310 0 1 {name=l18 lab=g2}
 C {devices/lab_pin.sym} 0 -150 0 1 {name=l19 lab=g2}
 C {sky130_fd_pr/nfet_01v8.sym} -400 0 0 0 {name=MC3P
 L=1
-W=185
-nf=37
+W=190
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -358,8 +358,8 @@ C {devices/lab_pin.sym} -170 70 0 1 {name=l21 lab=pd}
 C {devices/lab_pin.sym} -130 100 0 0 {name=l22 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 1 {name=MC3N
 L=1
-W=185
-nf=37
+W=190
+nf=38
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -443,9 +443,9 @@ C {devices/lab_pin.sym} 0 -60 0 1 {name=l26 lab=g3}
 C {devices/lab_pin.sym} 0 100 0 1 {name=l27 lab=g3}
 T {ifp side: gate on the IF, source, drain and well on the inner node} -780 -600 0 0 0.2 0.2 {}
 T {mirror of the ifp side} 780 -600 0 1 0.2 0.2 {}
-T {u1: 43 fingers of 5 um by 1 um, about 1.72 pF a side, centres code 01} -560 -450 0 0 0.2 0.2 {}
-T {u2: 34 fingers, about 1.36 pF a side, centres code 10 on the extracted bank} -560 -200 0 0 0.2 0.2 {}
-T {u3: 37 fingers, about 1.48 pF a side, centres code 11 on the extracted bank} -560 50 0 0 0.2 0.2 {}
+T {u1: 39 fingers of 5 um by 1 um, about 1.56 pF a side, centres code 01 with the wells' junctions} -560 -450 0 0 0.2 0.2 {}
+T {u2: 35 fingers, about 1.40 pF a side, centres code 10 on the extracted bank} -560 -200 0 0 0.2 0.2 {}
+T {u3: 38 fingers, about 1.52 pF a side, centres code 11 on the extracted bank} -560 50 0 0 0.2 0.2 {}
 T {switch halves 5 um each in u1, 4 um in u2 and u3} 40 -580 0 0 0.2 0.2 {}
 T {every unit's zero above 1.3 GHz with vdd on the gate} 40 -560 0 0 0.2 0.2 {}
 T {hold: diode to vss, off at the operating point} -560 -380 0 0 0.2 0.2 {}
