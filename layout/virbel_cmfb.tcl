@@ -130,7 +130,7 @@ set mra_unit [mos mra_unit nfet 1.9 1 1]
 set mrk_unit [mos mrk_unit nfet 2.5 0.15 1]
 set mrg_unit [mos mrg_unit nfet 5 0.15 1]
 set degeneration_unit [device degeneration_unit sky130_fd_pr__res_high_po_0p35 w 0.35 l 25 guard 0]
-set stage_resistor [device stage_resistor sky130_fd_pr__res_high_po_0p35 w 0.35 l 9 guard 0]
+set stage_resistor [device stage_resistor sky130_fd_pr__res_high_po_0p35 w 0.35 l 7 guard 0]
 set mim_unit [device mim_unit sky130_fd_pr__cap_mim_m3_1 w 27 l 27 nx 2]
 
 # Row 1: clamps, output stage and replica, tail, input pair A B B A
@@ -228,11 +228,12 @@ foreach x {37.535 41.485} {
 # Degeneration and output stage resistors, heads at row 1's base
 foreach {x cell low high} [list 2.0 $degeneration_unit sa tail 3.5 $degeneration_unit sb tail \
         5.0 $stage_resistor st vss 6.5 $stage_resistor str vss] {
-    set half [expr {$cell eq $degeneration_unit ? 14.58 : 6.58}]
+    set half [expr {$cell eq $degeneration_unit ? 14.58 : 5.58}]
     getcell $cell 0 child 0 0 parent [um $x] [um [expr {$row1 + $half}]]
     rect metal1 [expr {$x - 0.125}] $lower($low) [expr {$x + 0.125}] [expr {$row1 + 0.5}]
     via via1 $x $lower($low)
     if {$high eq "vss"} {
+        rect metal1 [expr {$x - 0.125}] [expr {$row1 + 2 * $half - 2.0}] [expr {$x + 0.125}] [expr {$middle(vss) + 0.16}]
         via via1 $x $middle(vss)
     }
 }

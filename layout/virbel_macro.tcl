@@ -200,10 +200,10 @@ join_lane vss -25.0 [expr {$lo_y + 25.35}] [expr {$lo_y + 25.65}]
 set core_top [expr {$core_y + 43.7}]
 set load_pin [expr {$load_y - 48.8}]
 mirror metal3 -3.1 $core_top -2.5 [expr {$if_turn + 0.75}]
-mirror metal3 [expr {-$if_x - 0.5}] [expr {$if_turn - 0.75}] -0.7 [expr {$if_turn + 0.75}]
+mirror metal3 [expr {-$if_x - 1.5}] [expr {$if_turn - 1.25}] -0.7 [expr {$if_turn + 1.25}]
 mirror metal3 -1.3 [expr {$if_turn - 0.75}] -0.7 [expr {$load_pin + 0.6}]
-mirror metal3 [expr {-$if_x - 0.5}] [expr {$if_turn - 0.75}] [expr {-$if_x + 0.5}] [expr {$top - 1.4}]
-mirror metal3 [expr {-$if_x - 0.5}] [expr {$top - 2.4}] [expr {-$bank_edge + 0.6}] [expr {$top - 1.4}]
+mirror metal3 [expr {-$if_x - 1.5}] [expr {$if_turn - 1.25}] [expr {-$if_x + 1.5}] [expr {$top - 1.4}]
+mirror metal3 [expr {-$if_x - 1.5}] [expr {$top - 2.4}] [expr {-$bank_edge + 0.6}] [expr {$top - 1.4}]
 mirror metal3 -$bank_edge [expr {$bank_y + 46.0}] [expr {-$bank_edge + 0.6}] $top
 
 # LO from the top edge down each outer side and in to the LO network

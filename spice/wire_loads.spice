@@ -42,13 +42,13 @@ rqgp qgp qcp 8.5
 rqgn qgn qcn 8.5
 
 * IF from the core to the load, out to the bank's outer corners and the pins, 223 um of metal 3,
-* the bank at the far end of about 185 um of 1 um strap
-cifp ifp vss 11.25f
-rifbw_p ifp ifbw_p 8.7
-cifbw_p_bank ifbw_p vss 11.25f
-cifn ifn vss 10.45f
-rifbw_n ifn ifbw_n 8.7
-cifbw_n_bank ifbw_n vss 10.45f
+* the bank at the far end of about 185 um of strap 2.5 to 3 um wide
+cifp ifp vss 14.9f
+rifbw_p ifp ifbw_p 3.4
+cifbw_p_bank ifbw_p vss 14.9f
+cifn ifn vss 13.05f
+rifbw_n ifn ifbw_n 3.4
+cifbw_n_bank ifbw_n vss 13.05f
 
 * CMFB sense and PMOS gate line, 252 um and 227 um
 cct ct vss 30.4f

@@ -182,12 +182,12 @@ spiceprefix=X
 T {trim, 28 uA nominal, covers corners and mismatch} -60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -80 -60 0 0 {name=RT
 W=0.35
-L=9
+L=7
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-T {8.2 kohm, 16 % of trim to spare at ss with low res} -60 -10 0 0 0.2 0.2 {}
+T {7.9 kohm, keeps the trim off its top at ss with low res} -60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -640 100 0 0 {name=MTR
 L=1
 W=16
@@ -203,7 +203,7 @@ spiceprefix=X
 T {copy of MT at its nominal current} -690 150 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -620 200 0 0 {name=RTR
 W=0.35
-L=9
+L=7
 model=res_high_po
 spiceprefix=X
 mult=1
