@@ -164,64 +164,63 @@ IF side, and each phase runs down its own edge to its half of the LO network, so
 never passes the RF inputs. The bias, the translator and the CMFB sit at the left edge.
 
 The main configuration simulates each leaf from its own extraction, so each net between the
-leaves carries a load at the top level (spice/wire_loads.spice). That file still holds the
-estimates below, and the drawn macro's own figures are given under Macro layout. Ground
-capacitance is taken as about 0.1 fF per um of metal 2 or 3 over substrate. The RF gate and
-source wires also get their series resistance, as a pi, since a few ohms there count against the
-50 Ohm match and against Ls's own 1.8 Ohm of loss. Metal 3 is 47 mOhm per square.
+leaves carries a load at the top level (spice/wire_loads.spice). Those loads are taken from the
+drawn macro: each is what the macro's extraction adds to the net beyond the leaves' own
+extractions, to ground and to every other net, lumped to vss. They stay estimates there, because
+a listed parent would hide its children's layouts. The RF source wires and the IF run to the bank
+also get their series resistance, as a pi, at 47 mOhm per square of metal 3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 28 16 16
+   :widths: 40 20 22 18
 
    * - Nets
-     - Length and layer
-     - Load
+     - Strap length
+     - Load, p and n
      - Series
    * - gp, gn (input network to core)
-     - 150 um, 2 um metal 3
-     - 15 fF
-     - 3.5 Ohm
-   * - sp, sn (core to Ls)
-     - 150 um, 4 um metal 3
-     - 20 fF
-     - 1.8 Ohm
-   * - lop, lon (pins to each edge)
-     - 200 um
-     - 20 fF
+     - 14 um
+     - 1.9 fF, 1.8 fF
+     - 0.3 Ohm
+   * - sp, sn (core to Ls and the ls pins)
+     - 23 um
+     - 3.7 fF, 3.4 fF
+     - 0.4 Ohm
+   * - lop, lon (pins down each outer edge)
+     - 180 um
+     - 17.8 fF, 16.2 fF
      -
    * - qgp, qgn (LO network to core)
-     - 100 um
-     - 10 fF
+     - 31 um
+     - 3.3 fF, 2.9 fF
      -
-   * - ifp, ifn (core to load and pins)
-     - 150 um
-     - 15 fF
-     -
+   * - ifp, ifn (core to load, bank and pins)
+     - 223 um
+     - 29.8 fF, 26.1 fF
+     - 3.4 Ohm to the bank
    * - ct, vcmfb (load to CMFB)
-     - 100 um
-     - 10 fF
+     - 252 um, 227 um
+     - 30.4 fF, 26.2 fF
      -
    * - vk, vb (translator to core)
-     - 150 um
-     - 15 fF
+     - 161 um, 164 um
+     - 25.2 fF, 24.3 fF
      -
    * - vb_gm, vb_lo, vr, vbn, vbp, vb_cm (bias lines)
-     - 200 um
-     - 20 fF
+     - 50 to 288 um
+     - 7.4 to 40.8 fF
      -
-   * - ifp, ifn to the bandwidth bank
-     - 50 um, 2 um metal 3
-     - 5 fF
-     - 1.2 Ohm
    * - bw1, bw0 (pins to the bank)
-     - 200 um
-     - 20 fF
+     - 158 um
+     - 14.7 fF, 14.1 fF
      -
    * - w1p to w3n (the bank's wells to the deep n-well)
-     - 1.7 times each unit's gate area plus 20 um2
+     - each drawn well's area and edge
      - the kit's junction
      -
+
+pd, pdb and vctrl carry no load in the file: every bench drives pd and vctrl from ideal sources,
+and pdb's 17 fF is a few picoseconds on the bias cell's inverter.
 
 The gate resistance of M1, M2 and the quad is put in the same file as an estimate, since the
 core's extraction is capacitance only (see Routes): 5.6 Ohm in series with each side's gate at
@@ -635,7 +634,7 @@ stub on the ifn side where it crosses ifp's stub to the load.
    * - ifp, ifn
      - top
      - metal3
-     - x = -65.46 to -64.86 and 64.86 to 65.46
+     - x = -60.3 to -59.7 and 59.7 to 60.3
    * - lop, lon
      - top
      - metal4
@@ -657,7 +656,10 @@ Extracted figures
 ~~~~~~~~~~~~~~~~~
 
 From the macro's merged extraction (``make pex``, build/pex/virbel_macro.spice), which carries
-Magic's capacitance unchanged. Each side's figure stands beside its mirror. No coupling was
+Magic's capacitance unchanged, with the first drawn bank (43, 34 and 37 fingers, commit 00a302e).
+With the re-centred bank, ifp to ifn reads 28.54 fF in all and ifp to lop 0.78 fF (commit
+6006015). The macro's own configuration keeps the bank's wells as Magic extracts them, plain
+capacitors with no leakage, since its one row is the gain at code 00. Each side's figure stands beside its mirror. No coupling was
 extracted between the IF and the RF gates, between ifp and lon or ifn and lop, or between X or Y
 and vb_gm, vbn, vbp or vb_lo.
 
@@ -914,25 +916,27 @@ resistance alone.
      - Why
    * - u1
      - 01, 10, 11
-     - 43 fingers of 5 um by 1 um
+     - 39 fingers of 5 um by 1 um
      - 2 x 5 um by 0.15 um
      - centres code 01 with u2 and u3 off
    * - u2
      - 10, 11
-     - 34 fingers
+     - 35 fingers
      - 2 x 4 um
-     - centres code 10 with u3 off, on the extracted bank
+     - centres code 10 with u3 off
    * - u3
      - 11
-     - 37 fingers
+     - 38 fingers
      - 2 x 4 um
-     - centres code 11, on the extracted bank
+     - centres code 11
 
-The units are centred on the drawn bank's extraction at the four corners. Its inner-node straps
-and gate bars add about 45 fF across each u1 capacitor, and with u2 and u3 at 36 and 38 fingers
-codes 10 and 11 read about 2 % under their windows' geometric means. With 34 and 37 fingers every
-code's geometric mean over the corners is within 0.3 % of its window's, with 6.9 to 8.0 % of room
-to the nearer edge.
+The units are centred with every cell simulated from its extraction, at the four corners, so
+that the lowest and highest corner of each code sit at equal ratios inside its window. With 39,
+35 and 38 fingers the geometric middle of each code's extremes is within 0.3 % of its window's,
+with 6.0 to 8.1 % of room to the nearer edge (``signoff sim signoff/virbel.toml ifbw`` at each
+corner on commit 45415d1). The first drawn bank had 43, 34 and 37 fingers, centred with the well
+junction taken from the extraction alone; with the kit's junction (below) codes 01 and 10 read
+about 2 % low, and the load's and CMFB's own extractions moved every code by about 1 %.
 
 The decoding is a thermometer, so each code's capacitance is set by one more unit and every code
 can be centred in its own window: u1 follows bw1 OR bw0 (a NOR and an inverter), u2 follows bw1
@@ -951,13 +955,15 @@ n-well, ringed by nwell with its n-tap on vdd, with nwell between the rows and a
 that each well is its own island. Each well is 7.15 um tall and runs from the axis to just past
 its capacitor's last finger, and a p-tap strip runs its length on the inner node, since every
 diffusion in a deep n-well must be within 15 um of a tap. The extraction shows each transistor's
-body on its well and the junction as a plain capacitor from the inner node to vdd, 59.2, 45.3 and
-49.4 fF for the u1, u2 and u3 wells (0.136 fF/um2 with the edge). It does not carry the
-junction's leakage, so the wire file keeps a diode on each inner node (virbel_wells), with the
-drawn wells' area and perimeter and its capacitance set to zero (virbel_well_leakage), so the
-junction is counted once (doc/notes/bank-drawn-wells.md). The kit's model gives more, 141.5,
-115.3 and 124.0 fF at tt with 1.7 V across the junction, and the leakage-only diode is right only
-while the bank is simulated from its extraction. The kit's own subcircuit for that junction has a
+body on its well and the junction as a plain capacitor from the inner node to vdd, 0.136 fF/um2
+of well with its edge. The kit's junction model gives 2.4 times as much with 1.7 V across it
+(141.5 fF against 59.2 fF for the first u1 well, 436 um2 with a 136 um edge). The extraction carries no leakage either. So
+make leaves those six capacitors out of the bank's extraction (virbel.extraction's
+``--junction``, which fails if a named pair has no capacitor) and the wire file hangs the kit's
+junction on each inner node (virbel_wells), with each drawn well's area and perimeter. With both
+in, the junction was counted twice and bank_share_01 failed; with the extraction's capacitor
+alone, code 01 sat about 2 % higher than the kit's junction puts it
+(doc/notes/bank-drawn-wells.md). The kit's own subcircuit for that junction has a
 series resistance of 0.9 nOhm that
 makes ngspice's matrix singular at the inner node, so the wire file has a model card with the
 kit's parameters and none (doc/notes/well-junction-series-resistance.md). The units are
@@ -1134,7 +1140,7 @@ with the quad balanced would see about 221 Ohm per side instead of the switching
 at tt, and read code 11 about a third too wide.
 
 The bank bench holds the capacitance across the IF at codes 01 and 10 as a share of code 11's,
-against the shares that the sizes give at tt (0.421 and 0.698 with the drawn bank), within 3 %.
+against the shares that the sizes give at tt (0.420 and 0.697 with the drawn bank), within 3 %.
 A decoder that exchanged its OR and AND would keep the capacitance rising at every step, which
 bank_order and ifbw_narrowing would pass, and these rows catch it. Code 00's share is only the off
 units' wells, whose junction moves by about 20 % with the corner, so it has no such row.

@@ -605,3 +605,96 @@ device-level figures, the first bank's records and the kit's model cards, with n
      - Each unit's zero is read from the admittance it adds at its own code, and the channel's
        own zero is worked by hand in the design document.
      - bank bench at every corner (row bank_zero, figures zero_u1_ghz to zero_u3_ghz)
+
+Review of the drawn macro
+-------------------------
+
+The plan for drawing every leaf and assembling the macro was read by one reviewer, with no
+simulation (MB3, MB6, and the drawn bank's part of BR2 and BR6). The DM cases came up while the
+cells were drawn, each with its note under doc/notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - MB3
+     - serious
+     - The plan's CPU budget said 20 minutes for the whole run, but the drawn core's CI already
+       took 21.6 minutes, and extracting every leaf, more configurations and the bandwidth points
+       would leave no margin.
+     - Every leaf is simulated from the project's merged extraction, not Magic's finger by
+       finger netlist. One conversion sweep at tt with every leaf extracted took 280 s on a
+       loaded machine, against 6 min 21 s for the first extracted core. Each new configuration
+       is timed when it lands, and the signoff runs stay within 28 minutes.
+     - the wall time that make signoff prints for each configuration in CI
+   * - MB6
+     - minor
+     - The plan said the macro places seven drawn cells, but the core, six other leaves and the
+       bank are eight.
+     - Eight cells, joined as spice/virbel_macro.spice says.
+     - LVS of virbel_macro (signoff/virbel_macro.toml), and its planted strap fault
+   * - BR2
+     - moderate
+     - The bank was centred on its schematic with estimated wells, so the drawing's straps and
+       wells, and the other leaves' extractions on the IF node, move every code.
+     - The units are re-centred with every cell extracted, at 39, 35 and 38 fingers, so each
+       code's extremes over the four corners sit at equal ratios inside its window (6.0 to
+       8.1 % of room). The share rows hold in the bank's own configuration as well.
+     - ifbw at every corner (rows ifbw_code00 to ifbw_code11); bank rows in signoff/virbel.toml
+       and signoff/virbel_ifbw.toml
+   * - BR6
+     - moderate
+     - A bank drawn over other cells would couple to nets that no row sees.
+     - The bank is centred on the macro's axis at the top, beside nothing and under nothing, on
+       the device layers and metal 1 to 3 in its own footprint. Its IF straps are mirror images.
+     - the macro's layout (checked in KLayout for overlap) and its extraction
+   * - DM1
+     - serious
+     - Magic's full DRC leaves its own output style behind, and a GDS written after it has no
+       RPM layer, so every high-resistance poly resistor reads back as generic poly.
+     - Each leaf's script writes its GDS before the DRC run.
+     - LVS of every leaf configuration
+   * - DM2
+     - serious
+     - The bank's wells have their junction to the deep n-well extracted as a plain capacitor of
+       0.136 fF/um2, 2.4 times under the kit's junction at 1.7 V, without leakage. Counting both
+       failed bank_share_01, and taking the extraction's alone put code 01 about 2 % above
+       what the kit's junction gives.
+     - make leaves the six well capacitors out of the bank's extraction (it fails if one is
+       missing) and the wire file carries the kit's junction with each drawn well's area and
+       edge. The units were re-centred on that.
+     - tests/test_extraction.py; bank and ifbw rows at every corner
+   * - DM3
+     - moderate
+     - A planted fault that patches only a schematic no longer changes what is simulated once
+       its cell runs from its extraction, so the fault would pass.
+     - Each of the four faults of the main configuration makes the same slip in the schematic
+       and the layout script and rebuilds layout and extraction, so LVS still matches and only
+       the row can catch it.
+     - the faults check of signoff/virbel.toml
+   * - DM4
+     - moderate
+     - The drawn cells simulate the kit's width-specific res_high_po models, with a contact
+       resistance for every series segment, where the schematics use the generic model. In the
+       bias cell alone vb_lo rises by 50 mV at tt and the translator's drive by 4 to 6 %.
+     - Every row of the main configuration is judged on the extractions, so they carry the real
+       resistors. The schematics keep the generic model, which LVS matches by width.
+     - every row of signoff/virbel.toml
+   * - DM5
+     - moderate
+     - With the load and the CMFB drawn, the CMFB loop's phase margin fell from 61 to about
+       56 degrees at tt, under the 60 degree budget, although above the 45 degree row. Neither
+       the input pair's finger split nor the 140 fF across CI's plates is the cause.
+     - Open. The rows hold, and the margin is given in the datasheet.
+     - cmfb at every corner and over 16 seeds (rows cmfb_stability, cmfb_stability_code11 and
+       their mismatch rows)
+   * - DM6
+     - minor
+     - The kit's MIM stops at 30 um, so the input network's 44 um coupling plate cannot be drawn.
+     - Four 22 um plates in a column, MF=4 in the schematic.
+     - LVS and the coupling row of signoff/virbel_rf_in.toml

@@ -167,20 +167,23 @@ make signoff
 ```
 
 The first command installs the Python packages, netlists the schematics and runs the tests. The
-second builds the core's schematic and layout and runs `signoff run` on every configuration in
-signoff/, printing the wall time of each run. `.ci/run` does both, then prints the pending list.
+second builds every layout, its extraction and the macro's LEF abstract (build/layout/virbel_macro.lef)
+and runs `signoff run` on every configuration in signoff/, printing the wall time of each run. `.ci/run` does both, then prints the pending list.
 
 | configuration | what it signs off |
 |---|---|
-| signoff/virbel.toml | every row of the specification at tt, ss_cold, ss_hot and ff_hot, with the drawn core extracted and the other cells as schematics, and 16 mismatch seeds at tt; the bandwidth bank's rows |
-| signoff/virbel_core.toml | DRC, LVS and extraction of the drawn core, its conversion gain, and the planted layout fault |
-| signoff/virbel_passives.toml | gain and CMFB margin at the two passives crossings that needed a mend |
+| signoff/virbel.toml | every row of the specification at tt, ss_cold, ss_hot and ff_hot, with every cell simulated from its extraction, and 16 mismatch seeds at tt; the bandwidth bank's rows; four planted circuit faults |
+| signoff/virbel_core.toml | DRC, LVS and extraction of the drawn core, its conversion gain with the other cells as schematics, and the planted layout fault |
+| signoff/virbel_rf_in.toml, virbel_lo_in.toml, virbel_load.toml, virbel_cmfb.toml, virbel_bias.toml, virbel_ctrl.toml, virbel_ifbw.toml | DRC, LVS and extraction of each drawn leaf at tt, ss_cold and ff_hot, with rows on that block alone |
+| signoff/virbel_passives.toml | gain and CMFB margin at the two passives crossings that needed a mend, on the drawn cells |
 | signoff/virbel_macro.toml | DRC, LVS, extraction and LEF abstract of the assembled macro, its conversion gain with the inductor models, and its planted strap fault |
 
-Every configuration simulates the drawn core from the project's own extraction, which `make pex`
+Every configuration simulates each drawn cell from the project's own extraction, which `make pex`
 writes to build/pex: Magic's netlist with the parallel fingers merged by `virbel.extraction` into
-one device each, written as the schematic writes it (w summed, nf fingers, no m). signoff matches
-it against the schematic and holds it to Magic's capacitance.
+one device each, written as the schematic writes it (w summed, nf fingers, no m). The bank's
+well junctions are left out of its extraction there, since the wire file carries them as the
+kit's diodes. signoff matches each extraction against the schematic and holds it to Magic's
+capacitance.
 
 While designing, one bench at one corner is enough:
 
@@ -213,7 +216,7 @@ any plot, and `PLOTS="gain wake"` leaves the model plot out.
 | folder | holds |
 |---|---|
 | xschem/ | leaf schematics, netlisted into build/xschem by `make` |
-| spice/ | the hand-written levels (virbel, virbel_core), inductor models and wire-load estimates |
+| spice/ | the hand-written levels (virbel, virbel_core, virbel_macro), inductor models and the wire loads taken from the drawn macro |
 | layout/ | one Magic script per drawn cell, the one that assembles virbel_macro and writes its LEF abstract, the one that extracts a drawn cell for simulation, and the script that plots a layout |
 | benches/ | one ngspice deck per bench, and the bench sources and loads |
 | virbel/ | spectrum, envelope, sweep, intercept, loop-gain and noise measurements, the model, the post scripts and the datasheet plots |
