@@ -28,7 +28,7 @@ RECORDS_RUNS := band wake if_response pd_entry
 records_band := band --corner $(RECORDS_CORNERS)
 records_wake := wake --corner $(RECORDS_CORNERS) --at bw1=1 --at bw0=1
 records_if_response := if_response --corner tt --at bw1=0,1 --at bw0=0,1
-records_pd_entry := pd_entry --corner ff_hot --at bw1=1 --at bw0=1
+records_pd_entry := pd_entry --corner ff_hot --at bw1=1 --at bw0=1 --schematic
 
 .PHONY: all netlists core macro layout pex plot plots test signoff crossings two-tone records records-run clean
 
@@ -188,7 +188,9 @@ two-tone-%:
 
 # Datasheet records outside CI: gain and match across the band and the wake-up at code 11 at
 # every corner, the IF response of each code at tt, the power-down entry at code 11 at ff_hot,
-# then doc/records.md and the IF response plot.
+# then doc/records.md and the IF response plot. The power-down entry runs on the schematics, since
+# it reads the junction currents of the bank's decoder devices by name and the extractions
+# renumber them; the wells' junctions are the wire file's diodes either way.
 # Each signoff sim runs two simulations at once. The record is written whatever the runs give,
 # and a failed run fails the target after that.
 records: netlists core layout pex

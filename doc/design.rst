@@ -602,7 +602,9 @@ lo_in's lower corners and enter the core's sides on metal2 across the ring. The 
 vss strap to the channel, and the core's vss joins the ring on metal1.
 
 The IF lines rise on metal3 from the core's top edge through the empty middle of lo_in. At
-201 um each turns out to x = +-68.25 um and rises beside the load and the bank to the top edge,
+201 um each turns out to x = +-68.25 um on a 2.5 um strap and rises on a 3 um strap beside the
+load and the bank to the top edge, so that the bank sits 3.4 Ohm from the load
+(doc/notes/if-strap-to-bank.md),
 where a short jog takes it onto the bank's corner pin and the IF pin above it. A stub from the
 same turn rises to the load's pin. The LO feed comes down each outer side on 2 um metal4 at
 x = +-79 um, turns in at 198 um, below the IF turn, and drops onto lo_in's metal4 pins. Every
@@ -779,6 +781,14 @@ conversion gain at maximum control of the extracted macro with the inductor mode
 0.02 dB at tt. A planted fault (tests/faults/macro_strap_on_neighbour.patch) lands the vk strap
 on the core's vb pin, and LVS must refuse it.
 
+The main configuration cannot simulate the flat macro, because a listed parent hides its
+children's layouts, and every row there must be judged on each leaf's own extraction. So its
+top level, ``virbel`` in spice/virbel.spice, joins the same eight cells as
+spice/virbel_macro.spice, with the wire file between them and the four inductor models outside,
+and keeps the CMFB apart (virbel_mixer) so that the cmfb bench can open the loop at vcmfb. The two
+netlists must join the cells alike; the macro's LVS checks spice/virbel_macro.spice against the
+drawing, and spice/virbel.spice is checked only by reading it against the former.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 18 18 18 16
@@ -791,8 +801,11 @@ on the core's vb pin, and LVS must refuse it.
    * - macro_gain_max (dB)
      - 15.30
      - 15.57
-     - 12.31
+     - 12.32
      - at least 8
+
+The figures are from ``.ci/run`` on a clean clone of commit 8ef4590, where the macro's run took
+40 s.
 
 Model
 -----

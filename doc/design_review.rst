@@ -687,12 +687,16 @@ cells were drawn, each with its note under doc/notes.
      - every row of signoff/virbel.toml
    * - DM5
      - moderate
-     - With the load and the CMFB drawn, the CMFB loop's phase margin fell from 61 to about
-       56 degrees at tt, under the 60 degree budget, although above the 45 degree row. Neither
-       the input pair's finger split nor the 140 fF across CI's plates is the cause.
-     - Open. The rows hold, and the margin is given in the datasheet.
+     - With the load and the CMFB drawn, the CMFB loop's phase margin fell from 61 to 56.5
+       degrees at tt, and with every cell drawn the trim ran into its top at ss_res_low, where
+       the passives row found no crossover at all. Neither the input pair's finger split nor the
+       140 fF across CI's plates explains the lower margin.
+     - RT and RTR are 7 um long instead of 9 um (7.9 kOhm at tt), so the trim keeps about 0.5 V
+       below its top at ss_res_low (doc/notes/cmfb-trim-top-drawn.md). The loop gain rises with
+       it, and the margin at tt is about 53 degrees, above the 45 degree row and still under the
+       60 degree budget. The budget stays open.
      - cmfb at every corner and over 16 seeds (rows cmfb_stability, cmfb_stability_code11 and
-       their mismatch rows)
+       their mismatch rows); passives_cmfb_stability at ss_res_low and ff_res_high
    * - DM6
      - minor
      - The kit's MIM stops at 30 um, so the input network's 44 um coupling plate cannot be drawn.

@@ -280,9 +280,10 @@ class Record:
             "# Band, IF response, wake-up and power-down entry",
             "",
             "These are the datasheet's records that CI does not run. The whole mixer runs at "
-            "maximum control (vctrl = vdd) with the drawn core taken from its capacitance-only "
-            "extraction and the other cells simulated from their schematics with their estimated "
-            "wire loads. Sources, IF load, settling and the 100 ns window are those of the "
+            "maximum control (vctrl = vdd) with every cell taken from its own capacitance-only "
+            "extraction and the wires between them from the drawn macro, except the power-down "
+            "entry, which runs on the schematics because it reads the bank's decoder devices by "
+            "name. Sources, IF load, settling and the 100 ns window are those of the "
             "conversion bench, and every tone lies on the 10 MHz grid.",
             "",
             f"The runs were on commit {commit}"

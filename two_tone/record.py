@@ -247,8 +247,8 @@ def record(runs, corner_names, codes, config, logs, wall_seconds):
         "",
         "# Two-tone intercept on transistors",
         "",
-        "The whole mixer runs at maximum control (vctrl = vdd) with the drawn core taken from its "
-        "capacitance-only extraction and the other cells simulated from their schematics. Two "
+        "The whole mixer runs at maximum control (vctrl = vdd) with every cell taken from its own "
+        "capacitance-only extraction and the wires between them from the drawn macro. Two "
         "equal tones at 2.44 and 2.45 GHz come from the 100 ohm differential source, the LO runs "
         "at 2.39 GHz and -6 dBm per side, and the IF load is that of every bench. The tones fall "
         "at 50 and 60 MHz at the IF and the third-order products at 40 and 70 MHz. Each input "

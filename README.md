@@ -28,7 +28,7 @@ kept current into 330 ohm loads with PMOS sources in parallel. The PMOS gates co
 diode fed by replicas of the kept and keep-alive currents, and an integrating CMFB loop trims the
 rest, so the output common mode holds from minimum to maximum control and wakes up with the bias.
 A bank of three switched units of MOS capacitors in isolated p-wells between ifp and ifn
-(virbel_ifbw) narrows the IF from about 340 MHz at code 00 to about 93 MHz at code 11 at tt, set by
+(virbel_ifbw) narrows the IF from about 300 MHz at code 00 to about 93 MHz at code 11 at tt, set by
 the static pins bw1 and bw0 through a thermometer decoder. It loads mainly the differential mode,
 so the common-mode loop, the wake-up and the supply rejection hold at every code.
 
@@ -46,110 +46,123 @@ so the common-mode loop, the wake-up and the supply rejection hold at every code
 
 ## Results
 
-The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit a4f7b03
-(empty HOME, 8 cores). All three configurations ended in SIGNOFF PASS: signoff/virbel.toml (every
-row of the specification and the project's own rows, four planted faults caught),
-signoff/virbel_core.toml and signoff/virbel_passives.toml. The datasheet (doc/datasheet.md)
-holds the same run's figures with the model's beside them. Every one comes from transistors in
-ngspice, with the drawn core (transconductor, steering pair and quad) taken from the project's
-merged capacitance-only extraction and the seven undrawn cells simulated from their schematics
-with estimated wire loads, gate resistance and well junctions. signoff calls such a figure "met on
-the schematic" because some cells are schematics. The range is the extracted core's.
+The figures below were printed by `signoff run` in `.ci/run` on a clean clone of commit 8ef4590
+(empty HOME, 8 cores). All eleven configurations ended in SIGNOFF PASS: signoff/virbel.toml
+(every row of the specification and the project's own rows, four planted faults caught), the
+seven leaves' own configurations, signoff/virbel_core.toml, signoff/virbel_passives.toml and
+signoff/virbel_macro.toml. The datasheet (doc/datasheet.md) holds the same run's figures with
+the model's beside them. Every one comes from transistors in ngspice, with every cell simulated
+from the project's merged capacitance-only extraction of its own layout, and the wires between
+the cells, the gate resistance and the bank's well junctions as loads in the wire file taken from
+the drawn macro.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.85 dB | 15.35 dB | 15.20 dB | 11.51 dB | conv |
-| gain-control range | at least 30 dB (40 dB stretch) | 71.9 dB | 67.8 dB | 46.9 dB | 68.7 dB | conv |
+| conversion gain at maximum control | at least 8 dB | 15.20 dB | 15.49 dB | 15.11 dB | 12.21 dB | conv |
+| gain-control range | at least 30 dB (40 dB stretch) | 73.8 dB | 72.3 dB | 47.0 dB | 69.4 dB | conv |
 | monotonic (largest fall) | no fall over 0.05 dB | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | conv |
-| gain at vctrl = 1.1 V | | -4.3 dB | -1.2 dB | 4.8 dB | -8.2 dB | conv |
-| power at maximum control | at most 12 mW at tt | 7.57 mW | 4.71 mW | 7.40 mW | 11.37 mW | conv |
-| wake-up to within 1 dB | at most 500 ns | 220 ns | 213 ns | 239 ns | 211 ns | wake |
-| gain after wake-up | at least 8 dB | 14.85 dB | 15.34 dB | 15.19 dB | 11.55 dB | wake |
-| supply rejection, worst of 16 seeds | at least 35 dB at tt | 63.1 dB | | | | psrr |
+| gain at vctrl = 1.1 V | | -3.7 dB | -0.7 dB | 4.9 dB | -7.6 dB | conv |
+| power at maximum control | at most 12 mW at tt | 7.91 mW | 5.14 mW | 7.86 mW | 11.54 mW | conv |
+| wake-up to within 1 dB | at most 500 ns | 274 ns | 333 ns | 308 ns | 258 ns | wake |
+| gain after wake-up | at least 8 dB | 15.19 dB | 15.48 dB | 15.10 dB | 12.23 dB | wake |
+| supply rejection, worst of 16 seeds | at least 35 dB at tt | 58.0 dB | | | | psrr |
 | power-down current | at most 2 uA at ff_hot | | | | 0.179 uA | pd |
-| CMFB phase margin, worst end | at least 45 degrees | 61.0 | 61.7 | 66.0 | 62.4 | cmfb |
-| CMFB crossover, lowest end | (design target 3 MHz) | 3.5 MHz | 3.4 MHz | 2.4 MHz | 3.2 MHz | cmfb |
+| CMFB phase margin, worst end | at least 45 degrees | 52.7 | 53.6 | 58.4 | 53.5 | cmfb |
+| CMFB crossover | (design target 3 MHz) | 3.5 MHz | 3.4 MHz | 2.4 MHz | 3.2 MHz | cmfb |
 | bias start-up, lowest and highest ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | startup |
-| DSB noise figure, estimate | at most 12 dB (stretch) | 13.6 dB | 13.5 dB | 14.8 dB | 15.0 dB | noise |
-| IIP3 at maximum control, model | at least -18 dBm | -3.6 dBm | -5.9 dBm | -3.5 dBm | -2.0 dBm | model |
-| model gain error at maximum control | at most 1 dB | 0.01 dB | 0.18 dB | 0.11 dB | 0.09 dB | model |
-| model gain at maximum control | at least 8 dB | 14.86 dB | 15.53 dB | 15.31 dB | 11.42 dB | model |
-| IF bandwidth, code 00 | at least 200 MHz | 338 MHz | 281 MHz | 276 MHz | 439 MHz | ifbw |
-| IF bandwidth, code 01 | 135 to 225 MHz | 169 MHz | 145 MHz | 144 MHz | 212 MHz | ifbw |
-| IF bandwidth, code 10 | 97.5 to 162.5 MHz | 120 MHz | 104 MHz | 104 MHz | 151 MHz | ifbw |
-| IF bandwidth, code 11 | 75 to 125 MHz | 92.7 MHz | 80.7 MHz | 80.9 MHz | 116.0 MHz | ifbw |
+| DSB noise figure, estimate | at most 12 dB (stretch) | 13.5 dB | 13.3 dB | 14.9 dB | 14.9 dB | noise |
+| IIP3 at maximum control, model | at least -18 dBm | -3.2 dBm | -4.7 dBm | -3.1 dBm | -2.1 dBm | model |
+| model gain error at maximum control | at most 1 dB | 0.01 dB | 0.15 dB | 0.12 dB | 0.09 dB | model |
+| model gain at maximum control | at least 8 dB | 15.21 dB | 15.63 dB | 15.23 dB | 12.12 dB | model |
+| IF bandwidth, code 00 | at least 200 MHz | 298 MHz | 248 MHz | 246 MHz | 389 MHz | ifbw |
+| IF bandwidth, code 01 | 135 to 225 MHz | 166 MHz | 142.5 MHz | 142.3 MHz | 210 MHz | ifbw |
+| IF bandwidth, code 10 | 97.5 to 162.5 MHz | 120 MHz | 104.1 MHz | 104.3 MHz | 151 MHz | ifbw |
+| IF bandwidth, code 11 | 75 to 125 MHz | 92.6 MHz | 80.6 MHz | 81.1 MHz | 116.1 MHz | ifbw |
 | bandwidth narrows at every code step | 1 | 1 | 1 | 1 | 1 | ifbw |
-| gain at 50 MHz, code 11 | at least 8 dB | 13.86 dB | 14.09 dB | 13.96 dB | 10.87 dB | ifbw |
-| wake-up to within 1 dB, code 11 | at most 500 ns | 220 ns | 205 ns | 237 ns | 211 ns | wake |
-| CMFB phase margin at code 11 | at least 45 degrees | 61.0 | 61.7 | 65.9 | 62.3 | cmfb |
-| bank capacitance imbalance, worst code | at most 20 fF | 0.12 fF | 0.004 fF | 0.36 fF | 0.45 fF | bank |
-| bank unit zero, lowest unit | at least 1 GHz | 1.68 GHz | 1.60 GHz | 1.30 GHz | 1.60 GHz | bank |
-| bank share of code 11, code 01 | 0.4045 to 0.4295 | 0.417 | 0.426 | 0.428 | 0.408 | bank |
-| bank share of code 11, code 10 | 0.679 to 0.721 | 0.700 | 0.705 | 0.706 | 0.696 | bank |
+| gain at 50 MHz, code 11 | at least 8 dB | 14.23 dB | 14.26 dB | 13.92 dB | 11.58 dB | ifbw |
+| wake-up to within 1 dB, code 11 | at most 500 ns | 275 ns | 333 ns | 307 ns | 257 ns | wake |
+| CMFB phase margin at code 11 | at least 45 degrees | 52.7 | 53.6 | 58.3 | 53.5 | cmfb |
+| bank capacitance imbalance, worst code | at most 20 fF | 2.3 fF | 2.2 fF | 2.6 fF | 2.6 fF | bank |
+| bank unit zero, lowest unit | at least 1 GHz | 1.90 GHz | 1.79 GHz | 1.41 GHz | 1.90 GHz | bank |
+| bank share of code 11, code 01 | 0.4074 to 0.4326 | 0.420 | 0.430 | 0.432 | 0.409 | bank |
+| bank share of code 11, code 10 | 0.6761 to 0.7179 | 0.697 | 0.703 | 0.704 | 0.692 | bank |
 
 The bandwidth is each code's -3 dB bandwidth, fitted to transient conversion at 50, 100, 200 and
-300 MHz with one LO-path factor common to every code. Each code is centred on its window's
-geometric mean over the corners and keeps this much room at its edges:
+300 MHz with one LO-path factor common to every code. Each code is centred in its window, with its
+lowest and highest corner at equal ratios inside it, and keeps this much room at its edges:
 
 | code | lowest corner | highest corner | room, low and high |
 |---|---|---|---|
-| 01 | 144.3 MHz | 211.8 MHz | 6.9 % and 5.9 % |
-| 10 | 104.3 MHz | 150.8 MHz | 7.0 % and 7.2 % |
-| 11 | 80.7 MHz | 116.0 MHz | 7.6 % and 7.2 % |
+| 01 | 142.3 MHz | 210.1 MHz | 5.4 % and 6.6 % |
+| 10 | 104.1 MHz | 151.1 MHz | 6.7 % and 7.0 % |
+| 11 | 80.6 MHz | 116.1 MHz | 7.5 % and 7.1 % |
 
 The bank's capacitors are nfet_01v8 devices in strong inversion in isolated p-wells, whose
-capacitance moves by at most about 3 % over the corners, so each code spreads with the IF resistance
-(230 to 334 Ohm per side). The earlier MIM bank spread by more than its windows allowed
-(doc/notes/ifbw-corner-spread.md).
+capacitance moves by at most about 3 % over the corners, so each code spreads with the IF resistance.
+Its differential capacitance is 0.25, 0.98, 1.62 and 2.32 pF at codes 00 to 11 at tt. The earlier
+MIM bank spread by more than its windows allowed (doc/notes/ifbw-corner-spread.md).
 
 Over 16 mismatch seeds at tt (same run):
 
 | figure | limit | lowest | highest | sigma |
 |---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.44 dB | 15.03 dB | 0.19 dB |
-| gain-control range | at least 30 dB | 62.2 dB | 84.8 dB | 6.4 dB |
+| conversion gain at maximum control | at least 8 dB | 14.71 dB | 15.31 dB | 0.15 dB |
+| gain-control range | at least 30 dB | 61.4 dB | 79.4 dB | 5.5 dB |
 | monotonic | 1 | 1 | 1 | |
-| gain at vctrl = 1.1 V | | -6.1 dB | -2.6 dB | 1.0 dB |
-| IF offset at maximum control | | -6.1 mV | 4.4 mV | 2.9 mV |
-| CMFB phase margin, code 00 | at least 45 degrees | 58.1 | 64.9 | 1.8 |
-| CMFB phase margin, code 11 | at least 45 degrees | 58.1 | 64.9 | 1.8 |
-| supply rejection, code 00 | at least 35 dB | 63.1 dB | 83.5 dB | 5.9 dB |
-| supply rejection, code 11 | at least 35 dB | 62.8 dB | 83.6 dB | 6.0 dB |
+| gain at vctrl = 1.1 V | | -6.5 dB | 0.1 dB | 1.6 dB |
+| IF offset at maximum control | | -5.9 mV | 2.7 mV | 2.7 mV |
+| CMFB phase margin, code 00 | at least 45 degrees | 48.9 | 55.7 | 1.8 |
+| CMFB phase margin, code 11 | at least 45 degrees | 48.9 | 55.7 | 1.8 |
+| supply rejection, code 00 | at least 35 dB | 58.0 dB | 79.8 dB | 6.3 dB |
+| supply rejection, code 11 | at least 35 dB | 57.9 dB | 79.8 dB | 6.3 dB |
 | bias start-up ratio | 0.9 to 1.1 | 1.000 | 1.000 | |
 
-The seeds draw other numbers than in earlier runs, because the kit draws mismatch once per device
-in netlist order and the bank now holds 40 MOS devices where it held 10.
+Against the run with only the core drawn (commit a4f7b03), the gain at maximum control rose by
+0.35 dB at tt, the wake-up took up to 333 ns where it took 239 ns, and the CMFB margin fell from
+61 to 53 degrees at tt (from 58 to 49 degrees over the seeds). The margin is under its 60 degree
+budget but above the 45 degree row (design review, DM5).
 
-The drawn core passes DRC (zero errors in the kit's KLayout deck and in Magic's full rules) and
-LVS, and its planted layout fault is caught by LVS (signoff/virbel_core.toml). It measures
-31.05 um by 44.55 um. Its gain at maximum control, with the other cells as schematics, is 14.85 dB
-at tt. At the two passives crossings kept as rows (signoff/virbel_passives.toml) the gain is
-13.88 and 13.72 dB and the CMFB margin 56.7 and 66.1 degrees. The other crossings are in
-doc/crossings.md (`make crossings` on commit dd50595). There every code's bandwidth stays in its
-window too, from 80.7 to 115.6 MHz at code 11 and 145.0 to 210.1 MHz at code 01.
+Every drawn cell passes DRC (zero errors in the kit's KLayout deck and in Magic's full rules),
+LVS and the check of its extraction in its own configuration, with rows on that block alone:
+
+| cell | size | own rows, tt / ss_cold / ff_hot |
+|---|---|---|
+| virbel_core | 31.05 x 44.55 um | gain at maximum control, the other cells as schematics, 15.03 / 15.55 / 11.63 dB (at least 8); planted layout fault |
+| virbel_rf_in | 61.0 x 112.0 um | coupling capacitance 4.10 / 4.59 / 3.64 pF (3.55 to 4.70); balance 0 % |
+| virbel_lo_in | 68.6 x 26.0 um | coupling capacitance 1.025 / 1.147 / 0.909 pF (0.89 to 1.17); balance 0 % |
+| virbel_load | 39.5 x 49.1 um | differential resistance at 50 MHz, 629 / 688 / 561 ohm (538 to 790) |
+| virbel_cmfb | 61.3 x 68.3 um | trim range with the PMOS gate line at 0.35 V, 41.7 / 39.8 / 39.6 uA (33.3 to 49.9) |
+| virbel_bias | 72.7 x 86.7 um | start-up ratio after a supply ramp and a power-down release, 1.000 at each (0.9 to 1.1) |
+| virbel_ctrl | 48.3 x 52.0 um | steering drive at vctrl = 0 and vdd, 0.325 and 0.317 / 0.244 and 0.264 / 0.404 and 0.346 V (0.19 to 0.48) |
+| virbel_ifbw | 121.3 x 46.7 um | the bank's balance (2.3 / 2.2 / 2.6 fF), order, zero (1.90 / 1.79 / 1.90 GHz) and shares (0.420, 0.697 at tt) |
 
 The assembled macro, virbel_macro, passes DRC, LVS, its extraction and the check of its LEF
 abstract (signoff/virbel_macro.toml), and its planted strap fault is caught by LVS. It measures
-254.0 um by 316.4 um (0.080 mm2). Its gain at maximum control, extracted flat with the inductor
-models outside it, is 15.30 dB at tt, 15.57 dB at ss_cold and 12.31 dB at ff_hot, and its
-whole sign-off run took 54 s.
+254.0 um by 316.4 um (0.080 mm2), with ginp, ginn, ls_p and ls_n on the bottom edge, ifp, ifn,
+lop and lon on the top edge, and vdd, vss, vctrl, pd, bw1 and bw0 on the left (doc/datasheet.md
+gives each position). Its gain at maximum control, extracted flat with the inductor models outside
+it, is 15.30 dB at tt, 15.57 dB at ss_cold and 12.32 dB at ff_hot. At the two passives crossings
+kept as rows (signoff/virbel_passives.toml, on the drawn cells) the gain is 14.66 and 13.44 dB
+and the CMFB margin 48.7 and 58.5 degrees, at ss_res_low and ff_res_high. The
+other crossings are in doc/crossings.md (`make crossings` on commit 8ef4590, with the
+crossings configuration's change to every drawn cell uncommitted in the tree).
 
 The noise figure is an estimate from `.noise` with the quad at its balanced operating point, since
-ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The model, which
-averages the quad's own noise over the LO period, reads 7.4, 6.9, 8.7 and 9.3 dB. The gap is in
-the bench's approximations (doc/notes/model-noise-against-bench.md). The model rows come from the
-model bench, which simulates the blocks at each corner and then runs the whole circuit once at
-maximum control for the gain it is compared with. Its IIP3 comes from two-tone runs of its blocks
-and is compared with the two-tone transient on the transistors at codes 00 and 11 in
-doc/two_tone.md (`make two-tone`). The four planted circuit faults were caught in the same run:
-the CMFB amplifier's inputs exchanged by cmfb_stability, the vb_gm replica drawn ten times wide
-by model_gain_max, the bank's code pins labelled the wrong way round by bank_order, and the
-bank's OR and AND exchanged by bank_share_01. What is not met is listed in signoff/pending.
+ngspice has no periodic noise analysis, and it misses the 12 dB stretch row. The gap to the
+model's figure is in the bench's approximations (doc/notes/model-noise-against-bench.md). The
+model rows come from the model bench, which simulates the blocks at each corner and then runs the
+whole circuit once at maximum control for the gain it is compared with. Its IIP3 comes from
+two-tone runs of its blocks and is compared with the two-tone transient on the transistors at
+codes 00 and 11 in doc/two_tone.md (`make two-tone`). The four planted circuit faults were caught
+in the same run, each made in both the schematic and the layout: the CMFB amplifier's inputs
+exchanged by cmfb_stability, the vb_gm replica drawn ten times wide by model_gain_max, the bank's
+code pins the wrong way round by bank_order, and the bank's OR and AND exchanged by
+bank_share_01. What is not met is listed in signoff/pending.
 
-The run took 1151 s for signoff/virbel.toml (spec 1031 s, faults 118 s), 19 s for
-signoff/virbel_core.toml and 16 s for signoff/virbel_passives.toml, 1186 s in all against the 28
-minutes (1680 s) that the project allows itself, and all of `.ci/run` took 1351 s (22.5 minutes)
-on 8 cores (doc/notes/signoff-time.md).
+The signoff runs took 1367 s for signoff/virbel.toml (spec 1191 s, faults 175 s), 36 s for
+signoff/virbel_core.toml, 40 s for signoff/virbel_macro.toml, 19 s for
+signoff/virbel_passives.toml and 5 to 7 s for each leaf's own configuration, 1502 s in all
+against the 28 minutes (1680 s) that the project allows itself (doc/notes/signoff-time.md).
 
 ## Running it
 
@@ -195,7 +208,7 @@ signoff sim signoff/virbel.toml conv --corner tt
 `make crossings` runs the shortest benches at the crossings of the supply, temperature and
 process ranges, outside CI, and writes doc/crossings.md. `make two-tone` runs the two-tone
 bench on the transistors at tt, ss_cold, ss_hot and ff_hot, each at bandwidth codes 00 and 11,
-two runs at a time and outside CI (about 9 minutes), and writes the IIP3 of every corner and code
+two runs at a time and outside CI (about 15 minutes), and writes the IIP3 of every corner and code
 to doc/two_tone.md.
 `make records` runs the datasheet's records that CI leaves out (gain and input match at 2.40,
 2.44 and 2.48 GHz and the wake-up at bandwidth code 11 at every corner, and the gain against IF
@@ -203,7 +216,7 @@ frequency at each code at tt), writes doc/records.md and draws doc/virbel_if_res
 `make plot` draws doc/virbel_core.png and doc/virbel_macro.png from the layouts with
 `$PYTHON_EXE`, which must have the klayout module.
 
-`make plots COMMIT=a4f7b03` draws the datasheet's plots into doc/ from the records that
+`make plots COMMIT=8ef4590` draws the datasheet's plots into doc/ from the records that
 `signoff run signoff/virbel.toml` leaves in build/signoff/virbel/spec (another folder can be given
 as `RECORDS`). They show the gain against control and the wake-up envelope at each corner, measured
 by the same functions as the post scripts, and the model's gain over the transistors'. COMMIT must

@@ -5,7 +5,7 @@ as a hard macro for a duty-cycled IoT receiver that shares its die and supply wi
 processor. It converts RF at 2.44 GHz to a 50 MHz IF with the LO at 2.39 GHz. One analog pin,
 vctrl, sets the conversion gain over about 70 dB by steering part of the RF current away from the
 quad, and a power-down pin switches every bias path off between bursts. Two static pins, bw1 and
-bw0, narrow the IF bandwidth from about 340 MHz to about 93 MHz at tt.
+bw0, narrow the IF bandwidth from about 300 MHz to about 93 MHz at tt.
 
 ```
              vdd ──────────┬──────────────────┬─────────────────┐
@@ -21,12 +21,28 @@ bw0, narrow the IF bandwidth from about 340 MHz to about 93 MHz at tt.
                         Ls+ Ls− to vss
 ```
 
-The transconductor, the steering pair and the quad are drawn as one layout, virbel_core
-(31.05 um by 44.55 um). The inductors Lg and Ls are lumped models with Q = 10 at 2.44 GHz and sit
-outside the core. The other cells are schematics with estimated wire loads, and the gate
-resistance of M1, M2 and the quad is an estimate in series with the core's gates.
+Virbel is delivered as the hard macro virbel_macro, 254.0 um by 316.4 um (0.080 mm2), with its
+LEF abstract (build/layout/virbel_macro.lef, written by `make layout`). It holds eight drawn cells:
+the core (transconductor, steering pair and quad), the input and LO networks, the load, the CMFB,
+the bias, the translator and the bandwidth bank. The inductors Lg and Ls stay outside it, as
+lumped models with Q = 10 at 2.44 GHz in every bench, so the macro's RF pins are the inner end of
+each Lg (ginp, ginn) and the upper end of each Ls (ls_p, ls_n). The gate resistance of M1, M2 and
+the quad is an estimate in series with the core's gates, since the extraction is capacitance only.
 
-![Core layout](virbel_core.png)
+![Macro layout](virbel_macro.png)
+
+| macro pin | edge | layer | position (um, axis at x = 0, input network's lower edge at y = 0) |
+|---|---|---|---|
+| ginp, ginn | bottom | metal4 | x = -20.0 to -14.0 and 14.0 to 20.0 |
+| ls_p, ls_n | bottom | metal2 | x = -30.5 to -29.7 and 29.7 to 30.5 |
+| ifp, ifn | top | metal3 | x = -60.3 to -59.7 and 59.7 to 60.3 |
+| lop, lon | top | metal4 | x = -80.0 to -78.0 and 78.0 to 80.0 |
+| vss, vdd | left | metal2 | y = 87.4 to 88.4 and 88.9 to 89.9 |
+| pd, vctrl | left | metal2 | y = 90.5 to 90.8 and 91.4 to 91.7 |
+| bw1, bw0 | left | metal2 | y = 258.85 to 259.15 and 260.35 to 260.65 |
+
+The outline runs from (-174.0, -4.0) to (80.0, 312.4) in these coordinates. The LEF gives vdd and
+vss as the power and ground pins and covers everything else with OBS.
 
 ## Pins
 
@@ -57,51 +73,56 @@ are the available power of the 100 ohm source. Every figure is untrimmed.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/virbel.toml` in `.ci/run` on a clean clone of commit a4f7b03 (empty HOME, 8 cores), except where a section names another run. That run and signoff/virbel_core.toml (DRC, LVS and extraction of the core) and signoff/virbel_passives.toml all ended in SIGNOFF PASS.
+Every figure below was printed by `signoff run signoff/virbel.toml` in `.ci/run` on a clean clone of commit 8ef4590 (empty HOME, 8 cores), except where a section names another run. That run and the ten other configurations (each leaf's own, the core's, the passives' and the macro's) all ended in SIGNOFF PASS.
 
-In the source column, "extracted" means a transistor simulation with virbel_core taken from its
-merged capacitance-only extraction and the seven undrawn cells from their schematics with wire loads.
+In the source column, "extracted" means a transistor simulation with every cell taken from its
+merged capacitance-only extraction, and the wires between the cells from the drawn macro.
 "Model" means the Python model with its parameters from block simulations of the same netlists at
 the same corner. Every figure is at bandwidth code 00 unless it says otherwise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.85 dB | 15.35 dB | 15.20 dB | 11.51 dB | extracted (conv) |
-| gain-control range | at least 30 dB (40 dB stretch) | 71.9 dB | 67.8 dB | 46.9 dB | 68.7 dB | extracted (conv) |
+| conversion gain at maximum control | at least 8 dB | 15.20 dB | 15.49 dB | 15.11 dB | 12.21 dB | extracted (conv) |
+| gain-control range | at least 30 dB (40 dB stretch) | 73.8 dB | 72.3 dB | 47.0 dB | 69.4 dB | extracted (conv) |
 | monotonic, largest fall | no fall over 0.05 dB | 0 dB | 0 dB | 0 dB | 0 dB | extracted (conv) |
-| gain at vctrl = 1.1 V | | -4.3 dB | -1.2 dB | 4.8 dB | -8.2 dB | extracted (conv) |
-| input match at 2.44 GHz, maximum control | | -30.7 dB | -19.0 dB | -22.3 dB | -17.2 dB | extracted, AC (model bench) |
-| power at maximum control | at most 12 mW at tt | 7.57 mW | 4.71 mW | 7.40 mW | 11.37 mW | extracted (conv) |
-| wake-up to within 1 dB | at most 500 ns | 220 ns | 213 ns | 239 ns | 211 ns | extracted (wake) |
-| gain after wake-up | at least 8 dB | 14.85 dB | 15.34 dB | 15.19 dB | 11.55 dB | extracted (wake) |
+| gain at vctrl = 1.1 V | | -3.7 dB | -0.7 dB | 4.9 dB | -7.6 dB | extracted (conv) |
+| input match at 2.44 GHz, maximum control | | -21.6 dB | -13.8 dB | -15.1 dB | -30.5 dB | extracted, AC (model bench) |
+| power at maximum control | at most 12 mW at tt | 7.91 mW | 5.14 mW | 7.86 mW | 11.54 mW | extracted (conv) |
+| wake-up to within 1 dB | at most 500 ns | 274 ns | 333 ns | 308 ns | 258 ns | extracted (wake) |
+| gain after wake-up | at least 8 dB | 15.19 dB | 15.48 dB | 15.10 dB | 12.23 dB | extracted (wake) |
 | power-down current | at most 2 uA at ff_hot | | | | 0.179 uA | extracted (pd) |
-| CMFB phase margin, worst end | at least 45 degrees | 61.0 | 61.7 | 66.0 | 62.4 | extracted (cmfb) |
-| CMFB crossover, lowest end | | 3.5 MHz | 3.4 MHz | 2.4 MHz | 3.2 MHz | extracted (cmfb) |
+| CMFB phase margin, worst end | at least 45 degrees | 52.7 | 53.6 | 58.4 | 53.5 | extracted (cmfb) |
+| CMFB crossover | | 3.5 MHz | 3.4 MHz | 2.4 MHz | 3.2 MHz | extracted (cmfb) |
 | bias start-up, worst ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | extracted (startup) |
-| DSB noise figure, estimate | at most 12 dB (stretch) | 13.6 dB | 13.5 dB | 14.8 dB | 15.0 dB | extracted (noise) |
-| model gain at maximum control | at least 8 dB | 14.86 dB | 15.53 dB | 15.31 dB | 11.42 dB | model |
-| model gain error | at most 1 dB | 0.01 dB | 0.18 dB | 0.11 dB | 0.09 dB | model against extracted |
-| model range | | 71.6 dB | 67.2 dB | 50.0 dB | 71.4 dB | model |
-| IIP3 at maximum control | at least -18 dBm | -3.6 dBm | -5.9 dBm | -3.5 dBm | -2.0 dBm | model |
-| input 1 dB compression | | -13.0 dBm | -15.0 dBm | -13.1 dBm | -11.6 dBm | model (third-order term) |
-| DSB noise figure | | 7.4 dB | 6.9 dB | 8.7 dB | 9.3 dB | model |
-| supply to IF common mode at 10 MHz | | +9.3 dB | +12.5 dB | +13.6 dB | +7.7 dB | model (load) |
-| supply rejection with 1% of the IF common-mode ripple turned differential | | 30.7 dB | 27.5 dB | 26.4 dB | 32.3 dB | model (load) |
+| DSB noise figure, estimate | at most 12 dB (stretch) | 13.5 dB | 13.3 dB | 14.9 dB | 14.9 dB | extracted (noise) |
+| model gain at maximum control | at least 8 dB | 15.21 dB | 15.63 dB | 15.23 dB | 12.12 dB | model |
+| model gain error | at most 1 dB | 0.01 dB | 0.15 dB | 0.12 dB | 0.09 dB | model against extracted |
+| model range | | 73.3 dB | 70.6 dB | 50.2 dB | 72.3 dB | model |
+| IIP3 at maximum control | at least -18 dBm | -3.2 dBm | -4.7 dBm | -3.1 dBm | -2.1 dBm | model |
+| input 1 dB compression | | -12.5 dBm | -13.6 dBm | -12.6 dBm | -11.7 dBm | model (third-order term) |
+| DSB noise figure | | 7.4 dB | 6.8 dB | 8.8 dB | 9.2 dB | model |
+| supply to IF common mode at 10 MHz | | +13.0 dB | +15.5 dB | +15.4 dB | +10.9 dB | model (load) |
+| supply rejection with 1% of the IF common-mode ripple turned differential | | 27.0 dB | 24.5 dB | 24.6 dB | 29.1 dB | model (load) |
+
+The input match is worse than with only the core drawn (-30.7 dB at tt). The drawn input network
+hangs about 44 fF from each gate to ground, mostly the coupling plates' bottom plate, where the
+wire estimate gave 15 fF, and that is the likely cause, read from the extraction but not isolated
+in a run. The match stays under -13 dB at every corner.
 
 Over 16 mismatch seeds at tt (same run, extracted):
 
 | figure | limit | lowest | highest | sigma |
 |---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 14.44 dB | 15.03 dB | 0.19 dB |
-| gain-control range | at least 30 dB | 62.2 dB | 84.8 dB | 6.4 dB |
+| conversion gain at maximum control | at least 8 dB | 14.71 dB | 15.31 dB | 0.15 dB |
+| gain-control range | at least 30 dB | 61.4 dB | 79.4 dB | 5.5 dB |
 | monotonic | 1 | 1 | 1 | |
-| gain at vctrl = 1.1 V | | -6.1 dB | -2.6 dB | 1.0 dB |
-| IF DC offset at maximum control | | -6.1 mV | +4.4 mV | 2.9 mV |
-| power at maximum control | | 6.38 mW | 9.57 mW | 0.82 mW |
-| supply rejection, 10 MHz ripple, code 00 | at least 35 dB | 63.1 dB | 83.5 dB | 5.9 dB |
-| supply rejection, 10 MHz ripple, code 11 | at least 35 dB | 62.8 dB | 83.6 dB | 6.0 dB |
-| CMFB phase margin, code 00 | at least 45 degrees | 58.1 | 64.9 | 1.8 |
-| CMFB phase margin, code 11 | at least 45 degrees | 58.1 | 64.9 | 1.8 |
+| gain at vctrl = 1.1 V | | -6.5 dB | +0.1 dB | 1.6 dB |
+| IF DC offset at maximum control | | -5.9 mV | +2.7 mV | 2.7 mV |
+| power at maximum control | | 5.91 mW | 9.67 mW | 0.86 mW |
+| supply rejection, 10 MHz ripple, code 00 | at least 35 dB | 58.0 dB | 79.8 dB | 6.3 dB |
+| supply rejection, 10 MHz ripple, code 11 | at least 35 dB | 57.9 dB | 79.8 dB | 6.3 dB |
+| CMFB phase margin, code 00 | at least 45 degrees | 48.9 | 55.7 | 1.8 |
+| CMFB phase margin, code 11 | at least 45 degrees | 48.9 | 55.7 | 1.8 |
 | bias start-up ratio | 0.9 to 1.1 | 1.000 | 1.000 | |
 
 The seeds draw other numbers than in earlier runs, because the kit draws mismatch once per device
@@ -147,107 +168,104 @@ bench, same run). The capacitance is the bank's across the IF at 50 MHz.
 
 | code | figure | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| 00 | bandwidth | at least 200 MHz | 338 MHz | 281 MHz | 276 MHz | 439 MHz |
-| 00 | bandwidth, model | | 351 MHz | 291 MHz | 286 MHz | 459 MHz |
-| 00 | capacitance across the IF | | 0.18 pF | 0.21 pF | 0.22 pF | 0.15 pF |
-| 00 | gain at 50 MHz | | 14.85 dB | 15.35 dB | 15.20 dB | 11.51 dB |
-| 01 | bandwidth | 135 to 225 MHz | 169 MHz | 145 MHz | 144 MHz | 212 MHz |
-| 01 | bandwidth, model | | 173 MHz | 148 MHz | 147 MHz | 218 MHz |
-| 01 | capacitance across the IF | | 0.97 pF | 0.98 pF | 0.99 pF | 0.96 pF |
-| 01 | gain at 50 MHz | | 14.59 dB | 15.00 dB | 14.86 dB | 11.36 dB |
-| 10 | bandwidth | 97.5 to 162.5 MHz | 120 MHz | 104 MHz | 104 MHz | 151 MHz |
-| 10 | bandwidth, model | | 123 MHz | 106 MHz | 106 MHz | 155 MHz |
-| 10 | capacitance across the IF | | 1.64 pF | 1.63 pF | 1.63 pF | 1.63 pF |
-| 10 | gain at 50 MHz | | 14.27 dB | 14.60 dB | 14.46 dB | 11.15 dB |
-| 11 | bandwidth | 75 to 125 MHz | 92.7 MHz | 80.7 MHz | 80.9 MHz | 116.0 MHz |
-| 11 | bandwidth, model | | 94.2 MHz | 81.7 MHz | 82.0 MHz | 118.6 MHz |
-| 11 | capacitance across the IF | | 2.34 pF | 2.31 pF | 2.31 pF | 2.34 pF |
-| 11 | gain at 50 MHz | at least 8 dB | 13.86 dB | 14.09 dB | 13.96 dB | 10.87 dB |
+| 00 | bandwidth | at least 200 MHz | 298 MHz | 248 MHz | 246 MHz | 389 MHz |
+| 00 | bandwidth, model | | 309 MHz | 256 MHz | 253 MHz | 406 MHz |
+| 00 | capacitance across the IF | | 0.25 pF | 0.28 pF | 0.29 pF | 0.22 pF |
+| 00 | gain at 50 MHz | | 15.20 dB | 15.49 dB | 15.11 dB | 12.21 dB |
+| 01 | bandwidth | 135 to 225 MHz | 166 MHz | 142.5 MHz | 142.3 MHz | 210 MHz |
+| 01 | bandwidth, model | | 170 MHz | 145 MHz | 145 MHz | 216 MHz |
+| 01 | capacitance across the IF | | 0.98 pF | 0.99 pF | 0.99 pF | 0.95 pF |
+| 01 | gain at 50 MHz | | 14.95 dB | 15.16 dB | 14.79 dB | 12.06 dB |
+| 10 | bandwidth | 97.5 to 162.5 MHz | 120 MHz | 104.1 MHz | 104.3 MHz | 151 MHz |
+| 10 | bandwidth, model | | 122 MHz | 106 MHz | 106 MHz | 155 MHz |
+| 10 | capacitance across the IF | | 1.62 pF | 1.61 pF | 1.61 pF | 1.61 pF |
+| 10 | gain at 50 MHz | | 14.64 dB | 14.77 dB | 14.41 dB | 11.86 dB |
+| 11 | bandwidth | 75 to 125 MHz | 92.6 MHz | 80.6 MHz | 81.1 MHz | 116.1 MHz |
+| 11 | bandwidth, model | | 94.1 MHz | 81.7 MHz | 82.2 MHz | 118.8 MHz |
+| 11 | capacitance across the IF | | 2.32 pF | 2.30 pF | 2.29 pF | 2.33 pF |
+| 11 | gain at 50 MHz | at least 8 dB | 14.23 dB | 14.26 dB | 13.92 dB | 11.58 dB |
 
-Each code moves by 1.44 to 1.47 between the slow corners and ff_hot, which is the IF
-resistance's own spread (334 to 230 Ohm per side, the quad's output conductance included), since
-the bank's MOS capacitors move by at most about 3 %. Each code is centred on its window's
-geometric mean and keeps this much room:
+The fit leaves 0.0011 to 0.0038 dB rms in this run. Each code moves by about 1.45 between the slow
+corners and ff_hot, which is the IF resistance's own spread, since the bank's MOS capacitors move
+by at most about 3 %. Each code is centred in its window, its lowest and highest corner at equal
+ratios inside it, and keeps this much room:
 
 | code | lowest corner | highest corner | room, low and high |
 |---|---|---|---|
-| 01 | 144.3 MHz | 211.8 MHz | 6.9 % and 5.9 % |
-| 10 | 104.3 MHz | 150.8 MHz | 7.0 % and 7.2 % |
-| 11 | 80.7 MHz | 116.0 MHz | 7.6 % and 7.2 % |
+| 01 | 142.3 MHz | 210.1 MHz | 5.4 % and 6.6 % |
+| 10 | 104.1 MHz | 151.1 MHz | 6.7 % and 7.0 % |
+| 11 | 80.6 MHz | 116.1 MHz | 7.5 % and 7.1 % |
 
-The order of the codes holds at every corner, and codes 01 and 10 hold 0.408 to 0.428 and 0.696
-to 0.706 of code 11's capacitance, within 3 % of their design shares (0.417 and 0.700). ifp and
-ifn see capacitances within 0.45 fF of each other at every code and corner, and each unit's zero,
-read from the admittance it adds at its own code, stays above 1.30 GHz (bank bench). The bank
-loads the common mode by about 0.33 pF per side, its well junctions, and with it the CMFB margin
-is 61.0 to 65.9 degrees at code 11 and the supply rejection 62.8 dB at its worst seed. The
-bank's capacitance depends on bias, and at code 11 the two-tone intercept is within a few tenths
-of a dB of code 00's (Linearity). The power-down current at ff_hot is 0.179 uA, against 0.147 uA
-with the MIM bank, from the bank's 40 devices and their well junctions.
+The units are 39, 35 and 38 fingers of 5 um by 1 um per side, each side's capacitor in its own
+isolated p-well, and the wells' junctions to the deep n-well are the kit's diodes with each drawn
+well's area and edge. The order of the codes holds at every corner, and codes 01 and 10 hold
+0.409 to 0.432 and 0.692 to 0.704 of code 11's capacitance, within 3 % of their design shares
+(0.420 and 0.697). ifp and ifn see capacitances within 2.6 fF of each other at every code and
+corner, most of it from the drawn bank's rows, and each unit's zero, read from the admittance it
+adds at its own code, stays above 1.41 GHz (bank bench). With the bank, the CMFB margin is 52.7 to
+58.3 degrees at code 11 and the supply rejection 57.9 dB at its worst seed. The power-down current
+at ff_hot is 0.179 uA.
 
 ![Gain against IF](virbel_if_response.png)
 
-The gain against IF frequency at tt comes from `make records` on commit a4f7b03, with only
-documents changed in the tree (doc/records.md). Each curve's mark is where it falls 3 dB below its
-gain at 20 MHz (172, 123 and 97 MHz for codes 01, 10 and 11). They sit 2 to 5 % above the fitted
-bandwidths, since the 20 MHz point is already up to 0.2 dB down on each code's pole and the LO
-path's gain rises by about 0.1 dB up to 300 MHz, which the fit takes out. Read that way, each
-curve agrees with its fitted pole.
+The gain against IF frequency at tt comes from `make records` on commit 8ef4590, with the record
+configurations' change to every drawn cell uncommitted in the tree (doc/records.md). Each curve's
+mark is where it falls 3 dB below its gain at 20 MHz. The marks sit a few % above the fitted
+bandwidths, since the 20 MHz point is already a little down on each code's pole and the LO
+path's gain rises by about 0.1 dB up to 300 MHz, which the fit takes out.
 
 | IF | code 00 | code 01 | code 10 | code 11 |
 |---|---|---|---|---|
-| 20 MHz | 14.93 dB | 14.89 dB | 14.83 dB | 14.76 dB |
-| 50 MHz | 14.85 dB | 14.59 dB | 14.27 dB | 13.86 dB |
-| 100 MHz | 14.61 dB | 13.68 dB | 12.71 dB | 11.64 dB |
-| 150 MHz | 14.22 dB | 12.49 dB | 10.95 dB | 9.44 dB |
-| 200 MHz | 13.74 dB | 11.24 dB | 9.30 dB | 7.53 dB |
-| 250 MHz | 13.18 dB | 10.04 dB | 7.84 dB | 5.92 dB |
-| 300 MHz | 12.59 dB | 8.93 dB | 6.55 dB | 4.54 dB |
+| 20 MHz | 15.29 dB | 15.20 dB | 15.25 dB | 15.12 dB |
+| 50 MHz | 15.20 dB | 14.64 dB | 14.95 dB | 14.23 dB |
+| 100 MHz | 14.88 dB | 13.08 dB | 14.02 dB | 12.01 dB |
+| 150 MHz | 14.40 dB | 11.32 dB | 12.81 dB | 9.81 dB |
+| 200 MHz | 13.80 dB | 9.67 dB | 11.54 dB | 7.90 dB |
+| 250 MHz | 13.13 dB | 8.20 dB | 10.33 dB | 6.28 dB |
+| 300 MHz | 12.44 dB | 6.91 dB | 9.20 dB | 4.90 dB |
 
-The same record gives the wake-up at code 11 (220, 205, 237 and 211 ns at tt, ss_cold, ss_hot and
-ff_hot, each within the 500 ns of the wakeup row) and the gain after it (13.86, 14.08, 13.97 and
-10.90 dB). When the IF rises on wake-up, the bank's inner nodes are pumped up with it and the
-capacitors start partly out of inversion. Their diode holds clamp the nodes within the rise, and
-at code 11 the gain 700 ns after pd falls is within 0.04 dB of its final value at every corner
-(wake benches of the signoff run on a4f7b03).
+The same record gives the wake-up at code 11 (275, 333, 307 and 257 ns at tt, ss_cold, ss_hot and
+ff_hot, each within the 500 ns of the wakeup row) and the gain after it (14.24, 14.27, 13.93 and
+11.61 dB), as the signoff run does. When the IF rises on wake-up, the bank's inner nodes are
+pumped up with it and the capacitors start partly out of inversion, until their diode holds
+clamp the nodes within the rise.
 
 ## Across the band
 
 Gain at maximum control and input match at three RF frequencies with the LO 50 MHz below, code
-00, from `make records` on commit a4f7b03 (doc/records.md). S11 is taken from an AC run of the
-differential input impedance against 100 ohm with the quad balanced.
+00, from `make records` on commit 8ef4590 with the record configurations' change uncommitted
+(doc/records.md). S11 is taken from an AC run of the differential input impedance against
+100 ohm with the quad balanced.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain at 2.40 GHz | 14.94 dB | 15.61 dB | 15.43 dB | 11.47 dB |
-| gain at 2.44 GHz | 14.85 dB | 15.34 dB | 15.20 dB | 11.51 dB |
-| gain at 2.48 GHz | 14.72 dB | 15.02 dB | 14.92 dB | 11.51 dB |
-| S11 at 2.40 GHz | -23.9 dB | -20.9 dB | -26.0 dB | -15.1 dB |
-| S11 at 2.44 GHz | -32.1 dB | -18.6 dB | -21.7 dB | -17.2 dB |
-| S11 at 2.48 GHz | -37.5 dB | -16.4 dB | -18.6 dB | -19.8 dB |
+| gain at 2.40 GHz | 15.43 dB | 15.89 dB | 15.48 dB | 12.29 dB |
+| gain at 2.44 GHz | 15.20 dB | 15.49 dB | 15.11 dB | 12.21 dB |
+| gain at 2.48 GHz | 14.92 dB | 15.05 dB | 14.71 dB | 12.07 dB |
+| S11 at 2.40 GHz | -24.7 dB | -15.1 dB | -16.6 dB | -23.4 dB |
+| S11 at 2.44 GHz | -21.2 dB | -13.6 dB | -14.9 dB | -29.6 dB |
+| S11 at 2.48 GHz | -18.4 dB | -12.4 dB | -13.4 dB | -31.8 dB |
 
 ## Linearity
 
 The IIP3 row of the specification is judged on the model. The two-tone transient on the
-transistors (`make two-tone` on commit a4f7b03, with only documents changed in the tree,
+transistors (`make two-tone` on commit 8ef4590 with the record configurations' change uncommitted,
 doc/two_tone.md) is too long for CI and is run outside it, at codes 00 and 11.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|
-| IIP3, two tones at 2.44 and 2.45 GHz, code 00 | -3.83 dBm | -5.62 dBm | -3.83 dBm | -4.26 dBm | transistors, extracted |
-| IIP3, two tones at 2.44 and 2.45 GHz, code 11 | -3.54 dBm | -5.36 dBm | -3.46 dBm | -4.11 dBm | transistors, extracted |
-| IIP3 | -3.63 dBm | -5.94 dBm | -3.53 dBm | -2.04 dBm | model |
-| IIP3 of the conversion alone | -3.48 dBm | -5.89 dBm | -3.22 dBm | -1.84 dBm | model |
-| IIP3 of the load alone | +10.6 dBm | +13.2 dBm | +7.9 dBm | +10.8 dBm | model |
-| input 1 dB compression | -13.0 dBm | -15.0 dBm | -13.1 dBm | -11.6 dBm | model, set by the third-order term |
+| IIP3, two tones at 2.44 and 2.45 GHz, code 00 | -3.18 dBm | -4.01 dBm | -3.57 dBm | -4.41 dBm | transistors, extracted |
+| IIP3, two tones at 2.44 and 2.45 GHz, code 11 | -3.03 dBm | -3.91 dBm | -3.11 dBm | -4.18 dBm | transistors, extracted |
+| IIP3 | -3.19 dBm | -4.73 dBm | -3.11 dBm | -2.10 dBm | model |
+| input 1 dB compression | -12.5 dBm | -13.6 dBm | -12.6 dBm | -11.7 dBm | model, set by the third-order term |
 
 The conversion (front end, steering pair and quad, with the IF common mode on the load) sets the
-IIP3 at every corner. The model agrees with the transistors at code 00 within 0.35 dB at tt,
-ss_cold and ss_hot and is 2.2 dB optimistic at ff_hot, where the IF swing acting on the quad,
+IIP3 at every corner. The model agrees with the transistors at code 00 within 0.8 dB at tt,
+ss_cold and ss_hot and is 2.3 dB optimistic at ff_hot, where the IF swing acting on the quad,
 which the model leaves out, matters most (doc/notes/model-iip3-if-interaction.md). The bank's MOS
-capacitors cost no linearity: code 11 reads 0.15 to 0.37 dB higher than code 00 at every corner,
+capacitors cost no linearity: code 11 reads 0.11 to 0.47 dB higher than code 00 at every corner,
 partly because its IF pole takes a little more off the 70 MHz product than off the 60 MHz tone.
-Both codes clear the -18 dBm limit by more than 12 dB.
+Both codes clear the -18 dBm limit by more than 13 dB.
 
 ## Curves
 
@@ -257,9 +275,12 @@ Both codes clear the -18 dBm limit by more than 12 dB.
 
 ![Model gain over the transistors' gain](virbel_model.png)
 
-The three plots were made by `python3 -m virbel.plots --commit a4f7b03` (the command behind
+The three plots were made by `python3 -m virbel.plots --commit 8ef4590` (the command behind
 `make plots`) from the records of the run named above. The wake-up
 figure is the worst of vctrl = 1.0 V, 1.2 V and vdd, which is why the plot shows each of them.
+At ss_hot with vctrl at vdd the envelope dips to about a third of its final amplitude near
+220 ns before it settles, and its last entry into the 1 dB band comes after that dip. The cause of
+the dip has not been traced.
 
 ## Power-down
 
@@ -270,15 +291,17 @@ draws nothing in power-down. The IF outputs are pulled to vss.
 Entering power-down, the IF falls to vss within about 10 ns and kicks the bank's inner nodes,
 each an isolated p-well in a deep n-well at vdd, below vss until a pd-gated clamp in each well
 pulls it back. The pd-entry bench runs the whole circuit at code 11 with RF and LO on and raises
-pd at 20 ns (benches/pd_entry.sp, `make records`, doc/records.md):
+pd at 20 ns (benches/pd_entry.sp, `make records`, doc/records.md). It runs on the schematics,
+since it reads the bank's decoder devices by name and the extractions renumber them. The wells'
+junctions are the wire file's diodes with the drawn wells' areas either way:
 
 | figure | ff_hot |
 |---|---|
-| peak well-junction current, 1 ns mean | 27.6 uA |
-| charge through the well junctions | 0.019 pC |
+| peak well-junction current, 1 ns mean | 34.0 uA |
+| charge through the well junctions | 0.024 pC |
 | peak substrate junction current, 1 ns mean | 6.6 pA |
 | charge through the substrate junctions | -6.4e-6 pC |
-| lowest inner node | -67 mV |
+| lowest inner node | -69 mV |
 | lowest inner node 1 us later | -0.0 mV |
 
 The well-junction current is the sum over the six wells, charging current included, taken in the

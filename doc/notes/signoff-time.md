@@ -40,3 +40,15 @@ commit a4f7b03, 8 cores). The main configuration gained the bandwidth fit's four
 CPU-s, read from the run folders' file times), the wake-up at code 11 (wake 1,818 CPU-s in all),
 the CMFB loop over 16 seeds at code 11 and the bank's second fault. The conversion sweeps still
 take the most, 3,995 CPU-s.
+
+With every leaf drawn and simulated from its own extraction, the first run took 1558 s for
+signoff/virbel.toml alone, and with the seven leaves' own configurations, the core's, the
+passives' and the macro's about 1730 s, over the 28 minutes (CI on commit 6006015, which also
+failed two rows; see the notes on the IF strap and on the CMFB trim). The next run, after those
+two mends and with nothing else changed in the benches, took 1367 s for signoff/virbel.toml
+(spec 1191 s, faults 175 s), 36 s for the core's, 40 s for the macro's, 19 s for the passives'
+and 5 to 7 s for each leaf's, 1502 s in all, and all of .ci/run about 29 minutes (.ci/run on a
+clean clone of commit 8ef4590, 8 cores). No bench was made cheaper between the two runs, and the
+191 s that the main configuration lost is not explained. The margin to 28 minutes is now about
+3 minutes, so the next addition must be timed against it. One conversion sweep at tt with every
+leaf extracted took 280 s alone.
