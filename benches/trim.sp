@@ -7,7 +7,7 @@ vpd pd 0 0
 vpdb pdb 0 {vdd}
 
 * Sink bias from a copy of one keep-alive sink at its design current, the replica source's bias
-* from a copy of MPT at its 28 uA. The replicas of the kept current are off, since only the trim is
+* from a copy of MPT twice its width at 28 uA. The replicas of the kept current are off, since only the trim is
 * measured.
 isink vdd vbn 150u
 xsink vbn vbn vss vss sky130_fd_pr__nfet_01v8 l=1 w=30 ad=8.7 as=8.7 pd=60.58 ps=60.58

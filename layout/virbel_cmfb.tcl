@@ -14,13 +14,13 @@ set mim_x 30.5
 set mim_y 53.3
 
 # Channel tracks on metal2: below row 1, between the rows, above row 2
-array set lower {vss 1.2 tail 1.8 vcmfb 2.4 st 3.0 str 3.6 vrep 4.2 vi 4.8 sa 5.4 sb 6.0 oa 6.6}
-array set middle {pd 16.2 vi 16.8 vrep 17.4 vbn 18.0 vb_cm 18.6 ct 19.2 vss 19.8 xr 20.4 vcmfb 21.0
-    oa 21.6 vdd 22.2}
+array set lower {vss 1.2 tail 1.8 vcmfb 2.4 st 3.0 nk 3.0 str 3.6 vrep 4.2 vi 4.8 sa 5.4 sb 6.0 oa 6.6}
+array set middle {pd 16.2 vi 16.8 vrep 17.4 vbn 18.0 vb_cm 18.6 nk 18.6 ct 19.2 k 19.2 vss 19.8 xr 20.4
+    vcmfb 21.0 oa 21.6 vdd 22.2}
 array set upper {oa 34.2 vbp 34.8 pdb 35.4 vcmfb 36.0 vbn 36.6 vk 37.2 vb_gm 37.8 vb 38.4}
 
 # Spines on metal3 for the nets that span channels
-array set spine {vi 44.0 vrep 44.8 vcmfb 45.6 oa 46.4 vbn 47.2 tail 2.75}
+array set spine {vi 44.0 vrep 44.8 vcmfb 45.6 oa 46.4 vbn 47.2 tail 2.75 nk 38.6 k 51.05}
 
 # Drawing helpers
 proc um {value} {
@@ -123,14 +123,15 @@ set load_unit [mos load_unit pfet 1 1 1]
 set stage_unit [mos stage_unit nfet 8 1 2]
 set tail_unit [mos tail_unit nfet 1 1 1]
 set clamp_unit [mos clamp_unit nfet 1 0.15 1]
-set source_unit [mos source_unit pfet 10 1 2]
+set source_unit [mos source_unit pfet 10 1 1]
 set pullup_unit [mos pullup_unit pfet 2 0.15 1]
 set master_unit [mos master_unit pfet 10 0.5 2]
-set mra_unit [mos mra_unit nfet 1.9 1 1]
+set fold_unit [mos fold_unit pfet 10 0.5 4]
 set mrk_unit [mos mrk_unit nfet 2.5 0.15 1]
 set mrg_unit [mos mrg_unit nfet 5 0.15 1]
 set degeneration_unit [device degeneration_unit sky130_fd_pr__res_high_po_0p35 w 0.35 l 25 guard 0]
 set stage_resistor [device stage_resistor sky130_fd_pr__res_high_po_0p35 w 0.35 l 7 guard 0]
+set trim_resistor [device trim_resistor sky130_fd_pr__res_high_po_0p35 w 0.35 l 3.5 guard 0]
 set mim_unit [device mim_unit sky130_fd_pr__cap_mim_m3_1 w 27 l 27 nx 2]
 
 # Row 1: clamps, output stage and replica, tail, input pair A B B A
@@ -170,6 +171,17 @@ foreach {x side} $units {
     up $x [pad $y 1 nfet] $middle([expr {$side eq "a" ? "vb_cm" : "ct"}])
 }
 
+# Fold mirror: MNK's drain and gate meet on the nk spine, MNK2 drains into the gate line
+foreach {x drain} {32.6 nk 36.5 vcmfb} {
+    put $stage_unit $x $y 8 nfet
+    down [expr {$x - 1.29}] $y $lower(vss)
+    down $x $y $lower($drain)
+    down [expr {$x + 1.29}] $y $lower(vss)
+    set gate_y [pad $y 8 nfet]
+    rect metal1 [expr {$x - 1.125}] [expr {$gate_y - 0.115}] [expr {$x + 1.125}] [expr {$gate_y + 0.115}]
+    up $x $gate_y $middle(nk)
+}
+
 # Row 2: PMOS loads, replica source, pull-up and master diode, then the NMOS replicas
 set y $row2
 foreach {x side} $units {
@@ -183,8 +195,13 @@ set gate_y [pad $y 1 pfet]
 rect metal1 21.9 [expr {$gate_y - 0.115}] 29.4 [expr {$gate_y + 0.115}]
 up 25.645 $gate_y $upper(oa)
 
-foreach {x cell drain gate half} [list 31.41 $source_unit vrep vbp 1.125 35.71 $master_unit vcmfb vcmfb 0.625] {
-    set pitch [expr {$cell eq $source_unit ? 1.29 : 0.79}]
+put $source_unit 31.41 $y 10 pfet
+down 30.765 $y $middle(vdd)
+down 32.055 $y $middle(vrep)
+up 31.41 [pad $y 10 pfet] $upper(vbp)
+
+foreach {x cell drain gate half} [list 35.71 $master_unit vcmfb vcmfb 0.625] {
+    set pitch 0.79
     put $cell $x $y 10 pfet
     down [expr {$x - $pitch}] $y $middle(vdd)
     down $x $y $middle($drain)
@@ -199,17 +216,34 @@ down 33.59 $y $middle(vdd)
 down 34.03 $y $middle(vcmfb)
 up 33.81 [pad $y 2 pfet] $upper(pdb)
 
-put $mra_unit 38.18 $y 1.9 nfet
-down 37.535 $y $middle(vss)
-down 38.825 $y $middle(vcmfb)
-up 38.18 [pad $y 1.9 nfet] $upper(vbn)
-
-foreach {x cell w left right gate} [list 39.935 $mrk_unit 2.5 vcmfb xr vk 41.265 $mrg_unit 5 xr vss vb_gm \
+foreach {x cell w left right gate} [list 39.935 $mrk_unit 2.5 k xr vk 41.265 $mrg_unit 5 xr vss vb_gm \
         42.595 $mrk_unit 2.5 xr vdd vb] {
     put $cell $x $y $w nfet
     down [expr {$x - 0.22}] $y $middle($left)
     down [expr {$x + 0.22}] $y $middle($right)
     up $x [pad $y $w nfet] $upper($gate)
+}
+
+# Fold diode MPK and its mirror MPK2, sources at the ends and the middle
+foreach {x drain} {48.7 k 53.4 nk} {
+    put $fold_unit $x $y 10 pfet
+    foreach offset {-1.58 0 1.58} {
+        down [expr {$x + $offset}] $y $middle(vdd)
+    }
+    foreach offset {-0.79 0.79} {
+        down [expr {$x + $offset}] $y $middle($drain)
+    }
+}
+set gate_y [pad $y 10 pfet]
+rect metal1 47.5 [expr {$gate_y - 0.115}] 54.6 [expr {$gate_y + 0.115}]
+via via1 $spine(k) $gate_y
+via via2 $spine(k) $gate_y
+rect metal3 [expr {$spine(k) - 0.2}] $middle(k) [expr {$spine(k) + 0.2}] $gate_y
+via via2 $spine(k) $middle(k)
+rect nwell 45.6 21.95 56.5 34.1
+tap 45.9 22.4 56.2 22.82 n 0
+foreach x {47.12 48.7 50.28 51.82 53.4 54.98} {
+    rect mcon [expr {$x - 0.085}] 22.525 [expr {$x + 0.085}] 22.695
 }
 
 # Well and its tap, and substrate taps under the replicas and over row 1; straps that cross
@@ -221,14 +255,14 @@ tap 9.9 16.0 21.3 16.42 p 0
 foreach x {22.06 29.23 34.92} {
     rect mcon [expr {$x - 0.085}] 22.525 [expr {$x + 0.085}] 22.695
 }
-foreach x {37.535 41.485} {
+foreach x {41.485} {
     rect mcon [expr {$x - 0.085}] 22.525 [expr {$x + 0.085}] 22.695
 }
 
 # Degeneration and output stage resistors, heads at row 1's base
 foreach {x cell low high} [list 2.0 $degeneration_unit sa tail 3.5 $degeneration_unit sb tail \
-        5.0 $stage_resistor st vss 6.5 $stage_resistor str vss] {
-    set half [expr {$cell eq $degeneration_unit ? 14.58 : 5.58}]
+        5.0 $trim_resistor st vss 6.5 $stage_resistor str vss] {
+    set half [dict get [list $degeneration_unit 14.58 $stage_resistor 5.58 $trim_resistor 3.83] $cell]
     getcell $cell 0 child 0 0 parent [um $x] [um [expr {$row1 + $half}]]
     rect metal1 [expr {$x - 0.125}] $lower($low) [expr {$x + 0.125}] [expr {$row1 + 0.5}]
     via via1 $x $lower($low)
@@ -245,7 +279,7 @@ via via2 $spine(tail) $lower(tail)
 rect metal3 [expr {$spine(tail) - 0.2}] $lower(tail) [expr {$spine(tail) + 0.2}] $top
 
 # Lower channel
-track $lower(vss) 0.15 19.88
+track $lower(vss) 0.15 37.95
 track $lower(tail) $spine(tail) 21.17
 track $lower(vcmfb) 17.70 $spine(vcmfb)
 track $lower(st) 5.0 18.99
@@ -255,6 +289,7 @@ track $lower(vi) 10.72 $spine(vi)
 track $lower(sa) 2.0 29.23
 track $lower(sb) 3.5 27.27
 track $lower(oa) 23.35 $spine(oa)
+track $lower(nk) 32.6 $spine(nk)
 via via1 0.3 $lower(vss)
 
 # Middle channel
@@ -268,19 +303,21 @@ track $middle(vss) 0.15 41.485
 track $middle(xr) 40.155 42.375
 track $middle(vcmfb) 34.03 $spine(vcmfb)
 track $middle(oa) 23.35 $spine(oa)
-track $middle(vdd) 0 42.815
+track $middle(vdd) 0 55.0
+track $middle(nk) 32.6 54.19
+track $middle(k) 39.715 $spine(k)
 via via1 0.3 $middle(vss)
 
 # Upper channel, port tracks out to the right edge
 track $upper(oa) 25.645 $spine(oa)
 foreach net {vbp pdb vcmfb vbn vk vb_gm vb} {
-    set start [dict get {vbp 31.41 pdb 33.81 vcmfb 35.71 vbn 38.18 vk 39.935 vb_gm 41.265 vb 42.595} $net]
+    set start [dict get {vbp 31.41 pdb 33.81 vcmfb 35.71 vbn 47.2 vk 39.935 vb_gm 41.265 vb 42.595} $net]
     track $upper($net) $start $width
 }
 
 # Spines
 foreach {net low high} [list vi $lower(vi) 38.2 vrep $lower(vrep) 39.8 vcmfb $lower(vcmfb) $upper(vcmfb) \
-        oa $lower(oa) $upper(oa) vbn $middle(vbn) $upper(vbn)] {
+        oa $lower(oa) $upper(oa) vbn $middle(vbn) $upper(vbn) nk $lower(nk) $middle(nk)] {
     rect metal3 [expr {$spine($net) - 0.2}] $low [expr {$spine($net) + 0.2}] $high
     foreach channel {lower middle upper} {
         if {[info exists ${channel}($net)]} {
@@ -302,7 +339,8 @@ rect metal3 14.0 38.0 $spine(vi) 38.4
 
 # Inner nets
 foreach {name x y} [list vi 30.0 $lower(vi) vrep 30.0 $lower(vrep) oa 35.0 $lower(oa) sa 8.0 $lower(sa) \
-        sb 8.0 $lower(sb) tail 8.0 $lower(tail) st 8.0 $lower(st) str 8.0 $lower(str) xr 41.2 $middle(xr)] {
+        sb 8.0 $lower(sb) tail 8.0 $lower(tail) st 8.0 $lower(st) str 8.0 $lower(str) xr 41.2 $middle(xr) \
+        k 44.4 $middle(k) nk 37.5 $lower(nk)] {
     net $name metal2 $x $y
 }
 

@@ -6,7 +6,7 @@ S {}
 E {}
 C {devices/ipin.sym} -1700 -200 0 0 {name=p1 lab=ct}
 C {devices/ipin.sym} -1700 -100 0 0 {name=p2 lab=vb_cm}
-C {devices/opin.sym} 1160 -280 0 0 {name=p3 lab=vcmfb}
+C {devices/opin.sym} 1640 -280 0 0 {name=p3 lab=vcmfb}
 C {devices/ipin.sym} -1700 180 0 0 {name=p4 lab=vbn}
 C {devices/ipin.sym} -1700 260 0 0 {name=p5 lab=vbp}
 C {devices/ipin.sym} -1700 290 0 0 {name=p6 lab=vb_gm}
@@ -67,11 +67,12 @@ N 180 -280 240 -280 {lab=vcmfb}
 N 240 -280 360 -280 {lab=vcmfb}
 N 360 -280 680 -280 {lab=vcmfb}
 N 680 -280 1160 -280 {lab=vcmfb}
+N 1160 -280 1560 -280 {lab=vcmfb}
+N 1560 -280 1640 -280 {lab=vcmfb}
 N 80 -310 80 -280 {lab=vcmfb}
 N 240 -310 240 -280 {lab=vcmfb}
-N 360 -130 360 -280 {lab=vcmfb}
-N 680 -130 680 -280 {lab=vcmfb}
-N 320 -100 280 -100 {lab=vbn}
+N 680 -130 680 -150 {lab=k}
+N 680 -150 1240 -150 {lab=k}
 N 640 -100 600 -100 {lab=vk}
 N 680 -70 680 40 {lab=xr}
 N 680 40 680 90 {lab=xr}
@@ -93,7 +94,6 @@ N -1000 130 -1000 400 {lab=vss}
 N -620 230 -620 400 {lab=vss}
 N -380 130 -380 400 {lab=vss}
 N -80 -30 -80 400 {lab=vss}
-N 360 -70 360 400 {lab=vss}
 N 680 150 680 400 {lab=vss}
 N -1700 400 -1300 400 {lab=vss}
 N -1300 400 -1000 400 {lab=vss}
@@ -154,19 +154,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {bleed device / 24} 950 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 -100 0 0 {name=MRA
-L=1
-W=1.9
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {keep-alive sinks / 24, less about 4 uA} 380 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -200 0 0 {name=MT
 L=1
 W=16
@@ -179,15 +166,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {trim, 28 uA nominal, covers corners and mismatch} -60 -160 0 0 0.2 0.2 {}
+T {trim, keep-alive share and the rest, 17 to 33 uA at tt} -60 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -80 -60 0 0 {name=RT
 W=0.35
-L=7
+L=3.5
 model=res_high_po
 spiceprefix=X
 mult=1
 }
-T {7.9 kohm, keeps the trim off its top at ss with low res} -60 -10 0 0 0.2 0.2 {}
+T {4.5 kohm, about 72 uA with the gate line at 0.35 V} -60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -640 100 0 0 {name=MTR
 L=1
 W=16
@@ -200,7 +187,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {copy of MT at its nominal current} -690 150 0 1 0.2 0.2 {}
+T {copy of MT at half its start current} -690 150 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -620 200 0 0 {name=RTR
 W=0.35
 L=7
@@ -208,10 +195,10 @@ model=res_high_po
 spiceprefix=X
 mult=1
 }
-T {matches RT} -600 250 0 0 0.2 0.2 {}
+T {twice RT, so MT starts near 28 uA, and with CI sets the loop's zero} -600 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -640 -80 0 0 {name=MPT
 L=1
-W=20
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -221,7 +208,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {28 uA} -600 -30 0 0 0.2 0.2 {}
+T {14 uA} -600 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -820 -100 0 0 {name=CI model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
 T {integrator referred to vrep, two 27 um plates for a 3.5 MHz crossover} -800 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1420 -100 0 0 {name=MA
@@ -374,13 +361,90 @@ C {devices/lab_pin.sym} -80 -140 0 1 {name=l27 lab=st}
 C {devices/lab_pin.sym} 80 -340 0 1 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 240 -340 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 0 -340 0 0 {name=l30 lab=pdb}
-C {devices/lab_pin.sym} 360 -100 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 680 -100 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 680 120 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 920 -20 0 1 {name=l34 lab=vss}
-C {devices/lab_pin.sym} 280 -100 0 0 {name=l35 lab=vbn}
 C {devices/lab_pin.sym} 600 -100 0 0 {name=l36 lab=vk}
 C {devices/lab_pin.sym} 920 40 0 1 {name=l37 lab=xr}
 C {devices/lab_pin.sym} 600 120 0 0 {name=l38 lab=vb_gm}
 C {devices/lab_pin.sym} 840 -20 0 0 {name=l39 lab=vb}
 C {devices/lab_pin.sym} 920 -90 3 0 {name=l40 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -200 0 1 {name=MPK
+L=0.5
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {keeps MRK out of triode at ss} 1100 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=MPK2
+L=0.5
+W=40
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {1:1} 1440 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -100 0 1 {name=MNK
+L=1
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {saturated with the} 1300 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -100 0 0 {name=MNK2
+L=1
+W=16
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {gate line at 0.3 V} 1580 -40 0 0 0.2 0.2 {}
+N 1240 -170 1240 -150 {lab=k}
+N 1240 -150 1330 -150 {lab=k}
+N 1330 -150 1330 -200 {lab=k}
+N 1280 -200 1330 -200 {lab=k}
+N 1330 -200 1380 -200 {lab=k}
+N 1240 -230 1240 -250 {lab=vdd}
+N 1420 -230 1420 -250 {lab=vdd}
+N 1240 -250 1330 -250 {lab=vdd}
+N 1330 -250 1420 -250 {lab=vdd}
+N 1420 -170 1420 -150 {lab=nk}
+N 1420 -150 1420 -130 {lab=nk}
+N 1420 -150 1490 -150 {lab=nk}
+N 1490 -150 1490 -100 {lab=nk}
+N 1460 -100 1490 -100 {lab=nk}
+N 1490 -100 1520 -100 {lab=nk}
+N 1560 -130 1560 -280 {lab=vcmfb}
+N 1420 -70 1420 400 {lab=vss}
+N 1560 -70 1560 400 {lab=vss}
+N 680 400 1420 400 {lab=vss}
+N 1420 400 1560 400 {lab=vss}
+C {devices/lab_pin.sym} 1330 -250 3 1 {name=l41 lab=vdd}
+C {devices/lab_pin.sym} 1240 -200 0 0 {name=l42 lab=vdd}
+C {devices/lab_pin.sym} 1420 -200 0 1 {name=l43 lab=vdd}
+C {devices/lab_pin.sym} 1420 -100 0 0 {name=l44 lab=vss}
+C {devices/lab_pin.sym} 1560 -100 0 1 {name=l45 lab=vss}
+C {devices/lab_pin.sym} 1020 -150 3 1 {name=l46 lab=k}
+C {devices/lab_pin.sym} 1490 -125 0 1 {name=l47 lab=nk}
