@@ -63,7 +63,7 @@ the drawn macro.
 | monotonic (largest fall) | no fall over 0.05 dB | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | 1 (0 dB) | conv |
 | gain at vctrl = 1.1 V | | -3.7 dB | -0.7 dB | 4.9 dB | -7.6 dB | conv |
 | power at maximum control | at most 12 mW at tt | 7.91 mW | 5.14 mW | 7.86 mW | 11.54 mW | conv |
-| wake-up to within 1 dB | at most 500 ns | 274 ns | 333 ns | 308 ns | 258 ns | wake |
+| wake-up to within 1 dB, vctrl 1.0 V, 1.2 V and vdd | at most 500 ns | 274 ns | 333 ns | 308 ns | 258 ns | wake |
 | gain after wake-up | at least 8 dB | 15.19 dB | 15.48 dB | 15.10 dB | 12.23 dB | wake |
 | supply rejection, worst of 16 seeds | at least 35 dB at tt | 58.0 dB | | | | psrr |
 | power-down current | at most 2 uA at ff_hot | | | | 0.179 uA | pd |
@@ -80,12 +80,14 @@ the drawn macro.
 | IF bandwidth, code 11 | 75 to 125 MHz | 92.6 MHz | 80.6 MHz | 81.1 MHz | 116.1 MHz | ifbw |
 | bandwidth narrows at every code step | 1 | 1 | 1 | 1 | 1 | ifbw |
 | gain at 50 MHz, code 11 | at least 8 dB | 14.23 dB | 14.26 dB | 13.92 dB | 11.58 dB | ifbw |
-| wake-up to within 1 dB, code 11 | at most 500 ns | 275 ns | 333 ns | 307 ns | 257 ns | wake |
+| wake-up to within 1 dB, code 11, vctrl 1.0 V, 1.2 V and vdd | at most 500 ns | 275 ns | 333 ns | 307 ns | 257 ns | wake |
 | CMFB phase margin at code 11 | at least 45 degrees | 52.7 | 53.6 | 58.3 | 53.5 | cmfb |
 | bank capacitance imbalance, worst code | at most 20 fF | 2.3 fF | 2.2 fF | 2.6 fF | 2.6 fF | bank |
 | bank unit zero, lowest unit | at least 1 GHz | 1.90 GHz | 1.79 GHz | 1.41 GHz | 1.90 GHz | bank |
 | bank share of code 11, code 01 | 0.4074 to 0.4326 | 0.420 | 0.430 | 0.432 | 0.409 | bank |
 | bank share of code 11, code 10 | 0.6761 to 0.7179 | 0.697 | 0.703 | 0.704 | 0.692 | bank |
+
+Lower control settings, on the steep part of the gain curve, wake more slowly, and these figures do not cover them.
 
 The bandwidth is each code's -3 dB bandwidth, fitted to transient conversion at 50, 100, 200 and
 300 MHz with one LO-path factor common to every code. Each code is centred in its window, with its

@@ -88,7 +88,7 @@ the same corner. Every figure is at bandwidth code 00 unless it says otherwise.
 | gain at vctrl = 1.1 V | | -3.7 dB | -0.7 dB | 4.9 dB | -7.6 dB | extracted (conv) |
 | input match at 2.44 GHz, maximum control | | -21.6 dB | -13.8 dB | -15.1 dB | -30.5 dB | extracted, AC (model bench) |
 | power at maximum control | at most 12 mW at tt | 7.91 mW | 5.14 mW | 7.86 mW | 11.54 mW | extracted (conv) |
-| wake-up to within 1 dB | at most 500 ns | 274 ns | 333 ns | 308 ns | 258 ns | extracted (wake) |
+| wake-up to within 1 dB, vctrl 1.0 V, 1.2 V and vdd | at most 500 ns | 274 ns | 333 ns | 308 ns | 258 ns | extracted (wake) |
 | gain after wake-up | at least 8 dB | 15.19 dB | 15.48 dB | 15.10 dB | 12.23 dB | extracted (wake) |
 | power-down current | at most 2 uA at ff_hot | | | | 0.179 uA | extracted (pd) |
 | CMFB phase margin, worst end | at least 45 degrees | 52.7 | 53.6 | 58.4 | 53.5 | extracted (cmfb) |
@@ -104,10 +104,12 @@ the same corner. Every figure is at bandwidth code 00 unless it says otherwise.
 | supply to IF common mode at 10 MHz | | +13.0 dB | +15.5 dB | +15.4 dB | +10.9 dB | model (load) |
 | supply rejection with 1% of the IF common-mode ripple turned differential | | 27.0 dB | 24.5 dB | 24.6 dB | 29.1 dB | model (load) |
 
+Lower control settings, on the steep part of the gain curve, wake more slowly, and these figures do not cover them.
+
 The input match is worse than with only the core drawn (-30.7 dB at tt). The drawn input network
 hangs about 44 fF from each gate to ground, mostly the coupling plates' bottom plate, where the
 wire estimate gave 15 fF, and that is the likely cause, read from the extraction but not isolated
-in a run. The match stays under -13 dB at every corner.
+in a run. At 2.44 GHz the match stays under -13 dB at every corner.
 
 Over 16 mismatch seeds at tt (same run, extracted):
 
