@@ -200,16 +200,13 @@ down 30.765 $y $middle(vdd)
 down 32.055 $y $middle(vrep)
 up 31.41 [pad $y 10 pfet] $upper(vbp)
 
-foreach {x cell drain gate half} [list 35.71 $master_unit vcmfb vcmfb 0.625] {
-    set pitch 0.79
-    put $cell $x $y 10 pfet
-    down [expr {$x - $pitch}] $y $middle(vdd)
-    down $x $y $middle($drain)
-    down [expr {$x + $pitch}] $y $middle(vdd)
-    set gate_y [pad $y 10 pfet]
-    rect metal1 [expr {$x - $half}] [expr {$gate_y - 0.115}] [expr {$x + $half}] [expr {$gate_y + 0.115}]
-    up $x $gate_y $upper($gate)
-}
+put $master_unit 35.71 $y 10 pfet
+down 34.92 $y $middle(vdd)
+down 35.71 $y $middle(vcmfb)
+down 36.5 $y $middle(vdd)
+set gate_y [pad $y 10 pfet]
+rect metal1 35.085 [expr {$gate_y - 0.115}] 36.335 [expr {$gate_y + 0.115}]
+up 35.71 $gate_y $upper(vcmfb)
 
 put $pullup_unit 33.81 $y 2 pfet
 down 33.59 $y $middle(vdd)
