@@ -7,9 +7,9 @@ voltage into current. At each transconductor drain (X) a steering pair splits th
 between the LO quad and the supply. The control translator moves the keep and bleed gates in
 opposite directions, so the kept share, and with it the conversion gain, follows vctrl while the
 supply current stays the same. The quad commutates the kept current into a resistive IF load with
-PMOS sources in parallel. The PMOS gates come from a master diode fed by replicas of the kept and
-keep-alive currents, and an integrating CMFB trim adds the rest. A constant-gm bias feeds every
-block and is switched off by pd.
+PMOS sources in parallel. The PMOS gates come from a master diode fed by a replica of the kept
+current, and an integrating CMFB trim adds the keep-alive share and the rest. A constant-gm bias
+feeds every block and is switched off by pd.
 
 Blocks
 ------
@@ -45,8 +45,8 @@ Blocks
        sinks, power-down clamps
      - own layout
    * - virbel_cmfb
-     - master PMOS diode (a load side / 20) fed by replicas of the kept and keep-alive currents,
-       integrating trim with its amplifier against vb_cm
+     - master PMOS diode (a load side / 20) fed by a replica of the kept current, folded through
+       a PMOS and an NMOS mirror, integrating trim with its amplifier against vb_cm
      - own layout
    * - virbel_bias
      - constant-gm core with res_high_po, start-up, replicas for vb_gm, vb_lo, the translator
@@ -141,8 +141,8 @@ Budgets
      - 2 uA
    * - CMFB loop
      - crossover at least 3 MHz, 60 degrees of phase margin at both ends of the control range.
-       With the MOS bank the margin is 61 to 66 degrees and the crossover 2.4 MHz at ss_hot,
-       under its target (doc/notes/cmfb-margin-mos-bank.md)
+       With every cell drawn the margin is 54 to 56 degrees, under its target (design review
+       DM5), and the crossover 5 to 11.5 MHz (doc/notes/cmfb-keep-replica-headroom.md)
      - 45 degrees
    * - bandwidth bank
      - MOS capacitors in isolated p-wells, off units counted in each code, each code centred on
@@ -150,8 +150,8 @@ Budgets
        under 20 fF, each unit's zero above 1 GHz, each code's share of code 11 within 3 %
      - project rows: -3 dB bandwidth within 25 % of nominal at each code
    * - sign-off time
-     - the signoff runs within 28 minutes on 8 cores; measured 20 minutes (1186 s) on commit
-       a4f7b03, with the core merged and the bank's benches at four IFs
+     - the signoff runs within 28 minutes on 8 cores; measured 37 minutes (2249 s) on commit
+       0195521, unmet (doc/notes/signoff-time.md)
      - CI aims at 30 minutes
 
 Macro floorplan and wire loads
@@ -494,9 +494,10 @@ segment is 2.85 um wide where the schematic has one 5.73 um resistor per side. i
 metal3 to the top edge on either side of the axis, with ct between them.
 
 virbel_cmfb is 61.0 um by 68.0 um, most of it the two 27 um units of CI. Below CI, one NMOS row
-holds the clamps, the output stage, the tail and the input pair, and a second row holds the PMOS
-loads, MPT, MPU and the master diode in an n-well, followed by the NMOS replicas. The resistors
-stand in a column on the left. Every gate is contacted at the top only, so source and drain straps
+holds the clamps, the output stage, the tail, the input pair and the fold's NMOS mirror, and a
+second row holds the PMOS loads, MPT, MPU and the master diode in an n-well, the NMOS replicas,
+and the fold's PMOS diode and mirror in a well of their own. The resistors stand in a column on
+the left. Every gate is contacted at the top only, so source and drain straps
 leave downwards on metal1 to horizontal metal2 tracks in the channel under their row, and gates go
 up to the channel above. Nets that span channels run on metal3 spines at the right.
 
@@ -520,9 +521,12 @@ up to the channel above. Nets that span channels run on metal3 spines at the rig
    * - MA, MB and MLA, MLB
      - single-finger units A B B A, the loads over the pair at the same centres
      - trim range under mismatch (design review B7)
-   * - MPM and MRA, MRK, MRG, MRB
+   * - MPM and MRK, MRG, MRB
      - side by side in one row
      - trim range under mismatch (design review B7)
+   * - MPK, MPK2 and MNK, MNK2
+     - each pair side by side, four and two fingers
+     - the fold's 1:1 ratio
 
 Each configuration holds one row on its block alone. The load's differential resistance at 50 MHz
 (benches/load.sp) is taken with ideal sinks for the quad's current and an ideal common-mode loop
@@ -531,11 +535,12 @@ on the centre tap. It must lie within R_L's corner spread, 2 x 299 to 2 x 395 oh
 gate line held at 0.35 V, the lowest level the output stage must reach (benches/trim.sp), which
 is about 0.33 V over RT.
 
-In the whole circuit at tt, with both cells simulated from their extractions, the conversion gain
-at maximum control is 14.85 dB as on their schematics. The CMFB loop keeps 56.1 degrees at
-3.09 MHz, against 61.0 degrees at 3.55 MHz on the schematics, and each drawn cell takes about
-2.5 degrees of that. This is above the 45 degree limit but under the 60 degree target, and the
-mismatch and passives rows, which had the least room, have not yet been run on the drawn cells.
+In the whole circuit at tt, with every cell simulated from its extraction, the CMFB loop keeps
+53.9 degrees at 11.5 MHz, and the margin stays between 54 and 56 degrees at the four corners
+(signoff run in .ci/run on commit 0195521). This is above the 45 degree limit but under the 60
+degree target. The drawn CMFB crosses over higher than its first sizing because RT was halved for
+the trim's range, and RTR, which with CI sets the integrator's zero, was kept
+(doc/notes/cmfb-keep-replica-headroom.md).
 
 .. list-table::
    :header-rows: 1
@@ -552,10 +557,10 @@ mismatch and passives rows, which had the least room, have not yet been run on t
      - 560.7
      - 538 to 790
    * - cmfb_trim_top (uA)
-     - 33.5
-     - 32.0
-     - 31.5
-     - 26.4 to 39.6
+     - 72.4
+     - 69.0
+     - 70.7
+     - 57.6 to 86.4
 
 Macro layout
 ------------
@@ -801,11 +806,11 @@ drawing, and spice/virbel.spice is checked only by reading it against the former
    * - macro_gain_max (dB)
      - 15.30
      - 15.57
-     - 12.32
+     - 12.34
      - at least 8
 
-The figures are from ``.ci/run`` on a clean clone of commit 8ef4590, where the macro's run took
-40 s.
+The figures are from ``.ci/run`` on a clean clone of commit 0195521, where the macro's run took
+60 s.
 
 Model
 -----
@@ -875,12 +880,12 @@ The conversion block keeps what a DC fit drops: the gate and junction capacitanc
 pair, the commutation of the quad, and the IF common mode that the tones' second-order current
 drives through the load above the CMFB's crossover, which modulates the gain. It holds the IF
 difference at zero, so it misses the way the IF swing shifts the RF current between the two
-devices of a quad pair while both conduct. The model is within 0.3 dB of the two-tone record at
-tt, ss_cold and ss_hot and 2.3 dB optimistic at ff_hot, where the overlap is widest
+devices of a quad pair while both conduct. The model is within 0.7 dB of the two-tone record at
+tt, ss_cold and ss_hot and 2.0 dB optimistic at ff_hot, where the overlap is widest
 (doc/notes/model-iip3-if-interaction.md). The tones' second-order current also raises the quad's
-DC current, and the CMFB takes about 300 ns to follow. The block therefore takes an estimate of
-that rise (g2 v^2 per side from the DC fit, times the kept share) off the IF common node before
-t = 0 and lets go at t = 0, so that its 30 ns of settling are enough.
+DC current, and the CMFB needs longer than the block's 30 ns of settling to follow. The block
+therefore takes an estimate of that rise (g2 v^2 per side from the DC fit, times the kept share)
+off the IF common node before t = 0 and lets go at t = 0, so that its settling is enough.
 
 The 1 dB compression point is the lower of the input at which the mixer's third-order ratio
 compresses a lone tone by 1 dB (abs(1 + r) falls to -1 dB, r growing with the power) and the
@@ -1193,7 +1198,6 @@ is kept out of signoff/, so CI does not run it. ``make crossings`` writes the re
 doc/crossings.md. Two of those crossings, slow devices with low passives at 1.7 V and -40 C and
 fast devices with high passives at 1.9 V and 85 C, lost the common-mode loop before the CMFB trim
 was widened. They are kept as rows, the conversion gain and the CMFB phase margin, in
-signoff/virbel_passives.toml, which CI runs. The first of them lost its loop again when the core
-was first simulated from its merged extraction, because the kit's corner threshold shift is
-smaller for a wide device written as one than for its fingers, and the trim's source resistor was
-shortened for it (doc/notes/cmfb-trim-floor-merged-core.md).
+signoff/virbel_passives.toml, which CI runs, and the slow one is also judged over 16 mismatch
+seeds, since the keep replica's headroom and the trim's top are least there
+(doc/notes/cmfb-keep-replica-headroom.md).

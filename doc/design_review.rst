@@ -691,10 +691,9 @@ cells were drawn, each with its note under doc/notes.
        degrees at tt, and with every cell drawn the trim ran into its top at ss_res_low, where
        the passives row found no crossover at all. Neither the input pair's finger split nor the
        140 fF across CI's plates explains the lower margin.
-     - RT and RTR are 7 um long instead of 9 um (7.9 kOhm at tt), so the trim keeps about 0.5 V
-       below its top at ss_res_low (doc/notes/cmfb-trim-top-drawn.md). The loop gain rises with
-       it, and the margin at tt is about 53 degrees, above the 45 degree row and still under the
-       60 degree budget. The budget stays open.
+     - The trim's range was widened (doc/notes/cmfb-trim-top-drawn.md, and DM7 since). The margin
+       at tt is about 54 degrees, above the 45 degree row and still under the 60 degree budget.
+       The budget stays open.
      - cmfb at every corner and over 16 seeds (rows cmfb_stability, cmfb_stability_code11 and
        their mismatch rows); passives_cmfb_stability at ss_res_low and ff_res_high
    * - DM6
@@ -702,3 +701,9 @@ cells were drawn, each with its note under doc/notes.
      - The kit's MIM stops at 30 um, so the input network's 44 um coupling plate cannot be drawn.
      - Four 22 um plates in a column, MF=4 in the schematic.
      - LVS and the coupling row of signoff/virbel_rf_in.toml
+   * - DM7
+     - major
+     - ss_res_low, 16 seeds: gain down to 2.9 dB on 3. The keep replica, drained on the 0.34 V
+       gate line, sat in triode.
+     - Replica folded through two mirrors, RT halved, MRA removed.
+     - passives rows over 16 seeds

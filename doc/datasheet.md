@@ -73,7 +73,7 @@ are the available power of the 100 ohm source. Every figure is untrimmed.
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/virbel.toml` in `.ci/run` on a clean clone of commit 8ef4590 (empty HOME, 8 cores), except where a section names another run. That run and the ten other configurations (each leaf's own, the core's, the passives' and the macro's) all ended in SIGNOFF PASS.
+Every figure below was printed by `signoff run signoff/virbel.toml` in `.ci/run` on a clean clone of commit 0195521 (empty HOME, 8 cores), except where a section names another run. That run and the ten other configurations (each leaf's own, the core's, the passives' and the macro's) all ended in SIGNOFF PASS.
 
 In the source column, "extracted" means a transistor simulation with every cell taken from its
 merged capacitance-only extraction, and the wires between the cells from the drawn macro.
@@ -82,27 +82,27 @@ the same corner. Every figure is at bandwidth code 00 unless it says otherwise.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|---|
-| conversion gain at maximum control | at least 8 dB | 15.20 dB | 15.49 dB | 15.11 dB | 12.21 dB | extracted (conv) |
-| gain-control range | at least 30 dB (40 dB stretch) | 73.8 dB | 72.3 dB | 47.0 dB | 69.4 dB | extracted (conv) |
+| conversion gain at maximum control | at least 8 dB | 15.20 dB | 15.48 dB | 15.11 dB | 12.22 dB | extracted (conv) |
+| gain-control range | at least 30 dB (40 dB stretch) | 73.8 dB | 72.3 dB | 47.0 dB | 69.3 dB | extracted (conv) |
 | monotonic, largest fall | no fall over 0.05 dB | 0 dB | 0 dB | 0 dB | 0 dB | extracted (conv) |
 | gain at vctrl = 1.1 V | | -3.7 dB | -0.7 dB | 4.9 dB | -7.6 dB | extracted (conv) |
 | input match at 2.44 GHz, maximum control | | -21.6 dB | -13.8 dB | -15.1 dB | -30.5 dB | extracted, AC (model bench) |
-| power at maximum control | at most 12 mW at tt | 7.91 mW | 5.14 mW | 7.86 mW | 11.54 mW | extracted (conv) |
-| wake-up to within 1 dB, vctrl 1.0 V, 1.2 V and vdd | at most 500 ns | 274 ns | 333 ns | 308 ns | 258 ns | extracted (wake) |
-| gain after wake-up | at least 8 dB | 15.19 dB | 15.48 dB | 15.10 dB | 12.23 dB | extracted (wake) |
+| power at maximum control | at most 12 mW at tt | 8.14 mW | 5.28 mW | 8.08 mW | 11.89 mW | extracted (conv) |
+| wake-up to within 1 dB, vctrl 1.0 V, 1.2 V and vdd | at most 500 ns | 261 ns | 293 ns | 281 ns | 221 ns | extracted (wake) |
+| gain after wake-up | at least 8 dB | 15.17 dB | 15.44 dB | 15.06 dB | 12.22 dB | extracted (wake) |
 | power-down current | at most 2 uA at ff_hot | | | | 0.179 uA | extracted (pd) |
-| CMFB phase margin, worst end | at least 45 degrees | 52.7 | 53.6 | 58.4 | 53.5 | extracted (cmfb) |
-| CMFB crossover | | 3.5 MHz | 3.4 MHz | 2.4 MHz | 3.2 MHz | extracted (cmfb) |
+| CMFB phase margin, worst end | at least 45 degrees | 53.9 | 55.5 | 55.4 | 54.5 | extracted (cmfb) |
+| CMFB crossover | | 11.5 MHz | 10.6 MHz | 5.0 MHz | 6.2 MHz | extracted (cmfb) |
 | bias start-up, worst ratio | 0.9 to 1.1 | 1.000 | 1.000 | 1.000 | 1.000 | extracted (startup) |
-| DSB noise figure, estimate | at most 12 dB (stretch) | 13.5 dB | 13.3 dB | 14.9 dB | 14.9 dB | extracted (noise) |
+| DSB noise figure, estimate | at most 12 dB (stretch) | 13.5 dB | 13.3 dB | 14.9 dB | 14.8 dB | extracted (noise) |
 | model gain at maximum control | at least 8 dB | 15.21 dB | 15.63 dB | 15.23 dB | 12.12 dB | model |
-| model gain error | at most 1 dB | 0.01 dB | 0.15 dB | 0.12 dB | 0.09 dB | model against extracted |
+| model gain error | at most 1 dB | 0.01 dB | 0.15 dB | 0.12 dB | 0.10 dB | model against extracted |
 | model range | | 73.3 dB | 70.6 dB | 50.2 dB | 72.3 dB | model |
-| IIP3 at maximum control | at least -18 dBm | -3.2 dBm | -4.7 dBm | -3.1 dBm | -2.1 dBm | model |
-| input 1 dB compression | | -12.5 dBm | -13.6 dBm | -12.6 dBm | -11.7 dBm | model (third-order term) |
+| IIP3 at maximum control | at least -18 dBm | -2.8 dBm | -4.3 dBm | -3.0 dBm | -2.1 dBm | model |
+| input 1 dB compression | | -12.2 dBm | -13.3 dBm | -12.6 dBm | -11.7 dBm | model (third-order term) |
 | DSB noise figure | | 7.4 dB | 6.8 dB | 8.8 dB | 9.2 dB | model |
-| supply to IF common mode at 10 MHz | | +13.0 dB | +15.5 dB | +15.4 dB | +10.9 dB | model (load) |
-| supply rejection with 1% of the IF common-mode ripple turned differential | | 27.0 dB | 24.5 dB | 24.6 dB | 29.1 dB | model (load) |
+| supply to IF common mode at 10 MHz | | +9.1 dB | +10.4 dB | +9.2 dB | +7.6 dB | model (load) |
+| supply rejection with 1% of the IF common-mode ripple turned differential | | 30.9 dB | 29.6 dB | 30.8 dB | 32.4 dB | model (load) |
 
 Lower control settings, on the steep part of the gain curve, wake more slowly, and these figures do not cover them.
 
@@ -116,15 +116,15 @@ Over 16 mismatch seeds at tt (same run, extracted):
 | figure | limit | lowest | highest | sigma |
 |---|---|---|---|---|
 | conversion gain at maximum control | at least 8 dB | 14.71 dB | 15.31 dB | 0.15 dB |
-| gain-control range | at least 30 dB | 61.4 dB | 79.4 dB | 5.5 dB |
+| gain-control range | at least 30 dB | 61.4 dB | 79.3 dB | 5.5 dB |
 | monotonic | 1 | 1 | 1 | |
 | gain at vctrl = 1.1 V | | -6.5 dB | +0.1 dB | 1.6 dB |
 | IF DC offset at maximum control | | -5.9 mV | +2.7 mV | 2.7 mV |
-| power at maximum control | | 5.91 mW | 9.67 mW | 0.86 mW |
-| supply rejection, 10 MHz ripple, code 00 | at least 35 dB | 58.0 dB | 79.8 dB | 6.3 dB |
-| supply rejection, 10 MHz ripple, code 11 | at least 35 dB | 57.9 dB | 79.8 dB | 6.3 dB |
-| CMFB phase margin, code 00 | at least 45 degrees | 48.9 | 55.7 | 1.8 |
-| CMFB phase margin, code 11 | at least 45 degrees | 48.9 | 55.7 | 1.8 |
+| power at maximum control | | 6.10 mW | 9.97 mW | 0.88 mW |
+| supply rejection, 10 MHz ripple, code 00 | at least 35 dB | 56.9 dB | 80.8 dB | 7.2 dB |
+| supply rejection, 10 MHz ripple, code 11 | at least 35 dB | 56.8 dB | 80.6 dB | 7.1 dB |
+| CMFB phase margin, code 00 | at least 45 degrees | 50.2 | 56.3 | 1.6 |
+| CMFB phase margin, code 11 | at least 45 degrees | 50.1 | 56.3 | 1.6 |
 | bias start-up ratio | 0.9 to 1.1 | 1.000 | 1.000 | |
 
 The seeds draw other numbers than in earlier runs, because the kit draws mismatch once per device
@@ -133,7 +133,7 @@ in netlist order and the bandwidth bank now holds 40 MOS devices where it held 1
 Without mismatch the IF offset is under 0.1 mV at every corner, so the spread above is set by
 the seeds. The supply rejection is judged only on the seeds, since at nominal devices the
 differential output carries no ripple. The common-mode ripple at the IF is larger than the ripple
-on vdd, because the PMOS sources' gates are held by the CMFB, whose crossover lies below 10 MHz,
+on vdd, because the PMOS sources' gates are held by the CMFB, whose loop gain at 10 MHz is near 1,
 and the model's row takes 1% of that ripple as differential. What turns it differential on the
 transistors is an imbalance of the PMOS sources, not of the resistors: R_L carries no
 common-mode current. The psrr bench at tt without mismatch, rerun on copies of the load netlist
@@ -173,30 +173,30 @@ bench, same run). The capacitance is the bank's across the IF at 50 MHz.
 | 00 | bandwidth | at least 200 MHz | 298 MHz | 248 MHz | 246 MHz | 389 MHz |
 | 00 | bandwidth, model | | 309 MHz | 256 MHz | 253 MHz | 406 MHz |
 | 00 | capacitance across the IF | | 0.25 pF | 0.28 pF | 0.29 pF | 0.22 pF |
-| 00 | gain at 50 MHz | | 15.20 dB | 15.49 dB | 15.11 dB | 12.21 dB |
+| 00 | gain at 50 MHz | | 15.20 dB | 15.48 dB | 15.11 dB | 12.22 dB |
 | 01 | bandwidth | 135 to 225 MHz | 166 MHz | 142.5 MHz | 142.3 MHz | 210 MHz |
 | 01 | bandwidth, model | | 170 MHz | 145 MHz | 145 MHz | 216 MHz |
 | 01 | capacitance across the IF | | 0.98 pF | 0.99 pF | 0.99 pF | 0.95 pF |
-| 01 | gain at 50 MHz | | 14.95 dB | 15.16 dB | 14.79 dB | 12.06 dB |
-| 10 | bandwidth | 97.5 to 162.5 MHz | 120 MHz | 104.1 MHz | 104.3 MHz | 151 MHz |
+| 01 | gain at 50 MHz | | 14.95 dB | 15.16 dB | 14.79 dB | 12.07 dB |
+| 10 | bandwidth | 97.5 to 162.5 MHz | 120 MHz | 104.0 MHz | 104.4 MHz | 151 MHz |
 | 10 | bandwidth, model | | 122 MHz | 106 MHz | 106 MHz | 155 MHz |
 | 10 | capacitance across the IF | | 1.62 pF | 1.61 pF | 1.61 pF | 1.61 pF |
-| 10 | gain at 50 MHz | | 14.64 dB | 14.77 dB | 14.41 dB | 11.86 dB |
-| 11 | bandwidth | 75 to 125 MHz | 92.6 MHz | 80.6 MHz | 81.1 MHz | 116.1 MHz |
+| 10 | gain at 50 MHz | | 14.64 dB | 14.77 dB | 14.41 dB | 11.87 dB |
+| 11 | bandwidth | 75 to 125 MHz | 92.6 MHz | 80.6 MHz | 81.2 MHz | 116.0 MHz |
 | 11 | bandwidth, model | | 94.1 MHz | 81.7 MHz | 82.2 MHz | 118.8 MHz |
 | 11 | capacitance across the IF | | 2.32 pF | 2.30 pF | 2.29 pF | 2.33 pF |
-| 11 | gain at 50 MHz | at least 8 dB | 14.23 dB | 14.26 dB | 13.92 dB | 11.58 dB |
+| 11 | gain at 50 MHz | at least 8 dB | 14.23 dB | 14.26 dB | 13.92 dB | 11.59 dB |
 
-The fit leaves 0.0011 to 0.0038 dB rms in this run. Each code moves by about 1.45 between the slow
+The fit leaves 0.0011 to 0.0039 dB rms in this run. Each code moves by about 1.45 between the slow
 corners and ff_hot, which is the IF resistance's own spread, since the bank's MOS capacitors move
 by at most about 3 %. Each code is centred in its window, its lowest and highest corner at equal
 ratios inside it, and keeps this much room:
 
 | code | lowest corner | highest corner | room, low and high |
 |---|---|---|---|
-| 01 | 142.3 MHz | 210.1 MHz | 5.4 % and 6.6 % |
-| 10 | 104.1 MHz | 151.1 MHz | 6.7 % and 7.0 % |
-| 11 | 80.6 MHz | 116.1 MHz | 7.5 % and 7.1 % |
+| 01 | 142.3 MHz | 210.0 MHz | 5.4 % and 6.7 % |
+| 10 | 104.0 MHz | 151.0 MHz | 6.7 % and 7.0 % |
+| 11 | 80.6 MHz | 116.0 MHz | 7.5 % and 7.2 % |
 
 The units are 39, 35 and 38 fingers of 5 um by 1 um per side, each side's capacitor in its own
 isolated p-well, and the wells' junctions to the deep n-well are the kit's diodes with each drawn
@@ -204,14 +204,14 @@ well's area and edge. The order of the codes holds at every corner, and codes 01
 0.409 to 0.432 and 0.692 to 0.704 of code 11's capacitance, within 3 % of their design shares
 (0.420 and 0.697). ifp and ifn see capacitances within 2.6 fF of each other at every code and
 corner, most of it from the drawn bank's rows, and each unit's zero, read from the admittance it
-adds at its own code, stays above 1.41 GHz (bank bench). With the bank, the CMFB margin is 52.7 to
-58.3 degrees at code 11 and the supply rejection 57.9 dB at its worst seed. The power-down current
+adds at its own code, stays above 1.41 GHz (bank bench). With the bank, the CMFB margin is 53.9 to
+55.5 degrees at code 11 and the supply rejection 56.8 dB at its worst seed. The power-down current
 at ff_hot is 0.179 uA.
 
 ![Gain against IF](virbel_if_response.png)
 
-The gain against IF frequency at tt comes from `make records` on commit 8ef4590, with the record
-configurations' change to every drawn cell uncommitted in the tree (doc/records.md). Each curve's
+The gain against IF frequency at tt comes from `make records` on commit 61bf358, with only
+documents and the pending list changed in the tree (doc/records.md). Each curve's
 mark is where it falls 3 dB below its gain at 20 MHz. The marks sit a few % above the fitted
 bandwidths, since the 20 MHz point is already a little down on each code's pole and the LO
 path's gain rises by about 0.1 dB up to 300 MHz, which the fit takes out.
@@ -219,31 +219,31 @@ path's gain rises by about 0.1 dB up to 300 MHz, which the fit takes out.
 | IF | code 00 | code 01 | code 10 | code 11 |
 |---|---|---|---|---|
 | 20 MHz | 15.29 dB | 15.20 dB | 15.25 dB | 15.12 dB |
-| 50 MHz | 15.20 dB | 14.64 dB | 14.95 dB | 14.23 dB |
+| 50 MHz | 15.20 dB | 14.64 dB | 14.95 dB | 14.22 dB |
 | 100 MHz | 14.88 dB | 13.08 dB | 14.02 dB | 12.01 dB |
 | 150 MHz | 14.40 dB | 11.32 dB | 12.81 dB | 9.81 dB |
 | 200 MHz | 13.80 dB | 9.67 dB | 11.54 dB | 7.90 dB |
 | 250 MHz | 13.13 dB | 8.20 dB | 10.33 dB | 6.28 dB |
 | 300 MHz | 12.44 dB | 6.91 dB | 9.20 dB | 4.90 dB |
 
-The same record gives the wake-up at code 11 (275, 333, 307 and 257 ns at tt, ss_cold, ss_hot and
-ff_hot, each within the 500 ns of the wakeup row) and the gain after it (14.24, 14.27, 13.93 and
-11.61 dB), as the signoff run does. When the IF rises on wake-up, the bank's inner nodes are
+The same record gives the wake-up at code 11 (264, 321, 279 and 223 ns at tt, ss_cold, ss_hot and
+ff_hot, each within the 500 ns of the wakeup row) and the gain after it (14.27, 14.41, 13.99 and
+11.62 dB), with the signoff run's wake-up figures. When the IF rises on wake-up, the bank's inner nodes are
 pumped up with it and the capacitors start partly out of inversion, until their diode holds
 clamp the nodes within the rise.
 
 ## Across the band
 
 Gain at maximum control and input match at three RF frequencies with the LO 50 MHz below, code
-00, from `make records` on commit 8ef4590 with the record configurations' change uncommitted
-(doc/records.md). S11 is taken from an AC run of the differential input impedance against
+00, from `make records` on commit 61bf358 with only documents and the pending list changed in the
+tree (doc/records.md). S11 is taken from an AC run of the differential input impedance against
 100 ohm with the quad balanced.
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| gain at 2.40 GHz | 15.43 dB | 15.89 dB | 15.48 dB | 12.29 dB |
-| gain at 2.44 GHz | 15.20 dB | 15.49 dB | 15.11 dB | 12.21 dB |
-| gain at 2.48 GHz | 14.92 dB | 15.05 dB | 14.71 dB | 12.07 dB |
+| gain at 2.40 GHz | 15.42 dB | 15.89 dB | 15.47 dB | 12.30 dB |
+| gain at 2.44 GHz | 15.20 dB | 15.48 dB | 15.11 dB | 12.22 dB |
+| gain at 2.48 GHz | 14.92 dB | 15.05 dB | 14.71 dB | 12.08 dB |
 | S11 at 2.40 GHz | -24.7 dB | -15.1 dB | -16.6 dB | -23.4 dB |
 | S11 at 2.44 GHz | -21.2 dB | -13.6 dB | -14.9 dB | -29.6 dB |
 | S11 at 2.48 GHz | -18.4 dB | -12.4 dB | -13.4 dB | -31.8 dB |
@@ -251,21 +251,21 @@ Gain at maximum control and input match at three RF frequencies with the LO 50 M
 ## Linearity
 
 The IIP3 row of the specification is judged on the model. The two-tone transient on the
-transistors (`make two-tone` on commit 8ef4590 with the record configurations' change uncommitted,
+transistors (`make two-tone` on commit 61bf358, with only documents and the pending list changed in the tree,
 doc/two_tone.md) is too long for CI and is run outside it, at codes 00 and 11.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | source |
 |---|---|---|---|---|---|
-| IIP3, two tones at 2.44 and 2.45 GHz, code 00 | -3.18 dBm | -4.01 dBm | -3.57 dBm | -4.41 dBm | transistors, extracted |
-| IIP3, two tones at 2.44 and 2.45 GHz, code 11 | -3.03 dBm | -3.91 dBm | -3.11 dBm | -4.18 dBm | transistors, extracted |
-| IIP3 | -3.19 dBm | -4.73 dBm | -3.11 dBm | -2.10 dBm | model |
-| input 1 dB compression | -12.5 dBm | -13.6 dBm | -12.6 dBm | -11.7 dBm | model, set by the third-order term |
+| IIP3, two tones at 2.44 and 2.45 GHz, code 00 | -3.18 dBm | -3.99 dBm | -3.66 dBm | -4.11 dBm | transistors, extracted |
+| IIP3, two tones at 2.44 and 2.45 GHz, code 11 | -3.04 dBm | -3.86 dBm | -3.38 dBm | -3.92 dBm | transistors, extracted |
+| IIP3 | -2.83 dBm | -4.30 dBm | -3.04 dBm | -2.12 dBm | model |
+| input 1 dB compression | -12.2 dBm | -13.3 dBm | -12.6 dBm | -11.7 dBm | model, set by the third-order term |
 
 The conversion (front end, steering pair and quad, with the IF common mode on the load) sets the
-IIP3 at every corner. The model agrees with the transistors at code 00 within 0.8 dB at tt,
-ss_cold and ss_hot and is 2.3 dB optimistic at ff_hot, where the IF swing acting on the quad,
+IIP3 at every corner. The model agrees with the transistors at code 00 within 0.7 dB at tt,
+ss_cold and ss_hot and is 2.0 dB optimistic at ff_hot, where the IF swing acting on the quad,
 which the model leaves out, matters most (doc/notes/model-iip3-if-interaction.md). The bank's MOS
-capacitors cost no linearity: code 11 reads 0.11 to 0.47 dB higher than code 00 at every corner,
+capacitors cost no linearity: code 11 reads 0.13 to 0.28 dB higher than code 00 at every corner,
 partly because its IF pole takes a little more off the 70 MHz product than off the 60 MHz tone.
 Both codes clear the -18 dBm limit by more than 13 dB.
 
@@ -277,12 +277,12 @@ Both codes clear the -18 dBm limit by more than 13 dB.
 
 ![Model gain over the transistors' gain](virbel_model.png)
 
-The three plots were made by `python3 -m virbel.plots --commit 8ef4590` (the command behind
+The three plots were made by `python3 -m virbel.plots --commit 0195521` (the command behind
 `make plots`) from the records of the run named above. The wake-up
 figure is the worst of vctrl = 1.0 V, 1.2 V and vdd, which is why the plot shows each of them.
-At ss_hot with vctrl at vdd the envelope dips to about a third of its final amplitude near
-220 ns before it settles, and its last entry into the 1 dB band comes after that dip. The cause of
-the dip has not been traced.
+At ss_cold and ss_hot with vctrl at vdd the envelope dips to about half of its final amplitude
+near 220 to 250 ns before it settles, and its last entry into the 1 dB band comes after that dip.
+The cause of the dip has not been traced.
 
 ## Power-down
 
@@ -299,11 +299,11 @@ junctions are the wire file's diodes with the drawn wells' areas either way:
 
 | figure | ff_hot |
 |---|---|
-| peak well-junction current, 1 ns mean | 34.0 uA |
-| charge through the well junctions | 0.024 pC |
+| peak well-junction current, 1 ns mean | 37.8 uA |
+| charge through the well junctions | 0.011 pC |
 | peak substrate junction current, 1 ns mean | 6.6 pA |
 | charge through the substrate junctions | -6.4e-6 pC |
-| lowest inner node | -69 mV |
+| lowest inner node | -61 mV |
 | lowest inner node 1 us later | -0.0 mV |
 
 The well-junction current is the sum over the six wells, charging current included, taken in the

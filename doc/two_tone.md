@@ -8,206 +8,206 @@ Every corner is run at bandwidth codes 00 and 11. Code 00 leaves the bank's unit
 
 IIP3 is given in dBm of available power per tone. At each point it is the input power plus half the distance in dB from a tone down to the product next to it (50 MHz to 40 MHz, 60 MHz to 70 MHz), on the side that gives the lower figure. The run's IIP3 is the mean of those figures over the longest run of steps in which both products rise by 3 dB per dB within 0.3, which is where a line of slope 1 through the tones and a line of slope 3 through the products meet.
 
-The runs were made by `make two-tone` on commit 8ef4590 with uncommitted changes in the tree, finished 2026-12-24 08:47 UTC. Each corner at each code is one `signoff sim two_tone/virbel.toml two_tone --corner CORNER`, with `--at bw1=1 --at bw0=1` for code 11, in its own output folder, two runs at a time, and the runs took 861 s of wall time in all. Every figure is copied from the output of the bench's post script, which is kept in build/two_tone with the printouts.
+The runs were made by `make two-tone` on commit 61bf358 with uncommitted changes in the tree, finished 2026-12-25 02:47 UTC. Each corner at each code is one `signoff sim two_tone/virbel.toml two_tone --corner CORNER`, with `--at bw1=1 --at bw0=1` for code 11, in its own output folder, two runs at a time, and the runs took 1751 s of wall time in all. Every figure is copied from the output of the bench's post script, which is kept in build/two_tone with the printouts.
 
 | corner | conditions | IIP3, code 00 (dBm) | IIP3, code 11 (dBm) | code 11 less code 00 (dB) |
 |---|---|---|---|---|
-| tt | tt devices, 1.8 V, 27 C | -3.18 | -3.03 | +0.15 |
-| ss_cold | ss devices, 1.7 V, -40 C, res and cap high | -4.01 | -3.91 | +0.11 |
-| ss_hot | ss devices, 1.7 V, 85 C, res and cap high | -3.57 | -3.11 | +0.47 |
-| ff_hot | ff devices, 1.9 V, 85 C, res and cap low | -4.41 | -4.18 | +0.23 |
+| tt | tt devices, 1.8 V, 27 C | -3.18 | -3.04 | +0.13 |
+| ss_cold | ss devices, 1.7 V, -40 C, res and cap high | -3.99 | -3.86 | +0.13 |
+| ss_hot | ss devices, 1.7 V, 85 C, res and cap high | -3.66 | -3.38 | +0.28 |
+| ff_hot | ff devices, 1.9 V, 85 C, res and cap low | -4.11 | -3.92 | +0.18 |
 
 | corner | code | points in the mean (dBm) | slopes in the mean | wall time (s) | result |
 |---|---|---|---|---|---|
-| tt | 00 | -40, -35, -30, -25 | 2.81 to 3.07 | 206 | measured |
-| tt | 11 | -40, -35, -30, -25, -20 | 2.81 to 3.20 | 204 | measured |
-| ss_cold | 00 | -40, -35, -30, -25 | 2.77 to 3.06 | 212 | measured |
-| ss_cold | 11 | -40, -35, -30, -25 | 2.79 to 3.03 | 211 | measured |
-| ss_hot | 00 | -35, -30, -25 | 2.97 to 3.16 | 222 | measured |
-| ss_hot | 11 | -35, -30, -25 | 2.97 to 3.11 | 223 | measured |
-| ff_hot | 00 | -40, -35, -30, -25, -20 | 2.91 to 3.01 | 222 | measured |
-| ff_hot | 11 | -40, -35, -30, -25, -20 | 2.91 to 3.01 | 220 | measured |
+| tt | 00 | -40, -35, -30, -25, -20 | 2.83 to 3.08 | 459 | measured |
+| tt | 11 | -40, -35, -30, -25, -20 | 2.81 to 3.07 | 458 | measured |
+| ss_cold | 00 | -40, -35, -30, -25, -20 | 2.79 to 3.01 | 481 | measured |
+| ss_cold | 11 | -40, -35, -30, -25, -20 | 2.78 to 3.01 | 478 | measured |
+| ss_hot | 00 | -35, -30, -25, -20 | 2.96 to 3.20 | 363 | measured |
+| ss_hot | 11 | -35, -30, -25, -20 | 2.95 to 3.14 | 344 | measured |
+| ff_hot | 00 | -40, -35, -30, -25, -20 | 2.89 to 3.00 | 436 | measured |
+| ff_hot | 11 | -40, -35, -30, -25, -20 | 2.89 to 3.00 | 451 | measured |
 
 ## tt, code 00
 
-`signoff sim two_tone/virbel.toml two_tone --corner tt --out build/two_tone/tt.00`, 206 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner tt --out build/two_tone/tt.00`, 459 s of wall time.
 
-IIP3 is -3.18 dBm, the mean of the figures of the 4 points at -40, -35, -30, -25 dBm.
+IIP3 is -3.18 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -32.09 | -32.18 | -106.06 | -105.37 | -3.41 | yes | 39.0 |
-| -35 | -27.11 | -27.20 | -91.99 | -91.15 | -3.02 | yes | 38.9 |
-| -30 | -22.14 | -22.23 | -76.93 | -76.16 | -3.04 | yes | 39.4 |
-| -25 | -17.25 | -17.35 | -61.60 | -60.84 | -3.26 | yes | 39.0 |
-| -20 | -12.70 | -12.81 | -45.06 | -44.44 | -4.19 | no | 39.6 |
+| -40 | -32.10 | -32.18 | -105.46 | -105.46 | -3.36 | yes | 68.4 |
+| -35 | -27.11 | -27.20 | -91.31 | -91.20 | -3.00 | yes | 91.4 |
+| -30 | -22.14 | -22.23 | -76.32 | -76.27 | -2.98 | yes | 92.5 |
+| -25 | -17.26 | -17.35 | -61.29 | -61.19 | -3.08 | yes | 96.0 |
+| -20 | -12.65 | -12.74 | -46.08 | -45.81 | -3.47 | yes | 92.5 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.81 | 2.84 | yes |
-| -35 to -30 | 3.01 | 3.00 | yes |
-| -30 to -25 | 3.07 | 3.06 | yes |
-| -25 to -20 | 3.31 | 3.28 | no |
+| -40 to -35 | 2.83 | 2.85 | yes |
+| -35 to -30 | 3.00 | 2.99 | yes |
+| -30 to -25 | 3.01 | 3.02 | yes |
+| -25 to -20 | 3.04 | 3.08 | yes |
 
 ## tt, code 11
 
-`signoff sim two_tone/virbel.toml two_tone --corner tt --at bw1=1 --at bw0=1 --out build/two_tone/tt.11`, 204 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner tt --at bw1=1 --at bw0=1 --out build/two_tone/tt.11`, 458 s of wall time.
 
-IIP3 is -3.03 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
+IIP3 is -3.04 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -33.06 | -33.51 | -106.84 | -107.11 | -3.20 | yes | 38.9 |
-| -35 | -28.07 | -28.52 | -92.81 | -93.06 | -2.73 | yes | 39.2 |
-| -30 | -23.11 | -23.55 | -77.80 | -78.11 | -2.72 | yes | 38.0 |
-| -25 | -18.21 | -18.66 | -62.59 | -62.85 | -2.91 | yes | 37.9 |
-| -20 | -13.61 | -14.07 | -46.66 | -46.86 | -3.61 | yes | 40.5 |
+| -40 | -33.06 | -33.51 | -106.39 | -107.65 | -3.34 | yes | 78.7 |
+| -35 | -28.07 | -28.52 | -92.27 | -93.58 | -2.90 | yes | 87.3 |
+| -30 | -23.11 | -23.55 | -77.30 | -78.67 | -2.90 | yes | 91.3 |
+| -25 | -18.21 | -18.66 | -62.31 | -63.57 | -2.95 | yes | 95.2 |
+| -20 | -13.57 | -14.01 | -47.32 | -48.22 | -3.13 | yes | 86.7 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.81 | 2.81 | yes |
-| -35 to -30 | 3.00 | 2.99 | yes |
-| -30 to -25 | 3.04 | 3.05 | yes |
-| -25 to -20 | 3.18 | 3.20 | yes |
+| -40 to -35 | 2.82 | 2.81 | yes |
+| -35 to -30 | 2.99 | 2.98 | yes |
+| -30 to -25 | 3.00 | 3.02 | yes |
+| -25 to -20 | 3.00 | 3.07 | yes |
 
 ## ss_cold, code 00
 
-`signoff sim two_tone/virbel.toml two_tone --corner ss_cold --out build/two_tone/ss_cold.00`, 212 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner ss_cold --out build/two_tone/ss_cold.00`, 481 s of wall time.
 
-IIP3 is -4.01 dBm, the mean of the figures of the 4 points at -40, -35, -30, -25 dBm.
+IIP3 is -3.99 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -31.91 | -32.03 | -104.80 | -103.37 | -4.33 | yes | 44.2 |
-| -35 | -26.92 | -27.04 | -90.94 | -89.33 | -3.85 | yes | 43.1 |
-| -30 | -21.95 | -22.08 | -75.94 | -74.42 | -3.83 | yes | 37.9 |
-| -25 | -17.07 | -17.22 | -60.79 | -59.13 | -4.04 | yes | 37.2 |
-| -20 | -12.65 | -12.85 | -42.21 | -41.55 | -5.65 | no | 40.0 |
+| -40 | -31.91 | -32.03 | -103.69 | -103.50 | -4.26 | yes | 80.8 |
+| -35 | -26.92 | -27.04 | -89.71 | -89.35 | -3.85 | yes | 92.7 |
+| -30 | -21.96 | -22.08 | -74.77 | -74.49 | -3.80 | yes | 96.5 |
+| -25 | -17.08 | -17.21 | -59.94 | -59.43 | -3.89 | yes | 93.6 |
+| -20 | -12.51 | -12.66 | -45.42 | -44.38 | -4.14 | yes | 97.6 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.77 | 2.81 | yes |
-| -35 to -30 | 3.00 | 2.98 | yes |
-| -30 to -25 | 3.03 | 3.06 | yes |
-| -25 to -20 | 3.72 | 3.52 | no |
+| -40 to -35 | 2.79 | 2.83 | yes |
+| -35 to -30 | 2.99 | 2.97 | yes |
+| -30 to -25 | 2.97 | 3.01 | yes |
+| -25 to -20 | 2.90 | 3.01 | yes |
 
 ## ss_cold, code 11
 
-`signoff sim two_tone/virbel.toml two_tone --corner ss_cold --at bw1=1 --at bw0=1 --out build/two_tone/ss_cold.11`, 211 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner ss_cold --at bw1=1 --at bw0=1 --out build/two_tone/ss_cold.11`, 478 s of wall time.
 
-IIP3 is -3.91 dBm, the mean of the figures of the 4 points at -40, -35, -30, -25 dBm.
+IIP3 is -3.86 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -33.13 | -33.67 | -105.18 | -105.18 | -4.24 | yes | 43.1 |
-| -35 | -28.14 | -28.68 | -91.24 | -91.11 | -3.79 | yes | 41.5 |
-| -30 | -23.17 | -23.72 | -76.34 | -76.26 | -3.73 | yes | 37.2 |
-| -25 | -18.28 | -18.85 | -61.44 | -61.13 | -3.86 | yes | 37.7 |
-| -20 | -13.77 | -14.39 | -44.08 | -44.99 | -4.84 | no | 41.1 |
+| -40 | -33.13 | -33.67 | -104.45 | -106.02 | -4.34 | yes | 77.7 |
+| -35 | -28.14 | -28.68 | -90.53 | -91.91 | -3.80 | yes | 92.8 |
+| -30 | -23.17 | -23.72 | -75.62 | -77.07 | -3.78 | yes | 97.7 |
+| -25 | -18.29 | -18.84 | -60.85 | -62.00 | -3.72 | yes | 91.4 |
+| -20 | -13.69 | -14.25 | -46.63 | -46.96 | -3.65 | yes | 98.5 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.79 | 2.81 | yes |
+| -40 to -35 | 2.78 | 2.82 | yes |
 | -35 to -30 | 2.98 | 2.97 | yes |
-| -30 to -25 | 2.98 | 3.03 | yes |
-| -25 to -20 | 3.47 | 3.23 | no |
+| -30 to -25 | 2.95 | 3.01 | yes |
+| -25 to -20 | 2.84 | 3.01 | yes |
 
 ## ss_hot, code 00
 
-`signoff sim two_tone/virbel.toml two_tone --corner ss_hot --out build/two_tone/ss_hot.00`, 222 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner ss_hot --out build/two_tone/ss_hot.00`, 363 s of wall time.
 
-IIP3 is -3.57 dBm, the mean of the figures of the 3 points at -35, -30, -25 dBm.
+IIP3 is -3.66 dBm, the mean of the figures of the 4 points at -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -32.10 | -32.22 | -104.04 | -103.31 | -4.46 | no | 40.5 |
-| -35 | -27.11 | -27.23 | -91.10 | -90.24 | -3.49 | yes | 40.9 |
-| -30 | -22.15 | -22.27 | -76.09 | -75.40 | -3.43 | yes | 42.1 |
-| -25 | -17.29 | -17.41 | -60.30 | -59.82 | -3.80 | yes | 45.8 |
-| -20 | -12.86 | -13.00 | -42.37 | -42.33 | -5.34 | no | 42.0 |
+| -40 | -32.10 | -32.22 | -103.78 | -103.55 | -4.33 | no | 75.4 |
+| -35 | -27.11 | -27.23 | -90.40 | -90.34 | -3.45 | yes | 65.4 |
+| -30 | -22.16 | -22.27 | -75.42 | -75.53 | -3.37 | yes | 74.5 |
+| -25 | -17.29 | -17.41 | -60.21 | -60.32 | -3.55 | yes | 63.3 |
+| -20 | -12.77 | -12.89 | -44.31 | -44.34 | -4.28 | yes | 67.6 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.59 | 2.61 | no |
-| -35 to -30 | 3.00 | 2.97 | yes |
-| -30 to -25 | 3.16 | 3.12 | yes |
-| -25 to -20 | 3.59 | 3.50 | no |
+| -40 to -35 | 2.68 | 2.64 | no |
+| -35 to -30 | 2.99 | 2.96 | yes |
+| -30 to -25 | 3.04 | 3.04 | yes |
+| -25 to -20 | 3.18 | 3.20 | yes |
 
 ## ss_hot, code 11
 
-`signoff sim two_tone/virbel.toml two_tone --corner ss_hot --at bw1=1 --at bw0=1 --out build/two_tone/ss_hot.11`, 223 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner ss_hot --at bw1=1 --at bw0=1 --out build/two_tone/ss_hot.11`, 344 s of wall time.
 
-IIP3 is -3.11 dBm, the mean of the figures of the 3 points at -35, -30, -25 dBm.
+IIP3 is -3.38 dBm, the mean of the figures of the 4 points at -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -33.29 | -33.82 | -105.44 | -105.86 | -3.98 | no | 39.5 |
-| -35 | -28.30 | -28.83 | -92.50 | -92.68 | -3.08 | yes | 42.1 |
-| -30 | -23.34 | -23.87 | -77.55 | -77.85 | -3.01 | yes | 45.9 |
-| -25 | -18.45 | -18.99 | -62.00 | -62.53 | -3.23 | yes | 44.9 |
-| -20 | -13.93 | -14.47 | -44.68 | -45.84 | -4.62 | no | 40.5 |
+| -40 | -33.29 | -33.82 | -105.18 | -106.44 | -4.06 | no | 72.3 |
+| -35 | -28.30 | -28.84 | -91.85 | -93.33 | -3.23 | yes | 61.1 |
+| -30 | -23.34 | -23.87 | -76.89 | -78.58 | -3.22 | yes | 74.1 |
+| -25 | -18.46 | -18.99 | -61.81 | -63.44 | -3.32 | yes | 59.2 |
+| -20 | -13.86 | -14.39 | -46.38 | -47.74 | -3.74 | yes | 61.1 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.59 | 2.64 | no |
-| -35 to -30 | 2.99 | 2.97 | yes |
-| -30 to -25 | 3.11 | 3.06 | yes |
-| -25 to -20 | 3.46 | 3.34 | no |
+| -40 to -35 | 2.67 | 2.62 | no |
+| -35 to -30 | 2.99 | 2.95 | yes |
+| -30 to -25 | 3.02 | 3.03 | yes |
+| -25 to -20 | 3.09 | 3.14 | yes |
 
 ## ff_hot, code 00
 
-`signoff sim two_tone/virbel.toml two_tone --corner ff_hot --out build/two_tone/ff_hot.00`, 222 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner ff_hot --out build/two_tone/ff_hot.00`, 436 s of wall time.
 
-IIP3 is -4.41 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
+IIP3 is -4.11 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -34.93 | -34.99 | -106.20 | -105.84 | -4.58 | yes | 50.8 |
-| -35 | -29.95 | -30.00 | -91.41 | -91.27 | -4.37 | yes | 42.1 |
-| -30 | -24.99 | -25.05 | -76.36 | -76.32 | -4.36 | yes | 39.0 |
-| -25 | -20.12 | -20.18 | -61.49 | -61.45 | -4.36 | yes | 39.3 |
-| -20 | -15.53 | -15.60 | -46.93 | -46.88 | -4.36 | yes | 41.4 |
+| -40 | -34.93 | -34.99 | -106.54 | -106.28 | -4.35 | yes | 61.8 |
+| -35 | -29.94 | -30.00 | -91.91 | -91.86 | -4.07 | yes | 65.9 |
+| -30 | -24.98 | -25.04 | -76.91 | -76.93 | -4.06 | yes | 92.9 |
+| -25 | -20.11 | -20.17 | -62.06 | -62.08 | -4.04 | yes | 101.2 |
+| -20 | -15.51 | -15.58 | -47.57 | -47.58 | -4.00 | yes | 96.7 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.96 | 2.91 | yes |
-| -35 to -30 | 3.01 | 2.99 | yes |
+| -40 to -35 | 2.93 | 2.89 | yes |
+| -35 to -30 | 3.00 | 2.99 | yes |
 | -30 to -25 | 2.97 | 2.97 | yes |
-| -25 to -20 | 2.91 | 2.91 | yes |
+| -25 to -20 | 2.90 | 2.90 | yes |
 
 ## ff_hot, code 11
 
-`signoff sim two_tone/virbel.toml two_tone --corner ff_hot --at bw1=1 --at bw0=1 --out build/two_tone/ff_hot.11`, 220 s of wall time.
+`signoff sim two_tone/virbel.toml two_tone --corner ff_hot --at bw1=1 --at bw0=1 --out build/two_tone/ff_hot.11`, 451 s of wall time.
 
-IIP3 is -4.18 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
+IIP3 is -3.92 dBm, the mean of the figures of the 5 points at -40, -35, -30, -25, -20 dBm.
 
 | input (dBm per tone) | 50 MHz (dBV) | 60 MHz (dBV) | IM3 at 40 MHz (dBV) | IM3 at 70 MHz (dBV) | IIP3 from the point (dBm) | in the mean | transient (s) |
 |---|---|---|---|---|---|---|---|
-| -40 | -35.56 | -35.88 | -107.06 | -107.52 | -4.25 | yes | 45.3 |
-| -35 | -30.57 | -30.89 | -92.30 | -92.97 | -4.14 | yes | 41.6 |
-| -30 | -25.61 | -25.93 | -77.26 | -78.07 | -4.17 | yes | 40.2 |
-| -25 | -20.74 | -21.05 | -62.39 | -63.21 | -4.17 | yes | 43.0 |
-| -20 | -16.13 | -16.45 | -47.81 | -48.60 | -4.16 | yes | 41.0 |
+| -40 | -35.56 | -35.88 | -107.40 | -108.04 | -4.08 | yes | 66.9 |
+| -35 | -30.57 | -30.89 | -92.78 | -93.57 | -3.89 | yes | 81.1 |
+| -30 | -25.61 | -25.93 | -77.79 | -78.70 | -3.91 | yes | 96.3 |
+| -25 | -20.73 | -21.05 | -62.95 | -63.86 | -3.89 | yes | 99.6 |
+| -20 | -16.11 | -16.43 | -48.44 | -49.32 | -3.84 | yes | 92.1 |
 
 Rise of each product per dB of input power, between neighbouring points:
 
 | step (dBm) | IM3 at 40 MHz | IM3 at 70 MHz | in the mean |
 |---|---|---|---|
-| -40 to -35 | 2.95 | 2.91 | yes |
-| -35 to -30 | 3.01 | 2.98 | yes |
+| -40 to -35 | 2.92 | 2.89 | yes |
+| -35 to -30 | 3.00 | 2.97 | yes |
 | -30 to -25 | 2.97 | 2.97 | yes |
-| -25 to -20 | 2.92 | 2.92 | yes |
+| -25 to -20 | 2.90 | 2.91 | yes |

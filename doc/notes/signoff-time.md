@@ -52,3 +52,17 @@ clean clone of commit 8ef4590, 8 cores). No bench was made cheaper between the t
 191 s that the main configuration lost is not explained. The margin to 28 minutes is now about
 3 minutes, so the next addition must be timed against it. One conversion sweep at tt with every
 leaf extracted took 280 s alone.
+
+After the CMFB's keep replica was folded and the passives rows gained 16 seeds at ss_res_low, the
+signoff runs took 2021 s for signoff/virbel.toml (spec 1781 s, faults 239 s), 69 s for the
+passives', 60 s for the macro's, 47 s for the core's and 6 to 10 s for each leaf's, 2249 s in
+all, 37 minutes (.ci/run on a clean clone of commit 0195521, 8 cores). That is over the 28
+minutes and over the 30 minutes that CI aims at, and it stands as unmet in signoff/pending. The
+conversion sweeps took 7,385 s and the wake-up runs 3,056 s, read from the run folders' file
+times. The change itself costs little: run side by side on this machine, the conversion sweep and
+the bandwidth fit at tt took 705 s on commit 6e07e4f and 722 s on 0195521, and the two wake-up
+runs at tt 659 s and 680 s (`signoff sim signoff/virbel.toml conv ifbw --corner tt` and the same
+for wake). The rest of the rise from 1367 s was not traced, and no bench was made cheaper. Every run of
+`make records` on commit 61bf358 took about twice as long as the same run in the record made on
+8ef4590 (a band point 70 to 80 s against 35 to 37 s, a code 11 wake-up 418 to 489 s against 235
+to 241 s, doc/records.md), which points at this machine rather than the change.
