@@ -536,7 +536,7 @@ gate line held at 0.35 V, the lowest level the output stage must reach (benches/
 is about 0.33 V over RT.
 
 In the whole circuit at tt, with every cell simulated from its extraction, the CMFB loop keeps
-53.9 degrees at 11.5 MHz, and the margin stays between 54 and 56 degrees at the four corners
+53.9 degrees at 11.5 MHz, and the margin stays between 53.9 and 55.5 degrees at the four corners
 (signoff run in .ci/run on commit 0195521). This is above the 45 degree limit but under the 60
 degree target. The drawn CMFB crosses over higher than its first sizing because RT was halved for
 the trim's range, and RTR, which with CI sets the integrator's zero, was kept

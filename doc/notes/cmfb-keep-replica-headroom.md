@@ -35,8 +35,9 @@ extracted circuit, and on the cmfb bench at the crossing corners:
 
 Fix, kept:
 - The fold. MRK's drain goes to MPK (40 um by 0.5 um), MPK2 mirrors it into MNK, and MNK2
-  (16 um by 1 um) sinks it from the gate line, saturated down to about 0.2 V. MRK now sees the
-  core's X level at every corner.
+  (16 um by 1 um) sinks it from the gate line, and by hand it stays saturated with the line down
+  to about 0.2 V. At ss_res_low MRK's source now sits 35 mV under the core's X node, where it
+  sat 91 mV under it.
 - RT is 3.5 um long (4.5 kOhm at tt), so the trim reaches about 72 uA with the gate line at
   0.35 V. RTR stays at 7 um and MPT is halved to 14 uA, so the trim still starts near 28 uA at
   wake-up and the integrator keeps its zero.
@@ -44,8 +45,7 @@ Fix, kept:
   the keep-alive share itself, which keeps it above the floor at ff_res_high.
 
 On the same operating points the trim keeps at least 22 uA to its top over the 16 seeds at
-ss_res_low, and at ff_res_high and minimum control the common mode stays within 34 mV of vb_cm on
-15 of 16 seeds. The loop crosses over higher, 11.5 MHz at tt where it crossed at 3.5 MHz, with
+ss_res_low, and at ff_res_high and minimum control the common mode stays within 29 mV of vb_cm on
+every seed, with at least 2.8 uA left above the floor. The loop crosses over higher, 11.5 MHz at tt where it crossed at 3.5 MHz, with
 17 dB of gain margin or more at the corners of the main and crossings configurations, on the
-schematic. Both rows now stand in
-signoff/virbel_passives.toml over 16 seeds at ss_res_low.
+schematic. Both rows now stand in signoff/virbel_passives.toml over 16 seeds at ss_res_low.
